@@ -1,0 +1,36 @@
+* square-root output mirror, K = 6, into Rout
+.subckt rootmirror VDD VSS IAVO OUT PCAS
+
+* MIRROR
+* 7 equal units, 1 in and 6 out
+XMRD IAVO IAVO VDD VDD sg13_hv_pmos w=4u l=10u
+XMRO ROC IAVO VDD VDD sg13_hv_pmos w=24u l=10u ng=6
+XMROC OUT PCAS ROC VDD sg13_hv_pmos w=10u l=1u
+
+* OUTPUT RESISTOR
+* 21 units of 1 kOhm with K = 6 set Vout = Vrms
+XRO1 OUT O1 VSS rppd w=1u l=3.62u
+XRO2 O1 O2 VSS rppd w=1u l=3.62u
+XRO3 O2 O3 VSS rppd w=1u l=3.62u
+XRO4 O3 O4 VSS rppd w=1u l=3.62u
+XRO5 O4 O5 VSS rppd w=1u l=3.62u
+XRO6 O5 O6 VSS rppd w=1u l=3.62u
+XRO7 O6 O7 VSS rppd w=1u l=3.62u
+XRO8 O7 O8 VSS rppd w=1u l=3.62u
+XRO9 O8 O9 VSS rppd w=1u l=3.62u
+XRO10 O9 O10 VSS rppd w=1u l=3.62u
+XRO11 O10 O11 VSS rppd w=1u l=3.62u
+XRO12 O11 O12 VSS rppd w=1u l=3.62u
+XRO13 O12 O13 VSS rppd w=1u l=3.62u
+XRO14 O13 O14 VSS rppd w=1u l=3.62u
+XRO15 O14 O15 VSS rppd w=1u l=3.62u
+XRO16 O15 O16 VSS rppd w=1u l=3.62u
+XRO17 O16 O17 VSS rppd w=1u l=3.62u
+XRO18 O17 O18 VSS rppd w=1u l=3.62u
+XRO19 O18 O19 VSS rppd w=1u l=3.62u
+XRO20 O19 O20 VSS rppd w=1u l=3.62u
+XRO21 O20 VSS VSS rppd w=1u l=3.62u
+
+* WIRE LOADS
+CWO IAVO VSS 20f
+.ends rootmirror

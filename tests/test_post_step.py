@@ -1,0 +1,70 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE / "cases"), str(HERE.parent / "tb" / "post")]
+
+import harness  # noqa: E402
+import make_cases  # noqa: E402
+import waves  # noqa: E402
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(2e-6, 5e-6), (6e-6, 1e-6)])
+def test_known_answer(tmp_path, tau_up, tau_down):
+    make_cases.step(tmp_path / "step.dat", tau_up, tau_down)
+    figures = harness.figures(harness.run("step", signoff_dir=tmp_path))
+    assert [name for name, _ in figures] == ["settle_up_us", "settle_down_us"]
+
+    expected = make_cases.step_expected(tau_up, tau_down)
+    for name, value in figures:
+        assert value == pytest.approx(expected[name], abs=5e-3)
+
+
+def test_closed_form_is_close_to_plain_exponentials():
+    # Ripple and the tail of the exponentials move the answer by well under 0.5 us.
+    expected = make_cases.step_expected(2e-6, 5e-6)
+    lower = 10 ** (-1 / 20)
+    assert expected["settle_up_us"] == pytest.approx(2 * math.log(0.27 / (0.3 - 0.3 * lower)), abs=0.05)
+    assert expected["settle_down_us"] == pytest.approx(5 * math.log(0.27 / (0.03 / lower - 0.03)), abs=0.5)
+
+
+def test_small_step_settles_at_once(tmp_path):
+    make_cases.step(tmp_path / "step.dat", 2e-6, 5e-6, high=0.033)
+    assert harness.figures(harness.run("step", tmp_path)) == \
+        [("settle_up_us", 0.0), ("settle_down_us", 0.0)]
+
+
+def test_unsettled_output_fails(tmp_path):
+    # A ripple of 15 % keeps the output outside the 1 dB band to the end.
+    make_cases.step(tmp_path / "step.dat", 2e-6, 5e-6, ripple=0.15)
+    result = harness.run("step", tmp_path)
+    assert harness.failed(result)
+    assert "still outside" in result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    result = harness.run("step", tmp_path)
+    assert harness.failed(result)
+    assert "step.dat: file not found" in result.stderr
+
+
+@pytest.mark.parametrize("column", ["time", "out", "tup", "tdown", "freq"])
+def test_missing_column_fails(tmp_path, column):
+    make_cases.step(tmp_path / "step.dat", 2e-6, 5e-6)
+    harness.drop_column(tmp_path / "step.dat", column)
+    result = harness.run("step", tmp_path)
+    assert harness.failed(result)
+    assert f"no column {column}" in result.stderr
+
+
+def test_garbled_line_fails(tmp_path):
+    make_cases.step(tmp_path / "step.dat", 2e-6, 5e-6)
+    harness.garble(tmp_path / "step.dat")
+    result = harness.run("step", tmp_path)
+    assert harness.failed(result)
+    assert "not a number" in result.stderr
+    with pytest.raises(waves.DataError, match="not a number"):
+        waves.read(tmp_path / "step.dat")
