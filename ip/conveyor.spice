@@ -2,7 +2,7 @@
 .subckt conveyor VDD VSS IN VCM X DRV IREF NCAS PCAS NBIAS
 
 * INPUT RESISTOR
-* 20 units of 1 kOhm, matched to the 21 units of Rout
+* 20 units of 1 kOhm, matched to the 21 units of Rout in rootmirror
 XRI1 IN R1 VSS rppd w=1u l=3.62u
 XRI2 R1 R2 VSS rppd w=1u l=3.62u
 XRI3 R2 R3 VSS rppd w=1u l=3.62u
@@ -25,33 +25,33 @@ XRI19 R18 R19 VSS rppd w=1u l=3.62u
 XRI20 R19 X VSS rppd w=1u l=3.62u
 
 * BIAS
-* IREF diode; every bias current is a ratio of it
-XMB0 IREF IREF VSS VSS sg13_hv_nmos w=10u l=2u
-XRB IREF NBIAS VSS rppd w=1u l=3.62u
-XMB1 PBIAS IREF VSS VSS sg13_hv_nmos w=2.5u l=2u
+XMB0 IREF IREF VSS VSS sg13_hv_nmos w=10u l=2u        ; unit of every bias current, 10 uA
+XRB IREF NBIAS VSS rppd w=1u l=3.62u                  ; keeps the trickle gates off the reference node
+XMB1 PBIAS IREF VSS VSS sg13_hv_nmos w=2.5u l=2u      ; 2.5 uA
 XMB2 PBIAS PBIAS VDD VDD sg13_hv_pmos w=5u l=2u
 XMB3 NCAS PBIAS VDD VDD sg13_hv_pmos w=5u l=2u
-XMB4 NCAS NCAS NC2 VSS sg13_hv_nmos w=4u l=10u
+XMB4 NCAS NCAS NC2 VSS sg13_hv_nmos w=4u l=10u        ; two Vgs hold the replica drains near 1.4 V
 XMB5 NC2 NC2 VSS VSS sg13_hv_nmos w=4u l=10u
-XMB6 PCAS IREF VSS VSS sg13_hv_nmos w=2.5u l=2u
-XMB7 PCAS PCAS PC2 VDD sg13_hv_pmos w=4u l=10u
-XMB8 PC2 PC2 VDD VDD sg13_hv_pmos w=4u l=10u
+XMB6 PCAS PBIAS VDD VDD sg13_hv_pmos w=5u l=2u
+XMB7 PCAS PCAS VSS VSS sg13_hv_nmos w=4u l=10u        ; one Vgs, near 0.97 V, holds the p replica drains near 2.0 V
 
 * OTA
-* n-input pair: a p pair at VCM has no headroom at ss and -40 C
-XMT TAIL IREF VSS VSS sg13_hv_nmos w=50u l=2u ng=5
-XM1 OA X TAIL VSS sg13_hv_nmos w=40u l=2u ng=4
+* An n-input pair is used because a p pair at VCM has no headroom at ss and -40 C.
+XMT TAIL IREF VSS VSS sg13_hv_nmos w=50u l=2u ng=5    ; 50 uA tail
+XM1 OA X TAIL VSS sg13_hv_nmos w=40u l=2u ng=4        ; gm near 260 uS, 0.2 pF on X
 XM2 DRV VCM TAIL VSS sg13_hv_nmos w=40u l=2u ng=4
-XM3 OA OA VDD VDD sg13_hv_pmos w=12u l=2u ng=2
+XM3 OA OA VDD VDD sg13_hv_pmos w=12u l=2u ng=2        ; short, so the mirror pole stays far above 25 MHz
 XM4 DRV OA VDD VDD sg13_hv_pmos w=12u l=2u ng=2
 
 * COMPENSATION
-XRZ DRV DZ VSS rppd w=1u l=11u
-XCZ DZ VSS cap_cmim w=25u l=25u
+* Cz makes DRV an integrator at 1 MHz. Rz flattens it again near 20 MHz, because the
+* pair's channel delay and the X pole leave too little phase at the 300 mV bias otherwise.
+XCZ DZ VSS cap_cmim w=28.3u l=28.3u                   ; 1.2 pF
+XRZ DRV DZ VSS rppd w=1u l=18u                        ; 5 kOhm
 
 * DRV DC PATH
-* the coupling capacitors break the OTA's DC loop, so this load sets DRV
-XRL DRV OA VSS rppd w=0.5u l=1970u
+* The coupling capacitors break the OTA's DC loop, so this resistor sets DRV near OA.
+XRL DRV OA VSS rppd w=0.5u l=1970u                    ; 1 MOhm, well above Cz's reactance at 1 MHz
 
 * WIRE LOADS
 CWX X VSS 20f

@@ -1,11 +1,15 @@
-* dulrms conversion testbench
+* dulrms conversion
 .include ../ip/dulrms.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 iref=10u vrms=0.1 freq=1meg
-.param tstop=80u tmeas=60u
 .options method=gear reltol=1e-4
+
+* RUN LENGTH
+* The loop settles slowest at 30 mV, where the averager's gm is lowest.
+.param tstop={vrms < 0.05 ? 150u : 80u}
+.param tmeas={tstop - 20u}
 
 * SUPPLY AND REFERENCES
 VSUP vdd 0 {vdd}
@@ -14,21 +18,22 @@ VCMS cms 0 {vdd/2}
 RCM cms vcm 1k
 
 * INPUT
-* sine referred to vdd/2 through the 1 kOhm source
 VSIG src 0 dc {vdd/2} sin({vdd/2} {vrms*sqrt(2)} {freq})
 RS src in 1k
 
 XDUT vdd 0 in vcm iref out dulrms
 COUT out 0 2p
 
-* WINDOW SETTINGS FOR THE SCRIPT
+* CONSTANTS FOR THE SCRIPT
 VPV pv 0 {vrms}
 VPF pf 0 {freq}
 VPT pt 0 {tmeas}
 
+.tran 5n {tstop}
+
 .control
-save v(out) i(vsup) v(pv) v(pf) v(pt) v(xdut.sum) v(xdut.x) v(xdut.drv)
-tran 5n 80u
+save v(out) i(vsup) v(pv) v(pf) v(pt)
+run
 set wr_singlescale
 set wr_vecnames
 let out = v(out)
@@ -37,6 +42,5 @@ let vrms = v(pv)
 let freq = v(pf)
 let tmeas = v(pt)
 wrdata convert.dat out idd vrms freq tmeas
-wrdata convert_nodes.dat v(xdut.sum) v(xdut.x) v(xdut.drv)
 .endc
 .end

@@ -2,54 +2,75 @@ import numpy as np
 
 import waves
 
+LEVELS = ["lo", "mid", "hi"]  # 30, 100 and 300 mV rms, one sq_tran_LEVEL.dat each
+MIN_PERIODS = 10
+SETTLED_PCT = 0.25  # largest change of the law between the two halves of the window, in % points
 
-def dc_figures(table):
-    current = table.real("i")
+
+def worst(values, what):
+    """The value of largest magnitude, with its sign; a tie of opposite signs leaves it undecided."""
+    values = np.asarray(values, dtype=float)
+    largest = np.max(np.abs(values))
+    tied = values[np.abs(values) >= largest * (1 - 1e-12)]
+    if np.any(tied > 0) and np.any(tied < 0):
+        raise waves.DataError(f"worst {what} is undecided: {largest:g} and {-largest:g} tie")
+    return float(tied[0])
+
+
+def dc_term_pct(table):
+    ib = table.real("ib")
     total = table.real("isum")
-    ib = table.constant("ib")
+    if len(ib) < 3:
+        raise waves.DataError(f"{table.path}: {len(ib)} sweep points, 3 needed")
+    if np.any(ib <= 0):
+        raise waves.DataError(f"{table.path}: ib is not positive over the sweep")
+    if len(np.unique(ib)) != len(ib):
+        raise waves.DataError(f"{table.path}: ib repeats in the sweep")
 
-    order = np.argsort(current, kind="stable")
-    current, total = current[order], total[order]
-    if np.any(np.diff(current) <= 0):
-        raise waves.DataError(f"{table.path}: input current repeats in the sweep")
-    if not current[0] <= 0 <= current[-1]:
-        raise waves.DataError(f"{table.path}: sweep does not pass through zero input current")
+    # With no input the pair rests at the reference bias, so Isum should be 2 ib exactly.
+    try:
+        return worst(100.0 * (total / (2 * ib) - 1), "DC term")
+    except waves.DataError as error:
+        raise waves.DataError(f"{table.path}: {error}") from None
 
-    used = np.abs(current) <= 2 * ib * (1 + 1e-9)
-    if np.count_nonzero(used) < 3:
-        raise waves.DataError(f"{table.path}: fewer than 3 sweep points with |i| <= 2 ib")
-    ideal = np.mean(current[used] ** 2 / (8 * ib))
+
+def law_pct(time, current, total, ib, start, stop):
+    ideal = waves.mean(time, current ** 2, start, stop) / (8 * ib)
     if ideal <= 0:
-        raise waves.DataError(f"{table.path}: no nonzero input current within |i| <= 2 ib")
-
-    law = np.mean(total[used] - 2 * ib) / ideal
-    quiescent = np.interp(0.0, current, total)
-    return [
-        ("law_dc_pct", 100.0 * (law - 1)),
-        ("dc_term_pct", 100.0 * (quiescent / (2 * ib) - 1)),
-    ]
+        raise waves.DataError(f"no input current between {start:g} s and {stop:g} s")
+    return 100.0 * (waves.mean(time, total - 2 * ib, start, stop) / ideal - 1)
 
 
-def tran_figures(table):
+def law_1mhz_pct(table):
     time = table.real("time")
     current = table.real("i")
     total = table.real("isum")
     ib = table.constant("ib")
-    freq = table.constant("freq")
+    period = 1.0 / table.constant("freq")
     tmeas = table.constant("tmeas", positive=False)
 
-    start, stop = waves.whole_periods(time, tmeas, 1.0 / freq, minimum=2)
-    ideal = waves.mean(time, current ** 2, start, stop) / (8 * ib)
-    if ideal <= 0:
-        raise waves.DataError(f"{table.path}: no input current in the window")
-    law = waves.mean(time, total - 2 * ib, start, stop) / ideal
-    return [("law_1mhz_pct", 100.0 * (law - 1))]
+    try:
+        start, stop = waves.whole_periods(time, tmeas, period, minimum=MIN_PERIODS)
+        law = law_pct(time, current, total, ib, start, stop)
+
+        # A window still drifting with the gate restore gives a figure that depends on where it starts.
+        half = round((stop - start) / period) // 2 * period
+        first = law_pct(time, current, total, ib, start, start + half)
+        last = law_pct(time, current, total, ib, stop - half, stop)
+    except waves.DataError as error:
+        raise waves.DataError(f"{table.path}: {error}") from None
+    if abs(last - first) > SETTLED_PCT:
+        raise waves.DataError(f"{table.path}: law moves from {first:.3f} % to {last:.3f} % "
+                              f"across the window, not settled")
+    return law
 
 
 def measure(folder):
-    dc = dc_figures(waves.read(folder / "sq_dc.dat"))
-    tran = tran_figures(waves.read(folder / "sq_tran.dat"))
-    return dc + tran
+    dc = dc_term_pct(waves.read(folder / "sq_dc.dat"))
+    laws = [law_1mhz_pct(waves.read(folder / f"sq_tran_{level}.dat")) for level in LEVELS]
+    return ([("dc_term_pct", dc)]
+            + [("law_1mhz_pct", law) for law in laws]
+            + [("law_1mhz_worst_pct", worst(laws, "law at 1 MHz"))])
 
 
 if __name__ == "__main__":

@@ -143,44 +143,61 @@ def loop_expected(a0, f1, f2):
     return {"pm_deg": margin, "t1mhz": t1mhz, "fc_mhz": fc / 1e6}
 
 
-# SQUARER (sq_dc.dat, sq_tran.dat)
+# SQUARER (sq_dc.dat, sq_tran_lo.dat, sq_tran_mid.dat, sq_tran_hi.dat)
 
-SQUARER_IB = 10e-6
-
-
-def squarer_sum(current, dc, law):
-    ib = SQUARER_IB
-    inner = 2 * ib * (1 + dc) + (1 + law) * current ** 2 / (8 * ib)
-
-    # Beyond 2 ib the law is left, so these points must not enter the figure.
-    edge = 2 * ib * (1 + dc) + (1 + law) * (2 * ib) ** 2 / (8 * ib)
-    outer = edge + 0.3 * (np.abs(current) - 2 * ib)
-    return np.where(np.abs(current) <= 2 * ib, inner, outer)
+SQUARER_IB = {"lo": 1.07e-6, "mid": 3.57e-6, "hi": 10.7e-6}
 
 
-def sq_dc(path, dc, law):
-    current = np.linspace(40e-6, -40e-6, 81)  # swept downwards
+def sq_dc(path, terms):
+    """A sweep of ib whose DC-term error is terms[level] at each level's ib, linear in between."""
+    anchors = np.array(list(SQUARER_IB.values()))
+    # Uneven steps, as a sweep that lands on every level would have.
+    ib = np.unique(np.concatenate([np.linspace(anchors[0], anchors[1], 26),
+                                   np.linspace(anchors[1], anchors[2], 32)]))
+    error = np.interp(ib, anchors, [terms[level] for level in SQUARER_IB])
     write(path, [
-        ("i", current),
-        ("isum", squarer_sum(current, dc, law)),
-        ("ib", SQUARER_IB * np.ones_like(current)),
+        ("ib", ib),
+        ("isum", 2 * ib * (1 + error)),
     ])
 
 
-def sq_tran(path, dc, law, amplitude=15e-6, freq=1e6):
+def sq_tran(path, level, dc, law, freq=1e6, periods=20, tmeas_periods=30.2, drift=0.0):
+    """Isum = 2 ib (1 + dc) + (1 + law) i^2 / (8 ib) from tmeas on, with i a sine of 1.9 ib.
+
+    Before tmeas Isum is far off, so a script that ignores tmeas is caught. drift adds a slow
+    rise of the law, in parts per period, starting at tmeas."""
+    ib = SQUARER_IB[level]
     period = 1 / freq
-    time = uneven_grid(10.3 * period, period / 80)
-    current = amplitude * np.sin(2 * np.pi * freq * time)
-    total = np.where(time < 3 * period, 0.5 * SQUARER_IB, squarer_sum(current, dc, law))
+    tmeas = tmeas_periods * period
+    stop = tmeas + periods * period + 0.45 * period
+    time = uneven_grid(stop, period / 80)
+    current = 1.9 * ib * np.sin(2 * np.pi * freq * time + 0.4)
+    gain = 1 + law + drift * np.maximum(time - tmeas, 0) / period
+    total = np.where(time < tmeas, 0.5 * ib, 2 * ib * (1 + dc) + gain * current ** 2 / (8 * ib))
     constant = np.ones_like(time)
     write(path, [
         ("time", time),
         ("i", current),
         ("isum", total),
-        ("ib", SQUARER_IB * constant),
+        ("ib", ib * constant),
         ("freq", freq * constant),
-        ("tmeas", 3.2 * period * constant),
+        ("tmeas", tmeas * constant),
     ])
+
+
+def sq_law_expected(dc, law):
+    """law_1mhz_pct of sq_tran: the DC-term error counts against the mean of i^2 / (8 ib)."""
+    ideal = 1.9 ** 2 / 2 / 8  # in units of ib
+    return 100 * (law + 2 * dc / ideal)
+
+
+def squarer(folder, terms=None, dcs=None, laws=None):
+    terms = terms or {"lo": 0.004, "mid": 0.002, "hi": -0.003}
+    dcs = dcs or {"lo": 0.004, "mid": 0.002, "hi": -0.003}
+    laws = laws or {"lo": 0.15, "mid": 0.08, "hi": -0.04}
+    sq_dc(Path(folder) / "sq_dc.dat", terms)
+    for level in SQUARER_IB:
+        sq_tran(Path(folder) / f"sq_tran_{level}.dat", level, dcs[level], laws[level])
 
 
 # ONE OF EACH
@@ -194,8 +211,7 @@ def write_all(folder):
     step(folder / "step.dat", tau_up=2e-6, tau_down=5e-6)
     loop(folder / "loop_a.dat", 1000, 1e4, 2e7)
     loop(folder / "loop_b.dat", 1000, 1e4, 8e6)
-    sq_dc(folder / "sq_dc.dat", dc=0.02, law=-0.03)
-    sq_tran(folder / "sq_tran.dat", dc=0.01, law=-0.05)
+    squarer(folder)
 
 
 if __name__ == "__main__":

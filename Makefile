@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+BENCH ?= convert
+CORNER ?= tt
+VRMS ?=
+AT := $(if $(VRMS),--at vrms=$(VRMS))
+
+.PHONY: sim test signoff budget squarer
+
+# one bench at one corner, while designing
+sim:
+	signoff sim signoff/dulrms.toml $(BENCH) --corner $(CORNER) $(AT)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# squarer block bench, outside signoff since no row holds it
+squarer:
+	mkdir -p build/squarer
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/squarer/
+	sed 's#\.\./ip/#$(CURDIR)/ip/#' tb/squarer.sp > build/squarer/squarer.sp
+	cd build/squarer && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$$PWD ngspice -b squarer.sp > squarer.log
+	$(PYTHON) tb/post/squarer.py build/squarer

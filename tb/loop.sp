@@ -1,0 +1,53 @@
+* dulrms conveyor loop gain at the lowest and highest squarer bias
+.include ../ip/dulrms.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 iref=10u
+.options method=gear reltol=1e-4
+
+* BIAS
+* ISET holds the averaged current at its value for 30 mV rms (Iav = irms / 6), and
+* later for 300 mV rms, so the squarer's Ib is 4.5 times that at the operating point.
+.param iav=0.238u
+ISET vdd sum {iav}
+
+* SUPPLY AND REFERENCES
+VSUP vdd 0 {vdd}
+IREF vdd iref {iref}
+VCMS cms 0 {vdd/2}
+RCM cms vcm 1k
+VSIG src 0 {vdd/2}
+RS src in 1k
+
+* DETECTOR WITH THE LOOP CUT AT X
+* VRET holds the pair's drains at X's DC level and takes the returned current.
+XCONV vdd 0 in vcm x drv iref ncas pcas nbias conveyor
+XSQ vdd 0 xs drv ibn ibp sum ncas pcas squarer
+XMIR vdd 0 iavf ibn ibp sum ncas pcas mirrors
+XAVG vdd 0 sum iavf iavo averager
+XROOT vdd 0 iavo out pcas rootmirror
+XSTART vdd 0 iavf nbias startup
+COUT out 0 2p
+VRET xs 0 dc {vdd/2} ac 0
+IINJ 0 x dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* LOWEST BIAS
+ac dec 40 100k 1g
+let ret = i(vret)
+let inj = 1 + 0 * i(vret)
+wrdata loop_lo.dat ret inj
+
+* HIGHEST BIAS
+alterparam iav=2.38u
+reset
+ac dec 40 100k 1g
+let ret = i(vret)
+let inj = 1 + 0 * i(vret)
+wrdata loop_hi.dat ret inj
+.endc
+.end

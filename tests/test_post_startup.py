@@ -1,0 +1,111 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE / "cases"), str(HERE.parent / "tb" / "post")]
+
+import convert  # noqa: E402
+import harness  # noqa: E402
+import supply_cases  # noqa: E402
+import waves  # noqa: E402
+
+END = supply_cases.STARTUP_END
+
+
+@pytest.fixture(scope="module")
+def good(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("startup")
+    supply_cases.startup(folder / "startup.dat", gain=1.12)
+    return folder
+
+
+def copy(good, tmp_path):
+    shutil.copy(good / "startup.dat", tmp_path / "startup.dat")
+    return tmp_path / "startup.dat"
+
+
+# KNOWN ANSWERS
+
+def test_known_answer(good):
+    figures = harness.figures(harness.run("startup", signoff_dir=good))
+    assert [name for name, _ in figures] == ["error_db"]
+    assert figures[0][1] == pytest.approx(20 * math.log10(1.12), abs=2e-4)
+
+
+def test_argument_names_the_folder(good):
+    assert harness.figures(harness.run("startup", good)) == \
+        harness.figures(harness.run("startup", signoff_dir=good))
+
+
+def test_same_figure_as_convert(good):
+    values = dict(harness.figures(harness.run("startup", good)))
+    expected = convert.figures(waves.read(good / "startup.dat"))["error_db"]
+    assert values["error_db"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_gain_below_one(tmp_path):
+    supply_cases.startup(tmp_path / "startup.dat", gain=0.9)
+    values = dict(harness.figures(harness.run("startup", tmp_path)))
+    assert values["error_db"] == pytest.approx(20 * math.log10(0.9), abs=2e-4)
+
+
+def test_early_tmeas_takes_in_the_kick(tmp_path):
+    # From 20 us the window holds the tail of the start-up kick, which lifts the mean about ninefold.
+    supply_cases.startup(tmp_path / "startup.dat", gain=1.0, tmeas=20e-6)
+    values = dict(harness.figures(harness.run("startup", tmp_path)))
+    assert values["error_db"] > 10
+
+
+# FAILURES
+
+def test_too_few_periods_fails(tmp_path):
+    supply_cases.startup(tmp_path / "startup.dat", gain=1.0, tmeas=END - 1.5e-6)
+    result = harness.call("startup", tmp_path)
+    assert harness.failed(result)
+    assert "1 whole periods" in result.stderr
+
+
+def test_negative_output_fails(tmp_path):
+    supply_cases.startup(tmp_path / "startup.dat", gain=-1.0)
+    result = harness.call("startup", tmp_path)
+    assert harness.failed(result)
+    assert "not positive" in result.stderr
+
+
+@pytest.mark.parametrize("tmeas", [-1e-6, END, END + 10e-6])
+def test_tmeas_outside_run_fails(tmp_path, tmeas):
+    supply_cases.startup(tmp_path / "startup.dat", gain=1.0, tmeas=tmeas)
+    result = harness.call("startup", tmp_path)
+    assert harness.failed(result)
+    assert "outside the run" in result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    result = harness.run("startup", tmp_path)
+    assert harness.failed(result)
+    assert "startup.dat: file not found" in result.stderr
+
+
+def test_no_folder_fails():
+    assert harness.failed(harness.run("startup"))
+
+
+@pytest.mark.parametrize("column", ["time", "out", "idd", "vrms", "freq", "tmeas"])
+def test_missing_column_fails(good, tmp_path, column):
+    harness.drop_column(copy(good, tmp_path), column)
+    result = harness.call("startup", tmp_path)
+    assert harness.failed(result)
+    assert f"no column {column}" in result.stderr
+
+
+def test_garbled_line_fails(good, tmp_path):
+    harness.garble(copy(good, tmp_path))
+    result = harness.run("startup", tmp_path)
+    assert harness.failed(result)
+    assert "not a number" in result.stderr
+    with pytest.raises(waves.DataError, match="not a number"):
+        waves.read(tmp_path / "startup.dat")
