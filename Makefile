@@ -18,6 +18,11 @@ test:
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# error-budget decks of doc/error_budget.md, typical libraries only
+budget:
+	cd tb/budget && for deck in mirrors startup resistors squarer conveyor ripple; do \
+	  PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice ngspice -b $$deck.sp | grep -E '^[a-z0-9_]+ = ' || exit 1; done
+
 # squarer block bench, outside signoff since no row holds it
 squarer:
 	mkdir -p build/squarer

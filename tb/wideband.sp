@@ -4,7 +4,9 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 iref=10u vrms=0.1 freq=1meg
-.param tmeas=130u
+.param tstop={vrms < 0.05 ? 150u : 80u}
+.param tmeas={tstop - 20u}
+.param tstep={1 / (200 * freq)}
 .options method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCES
@@ -24,15 +26,15 @@ VPV pv 0 {vrms}
 VPF pf 0 {freq}
 VPT pt 0 {tmeas}
 
+.tran {tstep} {tstop}
+
 .control
 save v(out) i(vsup) v(pv) v(pf) v(pt)
 set wr_singlescale
 set wr_vecnames
 
 * 1 MHZ
-alterparam freq=1meg
-reset
-tran 5n 150u
+run
 let out = v(out)
 let idd = -i(vsup)
 let vrms = v(pv)
@@ -43,7 +45,7 @@ wrdata wide_1.dat out idd vrms freq tmeas
 * 5 MHZ
 alterparam freq=5meg
 reset
-tran 1n 150u
+run
 let out = v(out)
 let idd = -i(vsup)
 let vrms = v(pv)

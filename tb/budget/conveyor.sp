@@ -51,13 +51,15 @@ foreach level 30m 100m 300m
   tran 2n 20u
 
   * CURRENT GAIN
-  * The squarer sees the channel current of its pair, which also charges X.
+  * The squarer squares its pair's channel current, which differs from the current
+  * in Rin by what charges X.
   * Rs + Rin is taken as 21 kOhm, as resistors.sp confirms.
   let pair = @n.xsq.xmns.nsg13_hv_nmos[ids] - @n.xsq.xmps.nsg13_hv_pmos[ids]
   meas tran pair_rms rms pair from=15u to=20u
   meas tran pair_mean avg pair from=15u to=20u
-  meas tran x_rms rms v(x) from=15u to=20u
-  meas tran x_mean avg v(x) from=15u to=20u
+  let swing = v(x) - v(x)[0]
+  meas tran x_rms rms swing from=15u to=20u
+  meas tran x_mean avg swing from=15u to=20u
   meas tran sum_mean avg i(esum) from=15u to=20u
   let out_conveyor = 21e3 * sqrt(pair_rms^2 - pair_mean^2) / vrms[n] - 1
   let residual = sqrt(x_rms^2 - x_mean^2) / vrms[n]

@@ -3,7 +3,7 @@
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=3.3 iref=10u rsource=1k
+.param vdd=3.3 iref=10u
 .options method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCES

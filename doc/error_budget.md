@@ -1,0 +1,72 @@
+# Error budget
+
+The detector's gain is Vout against the source rms. In the ideal loop Iav = irms / 6 with irms = Vrms / (Rs + Rin), and Vout = 6 Iav Rout, so the gain is exactly Rout / (Rs + Rin) = 1. Every error below is a departure from that law, given in percent of the output with its sign. The budget columns are the allocation in the dulrms architecture (section Error budget). Where the architecture gives one figure for a line, we split it over the line's devices by hand. The ngspice columns come from the block decks in tb/budget at tt, 27 C and 3.3 V. The mirror, start-up and ripple decks open the loop at the averager and hold Iav at its ideal value for the level (Vrms / 126 kOhm, which is 0.238, 0.794 and 2.381 uA), with the neighbouring blocks of the real circuit as loads. The squarer and conveyor decks feed Ib = 4.5 times that value from ideal sources.
+
+## Sensitivities
+
+Solving the loop with small errors gives the rules that turn a block figure into an output error. A DC-term error d, taken against 2 Ib, raises the output by 4.5 d. A relative error eb in Ib lowers it by eb / 2, and the trickle lowers it by It / (2 Iav). The squarer's law factor g, the ratio of the mean excess of Isum over its rest value to mean(i^2) / (8 Ib), counts as sqrt(g). The conveyor's current gain, the root mirror and Rout / (Rs + Rin) count one for one. From which currents each mirror device sets, its ratio error e moves the output by:
+
+| Device | Output change |
+|---|---|
+| XMIR.XMPN, XMIR.XMNP | +2 e |
+| XMIR.XMPT | -2.5 e |
+| XMIR.XMNC | -4.5 e |
+| XSQ.XMNS2, XSQ.XMPS2, XSQ.XMPM2 | +2.25 e |
+| XAVG.XMAF | -0.5 e |
+| XAVG.XMAO, XROOT.XMRO | +e |
+
+## Budget at tt
+
+All figures are in percent of the output. "Hand" marks figures that are arithmetic on simulated numbers, not simulations.
+
+| Line and devices | Budget 30 mV | Budget 100 mV | Budget 300 mV | ngspice 30 mV | ngspice 100 mV | ngspice 300 mV | Run |
+|---|---|---|---|---|---|---|---|
+| Square-law deviation (XSQ.XMNS and XSQ.XMPS, with the replicas and XSQ.XMPM1 and XSQ.XMPM2 under signal) | +7 | +2 | -3 | +8.77 | +5.12 | +1.44 | squarer.sp, stiff coupling |
+| Body effect (no loop device has its source off a rail) | ±0.5 | ±0.5 | ±0.5 | 0 | 0 | 0 | netlist, by inspection |
+| Feedback N, XMIR.XMPN | ±0.1 | ±0.1 | ±0.1 | +0.14 | +0.03 | -0.14 | mirrors.sp |
+| Feedback N, XMIR.XMPT | ±0.1 | ±0.1 | ±0.1 | -0.19 | -0.06 | +0.14 | mirrors.sp |
+| Feedback N, XMIR.XMNP | ±0.1 | ±0.1 | ±0.1 | +1.59 | +0.48 | -0.30 | mirrors.sp |
+| Feedback N, XAVG.XMAF | ±0.05 | ±0.05 | ±0.05 | -0.76 | -0.39 | -0.15 | mirrors.sp |
+| Cancellation 2N, XMIR.XMNC | ±0.15 | ±0.15 | ±0.15 | +0.15 | +0.18 | +0.96 | mirrors.sp |
+| DC term, XSQ.XMNS2 | ±0.1 | ±0.1 | ±0.1 | +0.97 | +0.30 | -0.17 | mirrors.sp |
+| DC term, XSQ.XMPS2 | ±0.1 | ±0.1 | ±0.1 | +0.24 | +0.07 | -0.21 | mirrors.sp |
+| DC term, XSQ.XMPM2 | ±0.1 | ±0.1 | ±0.1 | +0.30 | +0.15 | -0.06 | mirrors.sp |
+| Root K, XAVG.XMAO | ±0.1 | ±0.1 | ±0.1 | +1.51 | +0.78 | +0.29 | mirrors.sp |
+| Root K, XROOT.XMRO | ±0.1 | ±0.1 | ±0.1 | +0.07 | +0.01 | -0.08 | mirrors.sp |
+| Mirror ratios, total | ±1.0 | ±1.0 | ±1.0 | +4.03 | +1.56 | +0.28 | mirrors.sp |
+| Resistor ratio (XROOT.XRO1 to XRO21 against Rs and XCONV.XRI1 to XRI20) | ±0.5 | ±0.5 | ±0.5 | 0.00 | 0.00 | 0.00 | resistors.sp |
+| Conveyor (XCONV.XM1 to XM4, XCONV.XCZ and XRZ, divider of XSQ.XCCN and XCCP) | -2 | -0.5 | -0.2 | -8.13 | -4.05 | -2.25 | conveyor.sp |
+| Conveyor from the loop bench's T, hand | | | | -7.6 | not run | -2.2 | loop, then \|T / (1 + T)\| - 1 |
+| Gate restore (XSQ.XRN1, XRN2, XCMN, XRP1, XRP2, XCMP) | ±1.0 | ±0.5 | ±0.3 | -0.04 | +0.07 | +0.10 | squarer.sp, drawn minus stiff |
+| Start-up trickle (XSTART.XMS1 to XMS40, It = 1.41 nA) | -0.4 | -0.1 | 0 | -0.29 | -0.09 | -0.03 | startup.sp |
+| Ripple and averaging (XAVG.XMA, XAVG.XCAV) | ±0.1 | ±0.1 | ±0.1 | +0.03 | 0.00 | 0.00 | ripple.sp |
+| Signed sum of the lines | +4.6 ±3.1 | +1.4 ±2.6 | -3.2 ±2.4 | +4.37 | +2.61 | -0.47 | |
+| Sum of magnitudes | 12.5 | 5.2 | 5.6 | 21.3 | 10.9 | 4.1 | |
+| Lines through the loop equation, hand | | | | +3.66 | +2.37 | -0.53 | |
+| Whole detector | | | | +3.54 | +2.15 | -0.63 | convert, 150 us |
+
+The squarer deck holds X at VCM and feeds Ib from ideal sources, then drives DRV so that the pair's channel current has the level's rms. It runs once with the coupling as drawn and once with the coupling and restore capacitors scaled by 100, so that the gates follow DRV exactly. The stiff run gives the square-law line, and the difference gives the gate-restore line. Body effect enters only through the cascodes, which set the drain voltages that the mirror lines already carry. The conveyor deck drives the real conveyor and squarer through Rs at the Ib of each level and compares the pair's channel current with Vrms / 21 kOhm. The mirror deck reads each ratio at the operating point, and the DC term as the current that SUM returns when it is held at the averager's gate voltage (+0.76, +0.27 and +0.03 % of 2 Ib). The loop bench gives T = 5.64 at -66.6 deg at the 30 mV bias and 18.9 at -65.9 deg at the 300 mV bias. That implies a residual on X of 16.4 % of the input at 30 mV, where conveyor.sp reads 17.3 %. A copy of conveyor.sp at a tenth of the amplitude reads 17.4 % and -8.19 %, so the difference is not a large-signal effect. It has not been traced.
+
+## Reconciliation
+
+This reconciliation was made before the start-up chain went from 20 to 40 series devices, so its whole-detector figures and its sums carry the old trickle line (-0.59, -0.18 and -0.06 %); the README gives the convert figures of the CI run with the 40-device chain. The convert bench at tt (150 us, schematic) gives +0.302, +0.185 and -0.055 dB at 30, 100 and 300 mV, which is +3.54, +2.15 and -0.63 %, with 77.3, 98.7 and 157.8 uA of supply. The lines add to +4.07, +2.52 and -0.50 %, so 0.53, 0.37 and 0.13 % points too high. At 30 mV the lines are large enough that their products matter, and adding them is not the loop's own arithmetic. Put through the loop's equation,
+
+    x^2 (1 + aF + t) (1 + eb) (1 - 9 d (1 + aF + t)) = g
+    Vout / Vrms = (1 + c) (1 + aO) (1 + k) x
+
+they give +3.66, +2.37 and -0.53 %, once the small resistor and ripple lines are multiplied in. Here x is Iav over its ideal value for the current that reaches the squarer, g comes from the squarer line as drawn, c is the conveyor line, d the DC term, eb the mean Ib error, t = It / Iav, and aF, aO and k are the ratio errors of XAVG.XMAF, XAVG.XMAO and XROOT.XMRO. That leaves -0.12, -0.22 and -0.10 % points unassigned. The decks hold Ib at its ideal value, while the loop runs it about 5 % higher at 30 mV. Copies of squarer.sp and conveyor.sp with Ib raised by 4.7 %, and the squarer's current cut to the 0.92 of ideal that the conveyor passes, moved the squarer line by +0.18 and the conveyor line by +0.22 % points. The remainder is therefore of the size of this approximation, and we do not assign it.
+
+The signed totals meet the specification's rows at tt, but only by cancellation. The conveyor line is four and eight times its allocation at 30 and 100 mV, and the square-law line, of the opposite sign, is 1.3 and 2.6 times its own (at 300 mV it is +1.4 % where -3 % was allocated). Both grow as Ib falls, because the pair's inversion level and its gm fall together. The conveyor error is set by the in-phase part of the loop gain (cos 66.6 deg / 5.64 = 7 % at 30 mV) and not by |T| alone, which the allocation assumed. The mirror line is four times its allocation at 30 mV. The diodes XMIR.XMND, XSQ.XMNR and XAVG.XMA run at their own Vgs (near 0.82 V at 30 mV) while XMIR.XMNP and XSQ.XMNS2 sit at 1.28 V and the uncascoded XAVG.XMAF and XAVG.XMAO at 2.45 V. The DC term of +0.76 % of 2 Ib at 30 mV is five times the 0.15 % that the architecture sets for matching alone. The trickle was 2.82 nA with 20 series devices, above the 1 to 2 nA of the architecture; with 40 it is 1.41 nA. The sum of magnitudes is 21.6 % at 30 mV and 11.0 % at 100 mV, against the architecture's 12 % and 5.9 %. The allocation itself already sums to 12.5 % at 30 mV.
+
+## Not yet measured
+
+- Corners. No budget deck has been run beyond tt. Two quick checks were made by swapping the corner library in a copy of a deck. With the earlier 20 series devices the trickle was 2.4 nA at ss, -40 C and 3.0 V, and 3.2 nA at ff, 85 C and 3.6 V (-0.50 and -0.66 % at 30 mV); the 40-device chain has been run at tt, ss and ff at 27 C only (1.41 nA at each), and not at the temperature and supply extremes. The resistor ratio is -0.49 % at res_bcs and +0.41 % at res_wcs, and -0.02 and +0.03 % at -40 C and 85 C. Whether the square-law and conveyor lines still cancel at ss with -40 C and at ff with 85 C is the main open question, since each is near 8 % at 30 mV.
+- Mismatch. The decks use the typical libraries only. The sensitivities above apply to random ratio errors as well, and the DC term's gain of 4.5 makes XMIR.XMNC and the replicas the devices to watch (dulrms architecture, section Mismatch budget).
+- Closed loop. The block decks run with the loop open at the ideal Iav, and ripple.sp drives the averager with an ideal sin^2 current. Interactions through the real loop are only seen in the remainder above.
+- Frequency and supply. Every line is at 1 MHz and 3.3 V. The conveyor line will grow towards 5 MHz.
+
+## Running the decks
+
+Each deck prints its figures as `name = value` lines, named by line, device and level (for example `out_xmir_xmnp_pct_30m`). The six decks take about 75 s together on one core.
+
+    make budget
