@@ -30,8 +30,8 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - DR4
      - A 20 nA start-up trickle costs 3.9 % at 30 mV.
      - serious
-     - A trickle of about 1 nA from 20 series 0.3/10 devices gated by the reference.
-     - startup bench (+0.37 dB at tt, 100 us after the ramp), convert at 30 mV.
+     - A trickle of 1.28 nA at tt from 20 series 0.3/20 devices gated by the reference (tb/budget/startup.sp). A minimum-current clamp in the start-up cell holds Ib near 72 nA at rest (ss_cold) and is off once the loop carries more than about 15 nA, because the trickle alone left the loop idle for 65 us after the supply ramp at ss_cold (design failure note "Slow start from the trickle alone at ss and -40 C").
+     - startup bench at every corner, convert at 30 mV, and the clamp loop's margin in the loop bench.
    * - DR5
      - The pair sits in moderate inversion at 30 mV and reads 7 to 9 % high, while mobility reduction pulls 300 mV low.
      - serious

@@ -12,5 +12,5 @@ XSQ VDD VSS X DRV IBN IBP SUM NCAS PCAS squarer
 XMIR VDD VSS IAVF IBN IBP SUM NCAS PCAS mirrors
 XAVG VDD VSS SUM IAVF IAVO averager
 XROOT VDD VSS IAVO OUT PCAS rootmirror
-XSTART VDD VSS IAVF NBIAS startup
+XSTART VDD VSS IAVF NBIAS IAVF startup
 .ends dulrms

@@ -1,4 +1,4 @@
-* dulrms conveyor loop gain at the lowest and highest squarer bias
+* dulrms conveyor loop gain at the lowest and highest squarer bias, and the start-up clamp loop at rest
 .include ../ip/dulrms.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -27,10 +27,13 @@ XSQ vdd 0 xs drv ibn ibp sum ncas pcas squarer
 XMIR vdd 0 iavf ibn ibp sum ncas pcas mirrors
 XAVG vdd 0 sum iavf iavo averager
 XROOT vdd 0 iavo out pcas rootmirror
-XSTART vdd 0 iavf nbias startup
+XSTART vdd 0 iavf nbias sense startup
 COUT out 0 2p
 VRET xs 0 dc {vdd/2} ac 0
 IINJ 0 x dc 0 ac 1
+
+* START-UP CLAMP CUT AT ITS SENSE GATE
+VK sense iavf dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -49,5 +52,15 @@ ac dec 40 100k 1g
 let ret = i(vret)
 let inj = 1 + 0 * i(vret)
 wrdata loop_hi.dat ret inj
+
+* START-UP CLAMP, NO INPUT
+alterparam iav=0
+reset
+alter @iinj[acmag] = 0
+alter @vk[acmag] = 1
+ac dec 40 10 100meg
+let ret = v(iavf)
+let inj = v(sense)
+wrdata loop_clamp.dat ret inj
 .endc
 .end

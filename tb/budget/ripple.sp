@@ -20,7 +20,7 @@ XSQ vdd 0 x drv ibn ibp sum ncas pcas squarer
 XMIR vdd 0 iavf ibn ibp sum ncas pcas mirrors
 XAVG vdd 0 isq iavf iavo averager
 XROOT vdd 0 iavo out pcas rootmirror
-XSTART vdd 0 iavf nbias startup
+XSTART vdd 0 iavf nbias iavf startup
 IAV 0 isq dc 1u sin(1u 1u {2*freq})
 ESUM sum 0 isq 0 1
 COUT out 0 2p

@@ -19,7 +19,7 @@ A class AB MOS translinear squarer is biased by its own averaged output. The loo
 | mirrors | ip/mirrors.spice | cascoded feedback mirror (Ib = 9/2 Iav) and lagged cancellation mirror (9 Iav) |
 | averager | ip/averager.spice | nmos diode with 20 pF of cmim on its gate |
 | rootmirror | ip/rootmirror.spice | 6:1 pmos mirror into Rout of 21 rppd units |
-| startup | ip/startup.spice | trickle of about 1 nA into the mirrors' input |
+| startup | ip/startup.spice | trickle of about 1.3 nA into the mirrors' input, and a clamp that holds Ib near 70 nA while the loop is at rest |
 | dulrms | ip/dulrms.spice | top level, wiring only |
 
 | Port | Use |

@@ -38,9 +38,9 @@ All figures are in percent of the output. "Hand" marks figures that are arithmet
 | Conveyor (XCONV.XM1 to XM4, XCONV.XCZ and XRZ, divider of XSQ.XCCN and XCCP) | -2 | -0.5 | -0.2 | -8.13 | -4.05 | -2.25 | conveyor.sp |
 | Conveyor from the loop bench's T, hand | | | | -7.6 | not run | -2.2 | loop, then \|T / (1 + T)\| - 1 |
 | Gate restore (XSQ.XRN1, XRN2, XCMN, XRP1, XRP2, XCMP) | ±1.0 | ±0.5 | ±0.3 | -0.04 | +0.07 | +0.10 | squarer.sp, drawn minus stiff |
-| Start-up trickle (XSTART.XMS1 to XMS40, It = 1.41 nA) | -0.4 | -0.1 | 0 | -0.29 | -0.09 | -0.03 | startup.sp |
+| Start-up trickle (XSTART.XMS1 to XMS20, 0.3/20, It = 1.28 nA) | -0.4 | -0.1 | 0 | -0.27 | -0.08 | -0.03 | startup.sp |
 | Ripple and averaging (XAVG.XMA, XAVG.XCAV) | ±0.1 | ±0.1 | ±0.1 | +0.03 | 0.00 | 0.00 | ripple.sp |
-| Signed sum of the lines | +4.6 ±3.1 | +1.4 ±2.6 | -3.2 ±2.4 | +4.37 | +2.61 | -0.47 | |
+| Signed sum of the lines | +4.6 ±3.1 | +1.4 ±2.6 | -3.2 ±2.4 | +4.39 | +2.62 | -0.47 | |
 | Sum of magnitudes | 12.5 | 5.2 | 5.6 | 21.3 | 10.9 | 4.1 | |
 | Lines through the loop equation, hand | | | | +3.66 | +2.37 | -0.53 | |
 | Whole detector | | | | +3.54 | +2.15 | -0.63 | convert, 150 us |
@@ -49,18 +49,18 @@ The squarer deck holds X at VCM and feeds Ib from ideal sources, then drives DRV
 
 ## Reconciliation
 
-This reconciliation was made before the start-up chain went from 20 to 40 series devices, so its whole-detector figures and its sums carry the old trickle line (-0.59, -0.18 and -0.06 %); the README gives the convert figures of the CI run with the 40-device chain. The convert bench at tt (150 us, schematic) gives +0.302, +0.185 and -0.055 dB at 30, 100 and 300 mV, which is +3.54, +2.15 and -0.63 %, with 77.3, 98.7 and 157.8 uA of supply. The lines add to +4.07, +2.52 and -0.50 %, so 0.53, 0.37 and 0.13 % points too high. At 30 mV the lines are large enough that their products matter, and adding them is not the loop's own arithmetic. Put through the loop's equation,
+This reconciliation was made with the first trickle of 2.82 nA and before the minimum-current clamp was added, so its whole-detector figures and its sums carry the old trickle line (-0.59, -0.18 and -0.06 %). The README gives the convert figures of the CI run of the present circuit. The convert bench at tt (150 us, schematic) gives +0.302, +0.185 and -0.055 dB at 30, 100 and 300 mV, which is +3.54, +2.15 and -0.63 %, with 77.3, 98.7 and 157.8 uA of supply. The lines add to +4.07, +2.52 and -0.50 %, so 0.53, 0.37 and 0.13 % points too high. At 30 mV the lines are large enough that their products matter, and adding them is not the loop's own arithmetic. Put through the loop's equation,
 
     x^2 (1 + aF + t) (1 + eb) (1 - 9 d (1 + aF + t)) = g
     Vout / Vrms = (1 + c) (1 + aO) (1 + k) x
 
 they give +3.66, +2.37 and -0.53 %, once the small resistor and ripple lines are multiplied in. Here x is Iav over its ideal value for the current that reaches the squarer, g comes from the squarer line as drawn, c is the conveyor line, d the DC term, eb the mean Ib error, t = It / Iav, and aF, aO and k are the ratio errors of XAVG.XMAF, XAVG.XMAO and XROOT.XMRO. That leaves -0.12, -0.22 and -0.10 % points unassigned. The decks hold Ib at its ideal value, while the loop runs it about 5 % higher at 30 mV. Copies of squarer.sp and conveyor.sp with Ib raised by 4.7 %, and the squarer's current cut to the 0.92 of ideal that the conveyor passes, moved the squarer line by +0.18 and the conveyor line by +0.22 % points. The remainder is therefore of the size of this approximation, and we do not assign it.
 
-The signed totals meet the specification's rows at tt, but only by cancellation. The conveyor line is four and eight times its allocation at 30 and 100 mV, and the square-law line, of the opposite sign, is 1.3 and 2.6 times its own (at 300 mV it is +1.4 % where -3 % was allocated). Both grow as Ib falls, because the pair's inversion level and its gm fall together. The conveyor error is set by the in-phase part of the loop gain (cos 66.6 deg / 5.64 = 7 % at 30 mV) and not by |T| alone, which the allocation assumed. The mirror line is four times its allocation at 30 mV. The diodes XMIR.XMND, XSQ.XMNR and XAVG.XMA run at their own Vgs (near 0.82 V at 30 mV) while XMIR.XMNP and XSQ.XMNS2 sit at 1.28 V and the uncascoded XAVG.XMAF and XAVG.XMAO at 2.45 V. The DC term of +0.76 % of 2 Ib at 30 mV is five times the 0.15 % that the architecture sets for matching alone. The trickle was 2.82 nA with 20 series devices, above the 1 to 2 nA of the architecture; with 40 it is 1.41 nA. The sum of magnitudes is 21.6 % at 30 mV and 11.0 % at 100 mV, against the architecture's 12 % and 5.9 %. The allocation itself already sums to 12.5 % at 30 mV.
+The signed totals meet the specification's rows at tt, but only by cancellation. The conveyor line is four and eight times its allocation at 30 and 100 mV, and the square-law line, of the opposite sign, is 1.3 and 2.6 times its own (at 300 mV it is +1.4 % where -3 % was allocated). Both grow as Ib falls, because the pair's inversion level and its gm fall together. The conveyor error is set by the in-phase part of the loop gain (cos 66.6 deg / 5.64 = 7 % at 30 mV) and not by |T| alone, which the allocation assumed. The mirror line is four times its allocation at 30 mV. The diodes XMIR.XMND, XSQ.XMNR and XAVG.XMA run at their own Vgs (near 0.82 V at 30 mV) while XMIR.XMNP and XSQ.XMNS2 sit at 1.28 V and the uncascoded XAVG.XMAF and XAVG.XMAO at 2.45 V. The DC term of +0.76 % of 2 Ib at 30 mV is five times the 0.15 % that the architecture sets for matching alone. The trickle was 2.82 nA with 20 series 0.3/10 devices, above the 1 to 2 nA of the architecture. It is now 1.28 nA from 20 series 0.3/20 devices. The sum of magnitudes is 21.6 % at 30 mV and 11.0 % at 100 mV, against the architecture's 12 % and 5.9 %. The allocation itself already sums to 12.5 % at 30 mV.
 
 ## Not yet measured
 
-- Corners. No budget deck has been run beyond tt. Two quick checks were made by swapping the corner library in a copy of a deck. With the earlier 20 series devices the trickle was 2.4 nA at ss, -40 C and 3.0 V, and 3.2 nA at ff, 85 C and 3.6 V (-0.50 and -0.66 % at 30 mV); the 40-device chain has been run at tt, ss and ff at 27 C only (1.41 nA at each), and not at the temperature and supply extremes. The resistor ratio is -0.49 % at res_bcs and +0.41 % at res_wcs, and -0.02 and +0.03 % at -40 C and 85 C. Whether the square-law and conveyor lines still cancel at ss with -40 C and at ff with 85 C is the main open question, since each is near 8 % at 30 mV.
+- Corners. No budget deck has been run beyond tt. Two quick checks were made by swapping the corner library in a copy of a deck. The 0.3/20 chain reads 0.93 nA at ss_cold in an operating point of the loop bench, and has not been run at ff_hot. The minimum-current clamp of the start-up cell (XSTART.XMK) carries less than 1e-29 A at each level in a copy of startup.sp at tt, and nothing measurable at ss_cold at the 30 mV bias. The resistor ratio is -0.49 % at res_bcs and +0.41 % at res_wcs, and -0.02 and +0.03 % at -40 C and 85 C. Whether the square-law and conveyor lines still cancel at ss with -40 C and at ff with 85 C is the main open question, since each is near 8 % at 30 mV.
 - Mismatch. The decks use the typical libraries only. The sensitivities above apply to random ratio errors as well, and the DC term's gain of 4.5 makes XMIR.XMNC and the replicas the devices to watch (dulrms architecture, section Mismatch budget).
 - Closed loop. The block decks run with the loop open at the ideal Iav, and ripple.sp drives the averager with an ideal sin^2 current. Interactions through the real loop are only seen in the remainder above.
 - Frequency and supply. Every line is at 1 MHz and 3.3 V. The conveyor line will grow towards 5 MHz.
