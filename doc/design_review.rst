@@ -16,12 +16,12 @@ The plan of the detector was reviewed before design, and a second review of the 
      - Two OTA outputs into megohm gate resistors turn any DC current difference into translinear offset (12 mV at 6 nA, a floor near 9 mV).
      - serious
      - One OTA output (DRV) drives both gates through 1 pF cmim couplings. Each gate is restored to its reference diode through an R-C-R tee that carries no DC current, and DRV has its own 1 MOhm DC path.
-     - floor bench after a supply ramp (0.0002 mV at tt), squarer block bench (tb/squarer.sp), gain_spread (missed, pending).
+     - floor bench after a supply ramp (0.0002 mV at tt, 2.6 mV at ff_hot, met), squarer block bench (tb/squarer.sp), gain_spread (missed, pending).
    * - DR2
      - The gate restore delays the pair's DC term while the cancellation follows Iav at once, so settling from 30 to 300 mV takes 35 to 100 us.
      - serious
      - The cancellation mirror's gate is lagged through 1 MOhm and 5.4 pF, close to the restore tee's time constant.
-     - step bench: settle_up 16 us, settle_down 74 us at tt. startup bench.
+     - step bench at every corner: settle_up 15.4 us at tt and 16.7 us at ss_cold, settle_down 72 us at tt and 80 us at ss_cold (met). startup bench.
    * - DR3
      - With N = 4 the square-law range of 2.83 barely covers a crest factor of 2.8.
      - serious
@@ -36,22 +36,22 @@ The plan of the detector was reviewed before design, and a second review of the 
      - The pair sits in moderate inversion at 30 mV and reads 7 to 9 % high, while mobility reduction pulls 300 mV low.
      - serious
      - The error budget has signed columns at 30, 100 and 300 mV, and the conveyor's level-dependent loss is set against the square-law excess.
-     - convert at three levels (+0.43, +0.28, +0.05 dB at tt), error budget with its ngspice column.
+     - convert at three levels at every corner (+0.34, +0.16 and -0.08 dB at tt, met), error budget with its ngspice column.
    * - DR6
      - The conveyor loop gain at 1 MHz and 30 mV was short of the budget.
      - minor
-     - OTA with a 50 uA tail and a 1.2 pF integrating capacitor at DRV. Loop gain at 1 MHz is 5.6 at the 30 mV bias.
+     - OTA with a 50 uA tail and a 1.2 pF integrating capacitor at DRV. Loop gain at 1 MHz is 5.6 at the 30 mV bias at tt.
      - loop bench at every corner (pm_deg and t1mhz).
    * - DR7
      - The wideband goal at 30 mV needs more OTA gm than the phase margin allows.
      - minor
      - None now. The stretch row is printed.
-     - wideband bench (flatness -0.18 dB at 100 mV, tt).
+     - wideband bench (-0.19 dB at 100 mV and -1.25 dB at 30 mV at tt; the 30 mV case is missed and listed as wideband-30m).
    * - DR8
      - CI time adds up to about 27 minutes if runs are sized in microseconds.
      - minor
      - Runs are sized by their settling need (80 us, 150 us at 30 mV, 280 us for the step).
-     - CI wall time, recorded in the README.
+     - CI wall time, recorded in the README with each bench's run time and accepted time points (7 min 46 s on 8 cores).
    * - DR9
      - A p-input OTA pair at VCM has 0.17 V of headroom at ss_cold.
      - minor
@@ -65,10 +65,10 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - C2
      - Long matched devices add channel delay that the loop budget left out, so the margin at the 300 mV bias falls below 45 degrees.
      - serious
-     - Held for the plan. The loop bench now includes the pair's own delay, and a 5 kOhm zero in series with the DRV capacitor restores the margin (59 degrees at the 300 mV bias, tt). The pair is still smaller than the mismatch budget asks, so the trade is open.
+     - Held for the plan. The loop bench now includes the pair's own delay, and a 5 kOhm zero in series with the DRV capacitor restores the margin (59.6 degrees at the 300 mV bias at tt, 54.9 at ss_cold). The pair is still smaller than the mismatch budget asks, so the trade is open.
      - loop bench at every corner, gain_spread (pending).
    * - C3
      - One NCAS and one PCAS line cannot hold both the replicas at X's drain voltage and the mirrors' cascodes at ss_cold.
      - serious
-     - Shared lines kept for now. At tt the n replica's drain sits at 1.40 V and the p replica's at 1.37 V against X at 1.65 V, and the conversion at ss_cold is within 0.46 dB on sines. The crest-factor headroom of the replicas is not yet shown.
+     - Shared lines kept for now. At tt the n replica's drain sits at 1.40 V and the p replica's at 1.37 V against X at 1.65 V, and the conversion at ss_cold is within 0.40 dB on sines. The crest-factor headroom of the replicas is not yet shown.
      - Pending (cascode-lines), with the crest-factor run.

@@ -19,7 +19,7 @@ A class AB MOS translinear squarer is biased by its own averaged output. The loo
 | mirrors | ip/mirrors.spice | cascoded feedback mirror (Ib = 9/2 Iav) and lagged cancellation mirror (9 Iav) |
 | averager | ip/averager.spice | nmos diode with 20 pF of cmim on its gate |
 | rootmirror | ip/rootmirror.spice | 6:1 pmos mirror into Rout of 21 rppd units |
-| startup | ip/startup.spice | trickle of about 1.3 nA into the mirrors' input, and a clamp that holds Ib near 70 nA while the loop is at rest |
+| startup | ip/startup.spice | trickle of about 1.3 nA into the mirrors' input, and a clamp that holds Ib near 70 nA (ss_cold) while the loop is at rest |
 | dulrms | ip/dulrms.spice | top level, wiring only |
 
 | Port | Use |
@@ -32,23 +32,39 @@ A class AB MOS translinear squarer is biased by its own averaged output. The loo
 
 ## Results
 
-Every figure below comes from ngspice on the transistor-level schematics (no layout is drawn yet), with 1 MHz sines through 1 kOhm, at the typical corner (tt, 3.3 V, 27 C), as printed by `signoff sim signoff/dulrms.toml BENCH --corner tt` on the netlist ip/dulrms.spice.
+Every figure below comes from ngspice on the transistor-level schematics (no layout is drawn yet), from one run of .ci/run on a clean clone, which runs `signoff run signoff/dulrms.toml` with the blocks of ip/ wired by ip/dulrms.spice. Inputs are sines through 1 kOhm. The typical corner is tt, 3.3 V, 27 C; ss_cold is ss, 3.0 V, -40 C; ff_hot is ff, 3.6 V, 85 C.
 
-| Figure | Value | Limit | Run |
+| Figure | tt | Worst corner | Limit | Bench |
+|---|---|---|---|---|
+| Conversion error at 30 mV rms, 1 MHz | +0.34 dB | +0.40 dB (ss_cold) | within 1 dB | convert, vrms=0.03 |
+| Conversion error at 100 mV rms, 1 MHz | +0.16 dB | +0.19 dB (ss_cold) | within 0.5 dB at tt | convert, vrms=0.1 |
+| Conversion error at 300 mV rms, 1 MHz | -0.08 dB | -0.16 dB (ff_hot) | within 1 dB | convert, vrms=0.3 |
+| Supply current at 300 mV rms | 157 uA | | at most 240 uA at tt | convert, vrms=0.3 |
+| Ripple at 500 kHz, 100 mV rms | 6.6 % | 7.8 % (ss_cold) | at most 10 % | convert, freq=5e5 |
+| Output with the input at VCM, 100 us after power-up | 0.0002 mV | 2.6 mV (ff_hot) | at most 3 mV | floor |
+| Settling, 30 to 300 mV rms | 15.4 us | 16.7 us (ss_cold) | at most 25 us | step |
+| Settling, 300 to 30 mV rms | 72 us | 80 us (ss_cold) | goal 100 us | step |
+| Phase margin, conveyor at the 30 and 300 mV bias | 78.7 and 59.6 deg | 54.9 deg (ss_cold, 300 mV bias) | at least 45 deg | loop |
+| Phase margin, start-up clamp at rest | 83.9 deg | 83.0 deg (ff_hot) | at least 45 deg | loop |
+| Error 100 us after the supply ramp, 30 mV rms | +0.18 dB | +0.22 dB (ss_cold) | within 1 dB | startup |
+| Error at 5 MHz less the error at 1 MHz, 30 mV rms | -1.25 dB | -1.50 dB (ff_hot) | stretch, within 0.5 dB, missed | wideband |
+| Error at 5 MHz less the error at 1 MHz, 100 and 300 mV rms | -0.19 dB | -0.23 dB (ff_hot) | stretch, within 0.5 dB | wideband |
+| Gain spread at 100 mV rms, sigma/mean of 30 samples | 0.035 | not run | at most 0.0133, missed | convert, mismatch |
+
+The open items are in signoff/pending, which CI prints. The gain spread is missed because the matched devices are still far smaller than the mismatch budget asks. The floor at ff_hot is the tail of a slow transient after power-up, while the restored gates and the lagged cancellation settle. In a 400 us copy of the bench it reads 0.80 mV at 200 us and 0.65 mV at 400 us.
+
+### CI time
+
+The run took 7 min 46 s of wall time on 8 cores, of which the spec check took 444 s. Runs are sized in accepted time points, set by each bench's step and stop time.
+
+| Bench | Runs | Accepted time points, largest run | Run time, all runs |
 |---|---|---|---|
-| Conversion error at 30 mV rms | +0.43 dB | within 1 dB | convert, vrms=0.03 |
-| Conversion error at 100 mV rms | +0.21 dB | within 0.5 dB | convert, vrms=0.1 |
-| Conversion error at 300 mV rms | +0.05 dB | within 1 dB | convert, vrms=0.3 |
-| Supply current at 300 mV rms | 158 uA | at most 240 uA | convert, vrms=0.3 |
-| Ripple at 500 kHz, 100 mV rms | 6.6 % | at most 10 % | convert, freq=5e5 |
-| Output with the input at VCM | 0.0002 mV | at most 3 mV | floor |
-| Settling, 30 to 300 mV rms | 16 us | at most 25 us | step |
-| Settling, 300 to 30 mV rms | 74 us | goal 100 us | step |
-| Phase margin, 30 and 300 mV bias | 78 and 59 deg | at least 45 deg | loop |
-| Error 100 us after the supply ramp, 30 mV rms | +0.37 dB | within 1 dB | startup |
-| Gain spread, sigma/mean of 30 samples | 0.038 | at most 0.0133 | convert, mismatch, missed |
-
-The corners and the open items are in signoff/pending, which CI prints. The gain spread is missed because the matched devices are still far smaller than the mismatch budget asks.
+| convert (with 30 mismatch samples) | 42 | 30008 | 856 s |
+| wideband | 9 | 150008 | 1576 s |
+| step | 3 | 56034 | 201 s |
+| startup | 3 | 22038 | 77 s |
+| floor | 3 | 12015 | 32 s |
+| loop (AC) | 3 | 281 frequencies | 3 s |
 
 ## Use
 

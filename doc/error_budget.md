@@ -44,12 +44,13 @@ All figures are in percent of the output. "Hand" marks figures that are arithmet
 | Sum of magnitudes | 12.5 | 5.2 | 5.6 | 21.3 | 10.9 | 4.1 | |
 | Lines through the loop equation, hand | | | | +3.66 | +2.37 | -0.53 | |
 | Whole detector | | | | +3.54 | +2.15 | -0.63 | convert, 150 us |
+| Whole detector, present circuit | | | | +4.00 | +1.84 | -0.97 | convert in the CI run of signoff run, tt |
 
 The squarer deck holds X at VCM and feeds Ib from ideal sources, then drives DRV so that the pair's channel current has the level's rms. It runs once with the coupling as drawn and once with the coupling and restore capacitors scaled by 100, so that the gates follow DRV exactly. The stiff run gives the square-law line, and the difference gives the gate-restore line. Body effect enters only through the cascodes, which set the drain voltages that the mirror lines already carry. The conveyor deck drives the real conveyor and squarer through Rs at the Ib of each level and compares the pair's channel current with Vrms / 21 kOhm. The mirror deck reads each ratio at the operating point, and the DC term as the current that SUM returns when it is held at the averager's gate voltage (+0.76, +0.27 and +0.03 % of 2 Ib). The loop bench gives T = 5.64 at -66.6 deg at the 30 mV bias and 18.9 at -65.9 deg at the 300 mV bias. That implies a residual on X of 16.4 % of the input at 30 mV, where conveyor.sp reads 17.3 %. A copy of conveyor.sp at a tenth of the amplitude reads 17.4 % and -8.19 %, so the difference is not a large-signal effect. It has not been traced.
 
 ## Reconciliation
 
-This reconciliation was made with the first trickle of 2.82 nA and before the minimum-current clamp was added, so its whole-detector figures and its sums carry the old trickle line (-0.59, -0.18 and -0.06 %). The README gives the convert figures of the CI run of the present circuit. The convert bench at tt (150 us, schematic) gives +0.302, +0.185 and -0.055 dB at 30, 100 and 300 mV, which is +3.54, +2.15 and -0.63 %, with 77.3, 98.7 and 157.8 uA of supply. The lines add to +4.07, +2.52 and -0.50 %, so 0.53, 0.37 and 0.13 % points too high. At 30 mV the lines are large enough that their products matter, and adding them is not the loop's own arithmetic. Put through the loop's equation,
+This reconciliation was made with the first trickle of 2.82 nA and before the minimum-current clamp was added, so its whole-detector figures and its sums carry the old trickle line (-0.59, -0.18 and -0.06 %). The last line of the table gives the convert figures of the CI run of the present circuit; the block lines other than the trickle were not rerun after the start-up change. The convert bench at tt (150 us, schematic) gives +0.302, +0.185 and -0.055 dB at 30, 100 and 300 mV, which is +3.54, +2.15 and -0.63 %, with 77.3, 98.7 and 157.8 uA of supply. The lines add to +4.07, +2.52 and -0.50 %, so 0.53, 0.37 and 0.13 % points too high. At 30 mV the lines are large enough that their products matter, and adding them is not the loop's own arithmetic. Put through the loop's equation,
 
     x^2 (1 + aF + t) (1 + eb) (1 - 9 d (1 + aF + t)) = g
     Vout / Vrms = (1 + c) (1 + aO) (1 + k) x
