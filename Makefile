@@ -6,7 +6,7 @@ CORNER ?= tt
 VRMS ?=
 AT := $(if $(VRMS),--at vrms=$(VRMS))
 
-.PHONY: sim test signoff budget squarer
+.PHONY: sim test signoff budget squarer layout rules mismatch
 
 # one bench at one corner, while designing
 sim:
@@ -30,3 +30,16 @@ squarer:
 	sed 's#\.\./ip/#$(CURDIR)/ip/#' tb/squarer.sp > build/squarer/squarer.sp
 	cd build/squarer && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$$PWD ngspice -b squarer.sp > squarer.log
 	$(PYTHON) tb/post/squarer.py build/squarer
+
+# core layout, drawn from the kit's PCells by its script
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/gds/core.gds -r layout/core.py
+
+# the kit's LU.b and wide-metal spacing rules, measured by our own script
+rules:
+	$(PYTHON) layout/rules.py build/gds/core.gds
+
+# mismatch breakdown by device group, 30 samples each at tt (long)
+mismatch:
+	$(PYTHON) tb/budget/mismatch.py 4

@@ -38,10 +38,10 @@ XMB7 PCAS PCAS VSS VSS sg13_hv_nmos w=4u l=10u        ; one Vgs, near 0.97 V, ho
 * OTA
 * An n-input pair is used because a p pair at VCM has no headroom at ss and -40 C.
 XMT TAIL IREF VSS VSS sg13_hv_nmos w=50u l=2u ng=5    ; 50 uA tail
-XM1 OA X TAIL VSS sg13_hv_nmos w=40u l=2u ng=4        ; gm near 260 uS, 0.2 pF on X
-XM2 DRV VCM TAIL VSS sg13_hv_nmos w=40u l=2u ng=4
-XM3 OA OA VDD VDD sg13_hv_pmos w=12u l=2u ng=2        ; short, so the mirror pole stays far above 25 MHz
-XM4 DRV OA VDD VDD sg13_hv_pmos w=12u l=2u ng=2
+XM1 OA X TAIL VSS sg13_hv_nmos w=40u l=0.5u ng=4      ; gm near 480 uS into the coupled gates, short for a light X node
+XM2 DRV VCM TAIL VSS sg13_hv_nmos w=40u l=0.5u ng=4
+XM3 OA OA VDD VDD sg13_hv_pmos w=24u l=2u ng=4        ; short, so the mirror pole stays far above 25 MHz
+XM4 DRV OA VDD VDD sg13_hv_pmos w=24u l=2u ng=4
 
 * COMPENSATION
 * Cz makes DRV an integrator at 1 MHz. Rz flattens it again near 20 MHz, because the

@@ -2,10 +2,17 @@
 .subckt rootmirror VDD VSS IAVO OUT PCAS
 
 * MIRROR
-* 7 equal units, 1 in and 6 out
-XMRD IAVO IAVO VDD VDD sg13_hv_pmos w=4u l=10u
-XMRO ROC IAVO VDD VDD sg13_hv_pmos w=24u l=10u ng=6
+* 7 equal units of two series 4/10 devices, 1 in and 6 out
+XMRDA IAVO IAVO RDA VDD sg13_hv_pmos w=4u l=10u
+XMRDB RDA IAVO VDD VDD sg13_hv_pmos w=4u l=10u
+XMROA ROC IAVO ROA VDD sg13_hv_pmos w=24u l=10u ng=6
+XMROB ROA IAVO VDD VDD sg13_hv_pmos w=24u l=10u ng=6
 XMROC OUT PCAS ROC VDD sg13_hv_pmos w=10u l=1u
+
+* OUTPUT FILTER
+* Puts a second pole, near 2 us at 100 mV rms, after the loop. It takes the 500 kHz
+* fundamental that the sum mirror lets through without slowing the loop itself.
+XCRF VDD IAVO cap_cmim w=57.7u l=57.7u                ; 5 pF
 
 * OUTPUT RESISTOR
 * 21 units of 1 kOhm with K = 6 set Vout = Vrms

@@ -1,44 +1,75 @@
-* class AB translinear squarer, pair on the rails
-.subckt squarer VDD VSS X DRV IBN IBP SUM NCAS PCAS
+* class AB translinear squarer, pair on the rails, rest-replica cancellation
+.subckt squarer VDD VSS X DRV IBN IBP SUM PREST NCAS PCAS
 
 * REFERENCE DIODES
-* n and p current factors matched, so the law is symmetric
+* same size as the pair, so the pair rests at exactly Ib
 XMNR IBN IBN VSS VSS sg13_hv_nmos w=4u l=10u
-XMPR IBP IBP VDD VDD sg13_hv_pmos w=10u l=5u
+XMPR IBP IBP VDD VDD sg13_hv_pmos w=20u l=10u ng=2      ; W/L 2 against the n side's 0.4 matches the current factors
 
 * SIGNAL PAIR
 XMNS X GN VSS VSS sg13_hv_nmos w=4u l=10u
-XMPS X GP VDD VDD sg13_hv_pmos w=10u l=5u
+XMPS X GP VDD VDD sg13_hv_pmos w=20u l=10u ng=2
 
 * GATE COUPLING
-* matched to the gate loads so both dividers give the same ratio
-XCCN DRV GN cap_cmim w=25.8u l=25.8u
-XCCP DRV GP cap_cmim w=25.8u l=25.8u
+* about 2.5 times each gate node's own load, so both dividers give near 0.7
+XCCN DRV GN cap_cmim w=73u l=73u                        ; 8.0 pF
+XCCP DRV GP cap_cmim w=54.8u l=54.8u                    ; 4.5 pF
 
-* GATE RESTORE
-* R-C-R tee: the signal current of R2 ends in CM, not in the diode
-XRN1 IBN MN VSS rppd w=0.5u l=1970u
-XCMN MN VSS cap_cmim w=57.7u l=57.7u
-XRN2 MN GN VSS rppd w=0.5u l=1970u
-XRP1 IBP MP VSS rppd w=0.5u l=1970u
-XCMP VDD MP cap_cmim w=57.7u l=57.7u
-XRP2 MP GP VSS rppd w=0.5u l=1970u
+* SIGNAL GATE RESTORE
+* R-C-R tee, so the signal current of the second resistor ends in the middle capacitor
+XRN1 IBN MN VSS rppd w=0.5u l=985u                      ; 500 kOhm
+XCMN MN VSS cap_cmim w=44.7u l=44.7u                    ; 3 pF
+XRN2 MN GN VSS rppd w=0.5u l=985u
+XRP1 IBP MP VSS rppd w=0.5u l=985u
+XCMP VDD MP cap_cmim w=44.7u l=44.7u
+XRP2 MP GP VSS rppd w=0.5u l=985u
 
-* REPLICAS
-* cascodes hold the replica drains near the reference diodes' own Vds
-XMNS2 RN GN VSS VSS sg13_hv_nmos w=4u l=10u
-XMNC SN NCAS RN VSS sg13_hv_nmos w=10u l=1u
-XMPS2 RP GP VDD VDD sg13_hv_pmos w=10u l=5u
-XMPC SUM PCAS RP VDD sg13_hv_pmos w=10u l=1u
+* REST GATES
+* Each is a copy of its signal gate node: the same tee, and a capacitor equal to the
+* coupling capacitor plus the signal device's gate, so the DC term and its cancellation lag together.
+* Their capacitors return to DRVL, a copy of DRV low-passed near 5 us, so that DRV's slow drift
+* after power-up moves both gates alike while the 1 MHz signal stays off the rest gates.
+XRLP DRV DRVL VSS rppd w=0.5u l=1970u                   ; 1 MOhm
+XCLP DRVL VSS cap_cmim w=44.7u l=44.7u                  ; 3 pF
+XRN3 IBN MN3 VSS rppd w=0.5u l=985u
+XCMN3 MN3 VSS cap_cmim w=44.7u l=44.7u
+XRN4 MN3 GN3 VSS rppd w=0.5u l=985u
+XCGN3 GN3 DRVL cap_cmim w=73.6u l=73.6u                  ; 8.0 pF plus MNS's gate
+XRP3 IBP MP3 VSS rppd w=0.5u l=985u
+XCMP3 VDD MP3 cap_cmim w=44.7u l=44.7u
+XRP4 MP3 GP3 VSS rppd w=0.5u l=985u
+XCGP3 DRVL GP3 cap_cmim w=58.4u l=58.4u                  ; 4.5 pF plus MPS's gate
+
+* N REPLICA AND REST REPLICA
+* Five series units make W/L 0.4 over 1000 um2. The kit draws near 0.3 % of current mismatch for
+* each at 490 um2 and the 100 mV bias, twice the A_Vt estimate, so the area was doubled.
+XMNS2A RN2 GN N2A VSS sg13_hv_nmos w=20u l=10u ng=2
+XMNS2B N2A GN N2B VSS sg13_hv_nmos w=20u l=10u ng=2
+XMNS2C N2B GN N2C VSS sg13_hv_nmos w=20u l=10u ng=2
+XMNS2D N2C GN N2D VSS sg13_hv_nmos w=20u l=10u ng=2
+XMNS2E N2D GN VSS VSS sg13_hv_nmos w=20u l=10u ng=2
+XMNS3A RN3 GN3 N3A VSS sg13_hv_nmos w=20u l=10u ng=2
+XMNS3B N3A GN3 N3B VSS sg13_hv_nmos w=20u l=10u ng=2
+XMNS3C N3B GN3 N3C VSS sg13_hv_nmos w=20u l=10u ng=2
+XMNS3D N3C GN3 N3D VSS sg13_hv_nmos w=20u l=10u ng=2
+XMNS3E N3D GN3 VSS VSS sg13_hv_nmos w=20u l=10u ng=2
+XMNC2 SN NCAS RN2 VSS sg13_hv_nmos w=10u l=1u
+XMNC3 SUM NCAS RN3 VSS sg13_hv_nmos w=10u l=1u
+
+* P REPLICA AND REST REPLICA
+* two series units, W/L 2 over 392 um2
+XMPS2A RP2 GP P2A VDD sg13_hv_pmos w=28u l=7u ng=4
+XMPS2B P2A GP VDD VDD sg13_hv_pmos w=28u l=7u ng=4
+XMPS3A RP3 GP3 P3A VDD sg13_hv_pmos w=28u l=7u ng=4
+XMPS3B P3A GP3 VDD VDD sg13_hv_pmos w=28u l=7u ng=4
+XMPC2 SUM PCAS RP2 VDD sg13_hv_pmos w=20u l=1u ng=2
+XMPC3 PREST PCAS RP3 VDD sg13_hv_pmos w=20u l=1u ng=2
 
 * SUM MIRROR
-* sized for the n replica's crest current, 3.7 Ib at 300 mV rms
-XMPM1 SN SN VDD VDD sg13_hv_pmos w=20u l=5u ng=2
-XMPM2 SMC SN VDD VDD sg13_hv_pmos w=20u l=5u ng=2
-XMPMC SUM PCAS SMC VDD sg13_hv_pmos w=10u l=1u
+* Carries the n replica's fundamental, which cancels the p replica's in SUM. The pole stays
+* near 1.5 MHz at the 100 mV bias; the root mirror's filter takes what leaks at 500 kHz.
+XMPM1 SN SN VDD VDD sg13_hv_pmos w=40u l=10u ng=4
+XMPM2 SMC SN VDD VDD sg13_hv_pmos w=40u l=10u ng=4
+XMPMC SUM PCAS SMC VDD sg13_hv_pmos w=20u l=1u ng=2
 
-* WIRE LOADS
-CWX X VSS 20f
-CWD DRV VSS 20f
-CWS SUM VSS 20f
 .ends squarer

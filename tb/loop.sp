@@ -23,9 +23,8 @@ RS src in 1k
 * DETECTOR WITH THE LOOP CUT AT X
 * VRET holds the pair's drains at X's DC level and takes the returned current.
 XCONV vdd 0 in vcm x drv iref ncas pcas nbias conveyor
-XSQ vdd 0 xs drv ibn ibp sum ncas pcas squarer
-XMIR vdd 0 iavf ibn ibp sum ncas pcas mirrors
-XAVG vdd 0 sum iavf iavo averager
+XCORE vdd 0 xs drv iavf sum ncas pcas core
+XAVG vdd 0 sum iavf iavo ncas averager
 XROOT vdd 0 iavo out pcas rootmirror
 XSTART vdd 0 iavf nbias sense startup
 COUT out 0 2p

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 HERE = Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE / "cases"), str(HERE.parent / "tb" / "post")]
+sys.path[:0] = [str(HERE), str(HERE / "cases"), str(HERE.parent / "tb" / "post")]
 
 import harness  # noqa: E402
 import make_cases  # noqa: E402

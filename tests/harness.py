@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "tb" / "post"
 LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 

@@ -73,7 +73,7 @@ The project needs the ihp-sg13g2 PDK under $PDK_ROOT, ngspice, Python 3 with num
     make sim BENCH=convert CORNER=tt VRMS=0.1    # one conversion at typical
     make test                                    # the measurement scripts' tests
 
-`make signoff` runs every configuration in signoff/, and .ci/run does what CI does: it installs the Python packages, runs `make test`, runs `signoff run` on each configuration and prints signoff/pending.
+`make signoff` runs every configuration in signoff/, and .ci/run does what CI does. It installs the Python packages into a virtual environment under build/venv, since Debian's own Python refuses pip, and puts that environment first on PATH. It then runs `make test`, runs `signoff run` on each configuration and prints signoff/pending. Where the system Python lacks the packages, run the tests as `PYTHON=build/venv/bin/python make test`.
 
 ## Layout of the repository
 
