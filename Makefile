@@ -6,7 +6,7 @@ CORNER ?= tt
 VRMS ?=
 AT := $(if $(VRMS),--at vrms=$(VRMS))
 
-.PHONY: sim test signoff budget squarer layout rules mismatch
+.PHONY: sim test signoff budget squarer layout rules mismatch core-mismatch
 
 # one bench at one corner, while designing
 sim:
@@ -43,3 +43,7 @@ rules:
 # mismatch breakdown by device group, 30 samples each at tt (long)
 mismatch:
 	$(PYTHON) tb/budget/mismatch.py 4
+
+# DC-term spread of the extracted core by device group, 40 seeds each at tt
+core-mismatch: layout
+	$(PYTHON) tb/budget/core_mismatch.py 2

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs on the transistor-level schematics unless stated otherwise, and "pending" means the row is listed in signoff/pending.
+The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,73 @@ The plan of the detector was reviewed before design, and a second review of the 
      - serious
      - Shared lines kept for now. At tt the n replica's drain sits at 1.40 V and the p replica's at 1.37 V against X at 1.65 V, and the conversion at ss_cold is within 0.40 dB on sines. The crest-factor headroom of the replicas is not yet shown.
      - Pending (cascode-lines), with the crest-factor run.
+   * - R1
+     - The first cut's gain spread is 3.5 % sigma/mean against 1.33 %, led by the 9 Iav cancellation chain and the small replica against reference pairs.
+     - serious
+     - Rest-replica cancellation with long replicas (n 1000 um2, p 392 um2), a long DC-only cancellation mirror (720 um2), the 9 Iav chain removed. The n replica pair alone read 0.93 % at 490 um2, so its area was doubled (design failure note "Gain spread led by the n replicas").
+     - gain_spread in CI (30 samples at tt, extracted core), the per-group runs of tb/budget/core_mismatch.py, and the table in doc/error_budget.md.
+   * - R2
+     - floor at ff_hot with 30 mismatch samples reads 1.5 to 6.1 mV, with a slow decay after power-up.
+     - serious
+     - Rest gates that copy the signal gates, with their capacitors returned to a low-passed DRV (DRVL). Without DRVL the floor read 26.8 mV at tt (design failure note "Floor of 27 mV after the rest replicas went in").
+     - floor at every corner and floor_mismatch (30 samples at ff_hot, every sample at most 3 mV) in CI.
+   * - R3
+     - floor at ff, 3.6 V, 85 C with wcs passives reads 4.37 mV without mismatch.
+     - serious
+     - As R2.
+     - The crossing run recorded in doc/crossings.md (ff_hot_wcs).
+   * - R4
+     - 100 mV rms with the input's DC 20 mV off VCM reads 1.04 dB low, because DRV has no defined DC level.
+     - moderate
+     - DRV's DC path (1 MOhm to OA) stays, and the input pair is 40/0.5. Sensing X through a capacitor removed the shift but slowed the start-up (design failure note "Floor of 27 mV after the rest replicas went in"), so it was not kept.
+     - input_offset (VCM -10 and +10 mV, within 0.25 dB of the centred error) at every corner in CI. The runs at 20 mV are recorded in the README.
+   * - R5
+     - Ripple at 500 kHz and 300 mV rms reads 14.4 % at ff, 3.6 V, -40 C.
+     - moderate
+     - The root mirror's output filter (5 pF on its diode).
+     - convert at 300 mV at 500 kHz, recorded in the README.
+   * - R6
+     - pip install stops with externally-managed-environment where Debian's Python is first on PATH.
+     - minor
+     - .ci/run installs into a virtual environment under build/venv and puts it first on PATH.
+     - .ci/run on a clean clone with an empty HOME.
+   * - R7
+     - tests/cases/ holds harness.py, which is test code.
+     - minor
+     - Moved to tests/harness.py. tests/cases/ holds the case generators only.
+     - make test.
+   * - RV1
+     - Identical tees do not make identical lags when the gate nodes differ (6.9 pF against 1.6 pF), and the supply ramp kicks GN only.
+     - serious
+     - Each rest gate carries a cmim equal to the coupling capacitor plus the signal device's gate (XCGN3, XCGP3), returned to DRVL.
+     - step (both directions), startup and floor at every corner in CI.
+   * - RV2
+     - A slow sum mirror lets the n replica's 500 kHz fundamental into the averager, 18 to 27 % of ripple.
+     - serious
+     - The sum mirror (40/10, ng=4, 400 um2 a device) is sized for matching and its pole sits near 1.5 MHz at the 100 mV bias. An output filter on the root mirror's diode, outside the loop, takes the fundamental that leaks through.
+     - ripple at every corner in CI.
+   * - A1
+     - The OTA's DC gain is only set by its output resistance and the 1 MOhm DC path, and the 40/0.5 input pair has 1.6 mV of threshold spread a device, so 3 sigma of offset may move DRV by 0.7 to 1 V, against little headroom at a crest factor of 2.8.
+     - moderate
+     - None yet. The crest-factor row is met without mismatch at every corner.
+     - crest_factor in CI (no mismatch). A crest-factor run with mismatch at ss_cold is not made (pending, crest-mismatch).
+   * - A2
+     - The comment on Rz and Cz no longer held: with the coupled gate load Rz gives only 5 to 7 deg.
+     - minor
+     - Comment corrected. The margin is set by the OTA's 50 uA tail.
+     - loop at every corner in CI.
+   * - A3
+     - DRVL's pole is set by the rest gates' capacitors too, between 6 and 19 us, and lags power-up edges.
+     - minor
+     - Comment corrected, and XRLP cut from 1 MOhm to 330 kOhm, which also brought the start-up forward.
+     - startup and floor at every corner in CI.
+   * - A4
+     - The n restore tee with 11 pF on GN has a slow mode near 12 us, above the architecture's 8 us.
+     - minor
+     - None. settle_up and settle_down are met at every corner.
+     - step at every corner in CI.
+   * - A5
+     - XCGN3 is wired with its top plate on GN3, the reverse of XCCN.
+     - minor
+     - None. The bottom plate's parasitic is under 1 % of the gate node, and the layout matches the schematic as it is.
+     - lvs of the core in CI.

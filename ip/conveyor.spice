@@ -44,8 +44,9 @@ XM3 OA OA VDD VDD sg13_hv_pmos w=24u l=2u ng=4        ; short, so the mirror pol
 XM4 DRV OA VDD VDD sg13_hv_pmos w=24u l=2u ng=4
 
 * COMPENSATION
-* Cz makes DRV an integrator at 1 MHz. Rz flattens it again near 20 MHz, because the
-* pair's channel delay and the X pole leave too little phase at the 300 mV bias otherwise.
+* Cz adds to the coupled gate load (near 3.6 pF) that makes DRV an integrator at 1 MHz.
+* With that load, Rz gives only 5 to 7 deg between 10 and 20 MHz, and the margin at the
+* 300 mV bias is set by the 50 uA tail.
 XCZ DZ VSS cap_cmim w=28.3u l=28.3u                   ; 1.2 pF
 XRZ DRV DZ VSS rppd w=1u l=18u                        ; 5 kOhm
 

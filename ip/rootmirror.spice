@@ -15,7 +15,9 @@ XMROC OUT PCAS ROC VDD sg13_hv_pmos w=10u l=1u
 XCRF VDD IAVO cap_cmim w=57.7u l=57.7u                ; 5 pF
 
 * OUTPUT RESISTOR
-* 21 units of 1 kOhm with K = 6 set Vout = Vrms
+* 21 units of 1 kOhm with K = 6 set Vout = Vrms in the ideal loop. A 22nd unit takes back
+* the conveyor's loss at 1 MHz (5 to 10 % at 30 mV, 1 to 3 % at 300 mV), so the error
+* band is centred on zero.
 XRO1 OUT O1 VSS rppd w=1u l=3.62u
 XRO2 O1 O2 VSS rppd w=1u l=3.62u
 XRO3 O2 O3 VSS rppd w=1u l=3.62u
@@ -36,7 +38,8 @@ XRO17 O16 O17 VSS rppd w=1u l=3.62u
 XRO18 O17 O18 VSS rppd w=1u l=3.62u
 XRO19 O18 O19 VSS rppd w=1u l=3.62u
 XRO20 O19 O20 VSS rppd w=1u l=3.62u
-XRO21 O20 VSS VSS rppd w=1u l=3.62u
+XRO21 O20 O21 VSS rppd w=1u l=3.62u
+XRO22 O21 VSS VSS rppd w=1u l=3.62u
 
 * WIRE LOADS
 CWO IAVO VSS 20f

@@ -27,14 +27,14 @@ XMS20 S19 NBIAS VSS VSS sg13_hv_nmos w=0.3u l=20u
 
 * MINIMUM-CURRENT CLAMP
 * With the trickle alone the loop started some 65 us after the supply ramp at ss and -40 C.
-* MK sinks from IAVF until the mirrors' diode current, copied by MKS, exceeds Ipd (15 to 20 nA),
+* MK sinks from IAVF until the mirrors' diode current, copied by MKS, exceeds Ipd (near 50 nA),
 * then KG rises to VDD and MK turns off. SENSE is IAVF at the top level, split for the loop bench.
 XMKS KG SENSE VDD VDD sg13_hv_pmos w=4u l=10u      ; same W/L as the mirrors' diode XMPD
-XMKD1 KG NBIAS K1 VSS sg13_hv_nmos w=0.5u l=10u    ; five in series, W/L 0.01 against the IREF diode's 5: Ipd near 20 nA
-XMKD2 K1 NBIAS K2 VSS sg13_hv_nmos w=0.5u l=10u
-XMKD3 K2 NBIAS K3 VSS sg13_hv_nmos w=0.5u l=10u
-XMKD4 K3 NBIAS K4 VSS sg13_hv_nmos w=0.5u l=10u
-XMKD5 K4 NBIAS VSS VSS sg13_hv_nmos w=0.5u l=10u
+XMKD1 KG NBIAS K1 VSS sg13_hv_nmos w=1.25u l=10u   ; five in series, W/L 0.025 against the IREF diode's 5: Ipd near 50 nA
+XMKD2 K1 NBIAS K2 VSS sg13_hv_nmos w=1.25u l=10u
+XMKD3 K2 NBIAS K3 VSS sg13_hv_nmos w=1.25u l=10u
+XMKD4 K3 NBIAS K4 VSS sg13_hv_nmos w=1.25u l=10u
+XMKD5 K4 NBIAS VSS VSS sg13_hv_nmos w=1.25u l=10u
 XMK VSS KG IAVF VDD sg13_hv_pmos w=1u l=10u        ; pulls IAVF off VDD within a 10 us supply ramp at ss and -40 C
 XCK KG VSS cap_cmim w=26u l=26u                    ; 1 pF holds KG low through the supply ramp and puts the clamp loop's crossover near 17 kHz
 .ends startup

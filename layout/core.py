@@ -30,7 +30,7 @@ SIZES = {
     "rest_p": 58.4,
     "lowpass": 44.7,
     "restore_r": (0.5, 985),  # 500 kOhm
-    "lowpass_r": (0.5, 1970),  # 1 MOhm
+    "lowpass_r": (0.5, 650),  # 330 kOhm
 }
 
 # NETS

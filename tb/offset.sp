@@ -5,6 +5,8 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 iref=10u vrms=0.1 freq=1meg
 .param offset=0
+* far=1 adds the runs at 20 mV below and above, which are recorded outside CI
+.param far=0
 .param tstop=80u tmeas={tstop - 20u}
 .options method=gear reltol=1e-4
 
@@ -26,11 +28,12 @@ VPV pv 0 {vrms}
 VPF pf 0 {freq}
 VPT pt 0 {tmeas}
 VPO po 0 {offset}
+VPR pr 0 {far}
 
 .tran 5n {tstop}
 
 .control
-save v(out) i(vsup) v(pv) v(pf) v(pt) v(po)
+save v(out) i(vsup) v(pv) v(pf) v(pt) v(po) v(pr)
 set wr_singlescale
 set wr_vecnames
 
@@ -42,7 +45,11 @@ let vrms = v(pv)
 let freq = v(pf)
 let tmeas = v(pt)
 let offset = v(po)
-wrdata offset_0.dat out idd vrms freq tmeas offset
+let far = v(pr)
+wrdata offset_0.dat out idd vrms freq tmeas offset far
+* a variable, because later runs start new plots without this vector
+let farrun = v(pr)[0]
+set farflag = $&farrun
 
 * 10 MV BELOW AND ABOVE
 alterparam offset=-10m
@@ -68,6 +75,7 @@ let offset = v(po)
 wrdata offset_p10.dat out idd vrms freq tmeas offset
 
 * 20 MV BELOW AND ABOVE
+if $farflag > 0.5
 alterparam offset=-20m
 reset
 run
@@ -89,5 +97,6 @@ let freq = v(pf)
 let tmeas = v(pt)
 let offset = v(po)
 wrdata offset_p20.dat out idd vrms freq tmeas offset
+end
 .endc
 .end

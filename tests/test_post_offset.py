@@ -67,3 +67,19 @@ def test_garbled_line_fails(tmp_path):
     result = harness.run("offset", tmp_path)
     assert harness.failed(result)
     assert "offset_m20.dat:6: not a number" in result.stderr
+
+
+def test_near_runs_alone(tmp_path):
+    near = {stem: GAINS[stem] for stem in ("0", "m10", "p10")}
+    input_cases.offset(tmp_path, near, far=0)
+    figures = harness.figures(harness.run("offset", signoff_dir=tmp_path))
+    assert [name for name, _ in figures] == ["error_db", "shift_db", "shift_db"]
+    for (name, value), (_, answer) in zip(figures, input_cases.offset_expected(near)):
+        assert value == pytest.approx(answer, abs=1e-3), name
+
+
+def test_far_flag_out_of_range_fails(tmp_path):
+    input_cases.offset(tmp_path, GAINS, far=2)
+    result = harness.call("offset", tmp_path)
+    assert harness.failed(result)
+    assert "far is 2" in result.stderr

@@ -2,23 +2,24 @@
 
 dulrms is a true-RMS detector IP for the baseband of a receiver on IHP SG13G2. It turns a 30 to 300 mV rms signal, referred to mid-rail and driven through a 1 kOhm source, into a DC voltage equal to its rms value. It is built from sg13_hv MOS for a 3.0 to 3.6 V supply over -40 to 85 C, and it feeds the radio's gain control and signal-strength reading.
 
-A class AB MOS translinear squarer is biased by its own averaged output. The loop therefore settles on the square root of the mean square, with no rectifier. A mirror cancels the squarer's DC term, a grounded cmim capacitor averages, and a 6:1 mirror drives the rms current into an output resistor matched to the input resistor.
+A class AB MOS translinear squarer is biased by its own averaged output. The loop therefore settles on the square root of the mean square, with no rectifier. Long rest replicas, whose gates are copies of the signal gates without the signal, cancel the squarer's DC term. A grounded cmim capacitor averages, and a 6:1 mirror drives the rms current into an output resistor matched to the input resistor.
 
 ## Block diagram
 
     IN --Rin--> X ==(class AB pair)== squarer --Isum--> SUM --Isq--> averager --Iav--+--> rootmirror --Irms--> Rout --> OUT (2 pF)
-                ^      ^ DRV (AC)        ^ IBN, IBP       | ICAN (lagged)            |
+                ^      ^ DRV (AC)        ^ IBN, IBP       | rest replicas            |
        VCM -> conveyor OTA          mirrors <--------------+--------------------------+
                                          ^ trickle
                                       startup            (IREF biases conveyor, cascodes and startup)
 
 | Block | File | Contents |
 |---|---|---|
-| conveyor | ip/conveyor.spice | class AB CCII with the 20 kOhm rppd input resistor, the OTA driving DRV, and the bias generator fed by IREF |
-| squarer | ip/squarer.spice | signal pair on the rails, reference diodes, 1 pF couplings from DRV, R-C-R gate restore, replicas into SUM |
-| mirrors | ip/mirrors.spice | cascoded feedback mirror (Ib = 9/2 Iav) and lagged cancellation mirror (9 Iav) |
-| averager | ip/averager.spice | nmos diode with 20 pF of cmim on its gate |
-| rootmirror | ip/rootmirror.spice | 6:1 pmos mirror into Rout of 21 rppd units |
+| conveyor | ip/conveyor.spice | class AB CCII with the 20 kOhm rppd input resistor, the OTA (50 uA tail) driving DRV, and the bias generator fed by IREF |
+| squarer | ip/squarer.spice | signal pair on the rails, reference diodes, 8 and 4.5 pF couplings from DRV, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the restored gates, and the sum mirror |
+| mirrors | ip/mirrors.spice | cascoded feedback mirror (Ib = 9/2 Iav) and the long cancellation mirror that takes the p rest replica's Ib out of SUM |
+| core | ip/core.spice | squarer and mirrors, drawn as one cell by layout/core.py |
+| averager | ip/averager.spice | long nmos diode with 20 pF of cmim on its gate, cascoded outputs to the mirrors and the root mirror |
+| rootmirror | ip/rootmirror.spice | 6:1 pmos mirror into Rout of 21 rppd units, with a 5 pF output filter on its diode |
 | startup | ip/startup.spice | trickle of about 1.3 nA into the mirrors' input, and a clamp that holds Ib near 70 nA (ss_cold) while the loop is at rest |
 | dulrms | ip/dulrms.spice | top level, wiring only |
 
@@ -68,19 +69,24 @@ The run took 7 min 46 s of wall time on 8 cores, of which the spec check took 44
 
 ## Use
 
-The project needs the ihp-sg13g2 PDK under $PDK_ROOT, ngspice, Python 3 with numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off.
+The project needs the ihp-sg13g2 PDK under $PDK_ROOT, ngspice, KLayout with the kit's PCells, Python 3 with numpy, scipy, pytest, matplotlib and klayout, and the sign-off command `signoff`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off.
 
     make sim BENCH=convert CORNER=tt VRMS=0.1    # one conversion at typical
     make test                                    # the measurement scripts' tests
+    make layout                                  # build/gds/core.gds from layout/core.py
+    make rules                                   # LU.b and wide-metal spacing on the core
 
-`make signoff` runs every configuration in signoff/, and .ci/run does what CI does. It installs the Python packages into a virtual environment under build/venv, since Debian's own Python refuses pip, and puts that environment first on PATH. It then runs `make test`, runs `signoff run` on each configuration and prints signoff/pending. Where the system Python lacks the packages, run the tests as `PYTHON=build/venv/bin/python make test`.
+`make signoff` runs every configuration in signoff/, and .ci/run does what CI does. It installs the Python packages into a virtual environment under build/venv, since Debian's own Python refuses pip, and puts that environment first on PATH. It then runs `make test`, draws the core, measures the two kit rules on it, runs `signoff run` on each configuration and prints signoff/pending. Where the system Python lacks the packages, run the tests as `PYTHON=build/venv/bin/python make test`. The GDS is built from the script on every run and is never committed.
+
+`make mismatch` runs the gain spread by device group (30 samples each at tt), and `make budget` and `make squarer` run the error-budget decks, which still wire the first cut (listed in signoff/pending).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| ip/ | the six blocks and the top level, hand-written SPICE |
-| tb/ | ngspice testbenches, and tb/post/ the Python measurement scripts |
-| tests/ | pytest tests of the scripts, with generated cases in tests/cases/ |
-| signoff/ | the configuration, the locked limits copied from the shared lock, and the pending list |
-| doc/ | error budget, design review, and design failures in doc/failures/ |
+| ip/ | the six blocks, the core and the top level, hand-written SPICE |
+| layout/ | the core's layout script, its plot script, and the kit-rule checker |
+| tb/ | ngspice testbenches, tb/post/ the Python measurement scripts, tb/stimulus/ the crest-factor signal and its generator, tb/budget/ the error-budget decks and the mismatch breakdown |
+| tests/ | pytest tests of the scripts, generated cases in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the configurations (dulrms of kind models, core of kind analog), the locked limits copied from the shared lock, and the pending list |
+| doc/ | error budget, design review, the core's layout plot, and design failures in doc/failures/ |

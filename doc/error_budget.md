@@ -17,6 +17,8 @@ Solving the loop with small errors gives the rules that turn a block figure into
 
 ## Budget at tt
 
+The block lines of this table were measured on the first cut (9 Iav cancellation chain, small replicas) and have not been rerun on the rest-replica core, because the decks in tb/budget still wire the first cut's squarer and mirrors. They are kept as the record of that design.
+
 All figures are in percent of the output. "Hand" marks figures that are arithmetic on simulated numbers, not simulations.
 
 | Line and devices | Budget 30 mV | Budget 100 mV | Budget 300 mV | ngspice 30 mV | ngspice 100 mV | ngspice 300 mV | Run |
@@ -47,6 +49,27 @@ All figures are in percent of the output. "Hand" marks figures that are arithmet
 | Whole detector, present circuit | | | | +4.00 | +1.84 | -0.97 | convert in the CI run of signoff run, tt |
 
 The squarer deck holds X at VCM and feeds Ib from ideal sources, then drives DRV so that the pair's channel current has the level's rms. It runs once with the coupling as drawn and once with the coupling and restore capacitors scaled by 100, so that the gates follow DRV exactly. The stiff run gives the square-law line, and the difference gives the gate-restore line. Body effect enters only through the cascodes, which set the drain voltages that the mirror lines already carry. The conveyor deck drives the real conveyor and squarer through Rs at the Ib of each level and compares the pair's channel current with Vrms / 21 kOhm. The mirror deck reads each ratio at the operating point, and the DC term as the current that SUM returns when it is held at the averager's gate voltage (+0.76, +0.27 and +0.03 % of 2 Ib). The loop bench gives T = 5.64 at -66.6 deg at the 30 mV bias and 18.9 at -65.9 deg at the 300 mV bias. That implies a residual on X of 16.4 % of the input at 30 mV, where conveyor.sp reads 17.3 %. A copy of conveyor.sp at a tenth of the amplitude reads 17.4 % and -8.19 %, so the difference is not a large-signal effect. It has not been traced.
+
+## Mismatch at 100 mV rms
+
+The gain spread is sigma/mean of the conversion gain over 30 mismatch samples at tt. We estimate each group's share by hand as weight x (gm/I) x A_Vt / sqrt(W L) per device, root-summed over the group's devices. The weights come from the sensitivities above: a DC-term device moves the output by 2.25 times its current error, Ib by a half, and the root mirror one for one. gm/I is taken from a DC sweep of single 4/10 n and 20/10 p devices at tt (4.5 and 5.2 /V at 3.57 uA), and estimated for the other groups from their overdrive. A_Vt is the kit's 7 mV um (n) and 4.5 mV um (p).
+
+The ngspice column for the core comes from tb/budget/core_mismatch.py (`make core-mismatch`). It runs the core bench (tb/core.sp) on the extracted core at the 100 mV bias with 40 seeds, as operating points, with mm_ok=0 on every MOS but the group's, and gives the DC term's sigma times 4.5 at the output.
+
+| Group | Devices | Area per device (um2) | gm/I (1/V) | Weight | Per device, hand (%) | Output share, hand (%) | Output share, ngspice (%) |
+|---|---|---|---|---|---|---|---|
+| n replica and rest replica | XSQ.XMNS2A to E, XSQ.XMNS3A to E | 1000 | 4.5 | 2.25 | 0.10 | 0.32 | 0.39 |
+| p replica and rest replica | XSQ.XMPS2A and B, XSQ.XMPS3A and B | 392 | 5.2 | 2.25 | 0.12 | 0.38 | 0.34 |
+| sum mirror | XSQ.XMPM1, XSQ.XMPM2 | 400 | 6.5 | 2.25 | 0.15 | 0.47 | 0.51 |
+| cancellation mirror | XMIR.XMK1A to E, XMIR.XMK2A to E | 720 | 3.5 | 2.25 | 0.09 | 0.29 | 0.31 |
+| whole core, DC term | | | | | | 0.79 | 1.00 |
+| pair and reference diodes (law factor) | XSQ.XMNS, XMNR, XMPS, XMPR | 40 and 200 | 4.5 | 0.5 | 0.50 | 0.50 | not run |
+| averager | XAVG.XMAA to D, XMAFA to D, XMAOA to D | 140 | 4 | 0.5 to 1 | 0.24 | 0.29 | not run |
+| root mirror | XROOT.XMRDA and B, XMROA and B | 80 | 3.3 | 1 | 0.17 | 0.23 | not run |
+| feedback mirrors | XMIR.XMPD, XMPN, XMPT, XMND, XMNP | 40 | 5 | 0.25 | 0.43 | 0.24 | 0.004 in the DC term |
+| Root sum | | | | | | 0.99 | |
+
+The whole detector read 0.93 and 0.92 % on the schematics and 1.28 and 1.55 % on the extracted core, each over 30 samples (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"). The core's own DC term gives 1.00 %, more than the root sum of its four groups (0.79 %). The difference is not traced. The sum mirror leads, because its size is held down by the pole that the 500 kHz ripple asks for. The groups outside the core have no run of their own. `make mismatch` (tb/budget/mismatch.py) runs the whole detector by group on the schematics, 30 samples each, and took some 20 minutes a group on a loaded machine. Its one run so far, the n replicas at their earlier 490 um2, read 0.93 %.
 
 ## Reconciliation
 

@@ -1,0 +1,11 @@
+# Gain spread of 1.55 % in the first CI run of the drawn core
+
+The schematics read 0.93 % and 0.92 % sigma/mean in two 30-sample runs at tt, and the first CI run on the extracted core read 1.55 % against the 1.333 % of the row.
+
+## Cause
+
+The drawn core splits every multi-finger device into single-finger instances, and the kit draws each instance on its own. That changes every draw of the 30 seeds, not the spread that the areas allow: the kit scales its threshold and current-factor draws with 1/sqrt(W L) of the instance, so one device of ng fingers and ng devices in parallel have the same sigma but for the 3 nm width and length draws. A 40-seed run of the core's DC term alone (tb/core.sp at the 100 mV bias, operating points) read 0.233 % on the schematic and 0.222 % on the extracted core, which is 1.05 and 1.00 % at the output. Four 30-sample estimates of the whole detector, two on each netlist, read 0.93, 0.92, 1.28 and 1.55 %. Their mean, 1.17 %, is what the sizes give, and 30 samples estimate sigma only within some 13 %, so the first two runs were low.
+
+## Fix
+
+None in the sizes yet. The CI run of the present netlist reads the figure given in the README, within the row. The DC term of the core is led by the sum mirror, then the n and p replicas and the cancellation mirror (doc/error_budget.md), and the detector is still above the 1.0 % that we size for. This is listed in signoff/pending as gain-spread-margin.
