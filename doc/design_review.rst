@@ -91,7 +91,7 @@ The plan of the detector was reviewed before design, and a second review of the 
      - 100 mV rms with the input's DC 20 mV off VCM reads 1.04 dB low, because DRV has no defined DC level.
      - moderate
      - DRV's DC path (1 MOhm to OA) stays, and the input pair is 40/0.5. Sensing X through a capacitor removed the shift but slowed the start-up (design failure note "Floor of 27 mV after the rest replicas went in"), so it was not kept.
-     - input_offset (VCM -10 and +10 mV, within 0.25 dB of the centred error) at every corner in CI. The runs at 20 mV are recorded in the README.
+     - input_offset (VCM -10 and +10 mV, within 0.25 dB of the centred error) at every corner in CI. At 20 mV above VCM the conversion reads 0.81 dB low at tt (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM", pending as drv-dc-level).
    * - R5
      - Ripple at 500 kHz and 300 mV rms reads 14.4 % at ff, 3.6 V, -40 C.
      - moderate
@@ -121,7 +121,7 @@ The plan of the detector was reviewed before design, and a second review of the 
      - The OTA's DC gain is only set by its output resistance and the 1 MOhm DC path, and the 40/0.5 input pair has 1.6 mV of threshold spread a device, so 3 sigma of offset may move DRV by 0.7 to 1 V, against little headroom at a crest factor of 2.8.
      - moderate
      - None yet. The crest-factor row is met without mismatch at every corner.
-     - crest_factor in CI (no mismatch). A crest-factor run with mismatch at ss_cold is not made (pending, crest-mismatch).
+     - crest_factor in CI (no mismatch). A crest-factor run with mismatch at ss_cold is not made (pending, drv-dc-level).
    * - A2
      - The comment on Rz and Cz no longer held: with the coupled gate load Rz gives only 5 to 7 deg.
      - minor

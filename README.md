@@ -33,39 +33,57 @@ A class AB MOS translinear squarer is biased by its own averaged output. The loo
 
 ## Results
 
-Every figure below comes from ngspice on the transistor-level schematics (no layout is drawn yet), from one run of .ci/run on a clean clone, which runs `signoff run signoff/dulrms.toml` with the blocks of ip/ wired by ip/dulrms.spice. Inputs are sines through 1 kOhm. The typical corner is tt, 3.3 V, 27 C; ss_cold is ss, 3.0 V, -40 C; ff_hot is ff, 3.6 V, 85 C.
+Every figure below comes from ngspice, from one run of .ci/run on a clean clone of this revision of the circuit, which runs `signoff run` on signoff/dulrms.toml and signoff/core.toml. The core (squarer and mirrors) is simulated from the capacitance extracted from its layout. The conveyor, averager, root mirror and start-up cell are simulated as schematics. Inputs are sines through 1 kOhm. The typical corner is tt, 3.3 V, 27 C; ss_cold is ss, 3.0 V, -40 C with wcs passives; ff_hot is ff, 3.6 V, 85 C with bcs passives.
 
-| Figure | tt | Worst corner | Limit | Bench |
-|---|---|---|---|---|
-| Conversion error at 30 mV rms, 1 MHz | +0.34 dB | +0.40 dB (ss_cold) | within 1 dB | convert, vrms=0.03 |
-| Conversion error at 100 mV rms, 1 MHz | +0.16 dB | +0.19 dB (ss_cold) | within 0.5 dB at tt | convert, vrms=0.1 |
-| Conversion error at 300 mV rms, 1 MHz | -0.08 dB | -0.16 dB (ff_hot) | within 1 dB | convert, vrms=0.3 |
-| Supply current at 300 mV rms | 157 uA | | at most 240 uA at tt | convert, vrms=0.3 |
-| Ripple at 500 kHz, 100 mV rms | 6.6 % | 7.8 % (ss_cold) | at most 10 % | convert, freq=5e5 |
-| Output with the input at VCM, 100 us after power-up | 0.0002 mV | 2.6 mV (ff_hot) | at most 3 mV | floor |
-| Settling, 30 to 300 mV rms | 15.4 us | 16.7 us (ss_cold) | at most 25 us | step |
-| Settling, 300 to 30 mV rms | 72 us | 80 us (ss_cold) | goal 100 us | step |
-| Phase margin, conveyor at the 30 and 300 mV bias | 78.7 and 59.6 deg | 54.9 deg (ss_cold, 300 mV bias) | at least 45 deg | loop |
-| Phase margin, start-up clamp at rest | 83.9 deg | 83.0 deg (ff_hot) | at least 45 deg | loop |
-| Error 100 us after the supply ramp, 30 mV rms | +0.18 dB | +0.22 dB (ss_cold) | within 1 dB | startup |
-| Error at 5 MHz less the error at 1 MHz, 30 mV rms | -1.25 dB | -1.50 dB (ff_hot) | stretch, within 0.5 dB, missed | wideband |
-| Error at 5 MHz less the error at 1 MHz, 100 and 300 mV rms | -0.19 dB | -0.23 dB (ff_hot) | stretch, within 0.5 dB | wideband |
-| Gain spread at 100 mV rms, sigma/mean of 30 samples | 0.035 | not run | at most 0.0133, missed | convert, mismatch |
+| Figure | tt | ss_cold | ff_hot | Limit | Bench |
+|---|---|---|---|---|---|
+| Conversion error at 30 mV rms, 1 MHz | -0.16 dB | +0.25 dB | -0.63 dB | within 1 dB | convert |
+| Conversion error at 100 mV rms, 1 MHz | +0.33 dB | +0.57 dB | +0.03 dB | within 0.5 dB at tt, 1 dB elsewhere | convert |
+| Conversion error at 300 mV rms, 1 MHz | +0.27 dB | +0.48 dB | +0.04 dB | within 1 dB | convert |
+| Gain spread at 100 mV rms, sigma/mean of 30 samples | 0.0128 | | | at most 0.0133 | convert |
+| Supply current at 300 mV rms | 170 uA | | | at most 240 uA at tt | convert |
+| Ripple at 500 kHz, 100 mV rms | 3.4 % | 4.5 % | 4.0 % | at most 10 % | convert |
+| Output with the input at VCM, 100 us after power-up | 0.00005 mV | 0.00004 mV | 0.0003 mV | at most 3 mV | floor |
+| The same, every one of 30 mismatch samples | | | 0.0003 mV at most | at most 3 mV | floor |
+| Settling, 30 to 300 mV rms | 18.3 us | 20.3 us | 16.6 us | at most 25 us | step |
+| Settling, 300 to 30 mV rms | 54 us | 75 us | 50 us | goal 100 us | step |
+| Phase margin, conveyor at the 30 and 300 mV bias | 84.1 and 67.2 deg | 77.9 and 58.7 deg | 90.2 and 73.1 deg | at least 45 deg | loop |
+| Phase margin, start-up clamp at rest | 82.3 deg | 83.1 deg | 81.3 deg | at least 45 deg | loop |
+| Error 100 us after the supply ramp, 30 mV rms | -0.07 dB | +0.65 dB | -0.74 dB | within 1 dB | startup |
+| Error at 300 mV rms with a crest factor of 2.8 | -0.21 dB | -0.01 dB | -0.41 dB | within 1 dB (own row) | crest |
+| Shift with the input's DC at VCM -10 and +10 mV | 0.00 and -0.03 dB | +0.01 and +0.01 dB | 0.00 and -0.14 dB | within 0.25 dB (own row) | offset |
+| DC term left by the rest replicas, extracted core alone, 30 to 300 mV bias | 0.061 to 0.066 % | 0.002 to 0.030 % | 0.094 to 0.105 % | within 0.15 % (own row, signoff/core.toml) | core |
+| Error at 5 MHz less the error at 1 MHz, 30, 100 and 300 mV rms | -2.13, -1.23, -2.69 dB | -1.50, -0.97, -2.27 dB | -2.90, -1.54, -3.14 dB | stretch, within 0.5 dB, missed | wideband |
 
-The open items are in signoff/pending, which CI prints. The gain spread is missed because the matched devices are still far smaller than the mismatch budget asks. The floor at ff_hot is the tail of a slow transient after power-up, while the restored gates and the lagged cancellation settle. In a 400 us copy of the bench it reads 0.80 mV at 200 us and 0.65 mV at 400 us.
+The core's layout (doc/core_layout.png) is 544 by 235 um, most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). signoff/core.toml ends SIGNOFF PASS. signoff/dulrms.toml ends SIGNOFF OPEN, with only model_agreement failing, which is pending because the model is not built yet. Its planted fault (the DRV compensation capacitor at a tenth of its size) is caught by the stability row at ss_cold (39.6 deg), and the core's (a rest replica unit wired to the signal gate) by LVS. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics.
+
+Figures recorded outside CI, each from one `signoff sim` run of the same netlists:
+
+| Figure | Value | Run |
+|---|---|---|
+| Ripple at 500 kHz, 300 mV rms | 6.0, 5.5 and 7.1 % at tt, ss_cold and ff_hot | convert, --at vrms=0.3 --at freq=5e5 |
+| Floor with 30 mismatch samples at tt | 0.00005 mV at most | floor, --corner tt --samples 30 |
+| Shift with the input's DC at VCM -20 and +20 mV, tt | -0.01 and -0.81 dB | offset, --at far=1 (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM") |
+| DRV at the crest-factor peaks, 300 mV rms | 1.90 to 3.29 V (tt), 1.85 to 2.99 V (ss_cold), 1.92 to 3.59 V (ff_hot) | crest, first CI run of the drawn core |
+| Crossings (ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives) | every row held | doc/crossings.md |
+| Gain spread of the core's DC term by device group | sum mirror 0.51 %, n replicas 0.39 %, p replicas 0.34 %, cancellation 0.31 %, whole core 1.00 % | make core-mismatch, 40 seeds at tt |
+
+The open items are in signoff/pending, which CI prints. The gain spread meets its row, but repeated 30-sample estimates on two netlists read 0.92 to 1.55 %, so the sizes are not yet at the 1.0 % that we aim for. The wideband row misses at every level on the extracted core, and the loss at 100 and 300 mV is not traced.
 
 ### CI time
 
-The run took 7 min 46 s of wall time on 8 cores, of which the spec check took 444 s. Runs are sized in accepted time points, set by each bench's step and stop time.
+The run took 29 min of wall time (1739 s) on 8 cores, of which the spec check of signoff/dulrms.toml took 1655 s and signoff/core.toml under a minute. Runs are sized in accepted time points, set by each bench's step and stop time. The extracted core makes each transient some four times slower than the schematic did.
 
 | Bench | Runs | Accepted time points, largest run | Run time, all runs |
 |---|---|---|---|
-| convert (with 30 mismatch samples) | 42 | 30008 | 856 s |
-| wideband | 9 | 150008 | 1576 s |
-| step | 3 | 56034 | 201 s |
-| startup | 3 | 22038 | 77 s |
-| floor | 3 | 12015 | 32 s |
-| loop (AC) | 3 | 281 frequencies | 3 s |
+| convert (with 30 mismatch samples) | 42 | 30008 | 3882 s |
+| wideband | 9 | 75008 | 4507 s |
+| floor (with 30 mismatch samples at ff_hot) | 33 | 12015 | 1539 s |
+| step | 3 | 56034 | 1048 s |
+| offset | 3 (3 transients each) | 16008 | 845 s |
+| crest | 3 | 20008 | 812 s |
+| startup | 3 | 22038 | 360 s |
+| loop (AC) | 3 | 281 frequencies | 39 s |
 
 ## Use
 
