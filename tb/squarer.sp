@@ -32,7 +32,7 @@ XCONV vdd 0 in vcm xc drv iref ncas pcas nbias conveyor
 * SQUARER
 * VX reads i, the current the conveyor feeds into the pair.
 VX xc x 0
-XSQ vdd 0 x drv ibn ibp sq ncas pcas squarer
+XSQ vdd 0 x drv ibn ibp sq prest ncas pcas squarer
 
 * BIAS
 * IBN feeds ib into the n reference diode; FIBP copies the current in VIB out of the p diode,
@@ -42,11 +42,12 @@ VIB ibm ibn 0
 FIBP ibp 0 VIB 1
 
 * LOAD
-* The next stage: SUM into the averager, its outputs held at vdd, with FCAN sinking 2 ib
-* as the cancellation mirror does in the detector. VSUM reads Isum.
+* The next stage: SUM into the averager, its outputs held at vdd. VSUM reads what SUM carries
+* (the replicas less the n rest replica), and VPREST holds the p rest replica's output at the
+* cancellation mirror's diode voltage and reads its current. Isum is rebuilt from the two below.
 VSUM sq sum 0
-FCAN sum 0 VIB 2
-XAVG vdd 0 sum iavf iavo averager
+VPREST prest 0 1.2
+XAVG vdd 0 sum iavf iavo ncas averager
 VAF vdd iavf 0
 VAO vdd iavo 0
 
@@ -61,7 +62,7 @@ VPT pt 0 {tmeas}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vx) i(vsum) i(vib) v(pf) v(pt)
+save i(vx) i(vsum) i(vprest) i(vib) v(pf) v(pt)
 
 * The constant plot holds the imaginary unit as i, and let would assign to that, not to a
 * vector of the current plot. Remove it so that i names the input current.
@@ -74,7 +75,7 @@ unlet i
 * The 10 nA steps land on all three levels.
 dc ibn 1.07u 10.7u 0.01u
 let ib = i(vib)
-let isum = i(vsum)
+let isum = i(vsum) - i(vprest) + 2 * i(vib)
 wrdata sq_dc.dat ib isum
 
 * LAW AT 1 MHZ
@@ -85,7 +86,7 @@ alterparam tstop=100u
 reset
 run
 let i = i(vx)
-let isum = i(vsum)
+let isum = i(vsum) - i(vprest) + 2 * i(vib)
 let ib = i(vib)
 let freq = v(pf)
 let tmeas = v(pt)
@@ -97,7 +98,7 @@ alterparam tstop=50u
 reset
 run
 let i = i(vx)
-let isum = i(vsum)
+let isum = i(vsum) - i(vprest) + 2 * i(vib)
 let ib = i(vib)
 let freq = v(pf)
 let tmeas = v(pt)
@@ -107,7 +108,7 @@ alterparam ib=10.7u
 reset
 run
 let i = i(vx)
-let isum = i(vsum)
+let isum = i(vsum) - i(vprest) + 2 * i(vib)
 let ib = i(vib)
 let freq = v(pf)
 let tmeas = v(pt)

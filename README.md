@@ -55,7 +55,7 @@ Every figure below comes from ngspice, from one run of .ci/run on a clean clone 
 | DC term left by the rest replicas, extracted core alone, 30 to 300 mV bias | 0.061 to 0.066 % | 0.002 to 0.030 % | 0.094 to 0.105 % | within 0.15 % (own row, signoff/core.toml) | core |
 | Error at 5 MHz less the error at 1 MHz, 30, 100 and 300 mV rms | -2.13, -1.23, -2.69 dB | -1.50, -0.97, -2.27 dB | -2.90, -1.54, -3.14 dB | stretch, within 0.5 dB, missed | wideband |
 
-The core's layout (doc/core_layout.png) is 544 by 235 um, most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). signoff/core.toml ends SIGNOFF PASS. signoff/dulrms.toml ends SIGNOFF OPEN, with only model_agreement failing, which is pending because the model is not built yet. Its planted fault (the DRV compensation capacitor at a tenth of its size) is caught by the stability row at ss_cold (39.6 deg), and the core's (a rest replica unit wired to the signal gate) by LVS. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics.
+The core's layout (doc/core_layout.png) is 544 by 235 um (127,720 um2), most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). signoff/core.toml ends SIGNOFF PASS. signoff/dulrms.toml ends SIGNOFF OPEN, with only model_agreement failing, which is pending because the model is not built yet. Its planted fault (the DRV compensation capacitor at a tenth of its size) is caught by the stability row at ss_cold (39.6 deg), and the core's (a rest replica unit wired to the signal gate) by LVS. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics.
 
 Figures recorded outside CI, each from one `signoff sim` run of the same netlists:
 
@@ -66,13 +66,14 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 | Shift with the input's DC at VCM -20 and +20 mV, tt | -0.01 and -0.81 dB | offset, --at far=1 (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM") |
 | DRV at the crest-factor peaks, 300 mV rms | 1.90 to 3.29 V (tt), 1.85 to 2.99 V (ss_cold), 1.92 to 3.59 V (ff_hot) | crest, first CI run of the drawn core |
 | Crossings (ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives) | every row held | doc/crossings.md |
+| Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +25, +15, +6 % and +0.07 % at tt (schematic) | make squarer |
 | Gain spread of the core's DC term by device group | sum mirror 0.51 %, n replicas 0.39 %, p replicas 0.34 %, cancellation 0.31 %, whole core 1.00 % | make core-mismatch, 40 seeds at tt |
 
 The open items are in signoff/pending, which CI prints. The gain spread meets its row, but repeated 30-sample estimates on two netlists read 0.92 to 1.55 %, so the sizes are not yet at the 1.0 % that we aim for. The wideband row misses at every level on the extracted core, and the loss at 100 and 300 mV is not traced.
 
 ### CI time
 
-The run took 29 min of wall time (1739 s) on 8 cores, of which the spec check of signoff/dulrms.toml took 1655 s and signoff/core.toml under a minute. Runs are sized in accepted time points, set by each bench's step and stop time. The extracted core makes each transient some four times slower than the schematic did.
+The last run took 25 min of wall time (1521 s) on 8 cores, of which the spec check of signoff/dulrms.toml took 1396 s and signoff/core.toml under a minute. The run before it, on the same netlists, took 29 min. Runs are sized in accepted time points, set by each bench's step and stop time. The extracted core makes each transient some four times slower than the schematic did.
 
 | Bench | Runs | Accepted time points, largest run | Run time, all runs |
 |---|---|---|---|
@@ -96,7 +97,7 @@ The project needs the ihp-sg13g2 PDK under $PDK_ROOT, ngspice, KLayout with the 
 
 `make signoff` runs every configuration in signoff/, and .ci/run does what CI does. It installs the Python packages into a virtual environment under build/venv, since Debian's own Python refuses pip, and puts that environment first on PATH. It then runs `make test`, draws the core, measures the two kit rules on it, runs `signoff run` on each configuration and prints signoff/pending. Where the system Python lacks the packages, run the tests as `PYTHON=build/venv/bin/python make test`. The GDS is built from the script on every run and is never committed.
 
-`make mismatch` runs the gain spread by device group (30 samples each at tt), and `make budget` and `make squarer` run the error-budget decks, which still wire the first cut (listed in signoff/pending).
+`make mismatch` runs the gain spread by device group (30 samples each at tt), `make core-mismatch` the core's DC term by group, `make squarer` the squarer block bench, and `make budget` the error-budget decks, which still wire the first cut (listed in signoff/pending).
 
 ## Layout of the repository
 
