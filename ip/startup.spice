@@ -36,5 +36,5 @@ XMKD3 K2 NBIAS K3 VSS sg13_hv_nmos w=1.25u l=10u
 XMKD4 K3 NBIAS K4 VSS sg13_hv_nmos w=1.25u l=10u
 XMKD5 K4 NBIAS VSS VSS sg13_hv_nmos w=1.25u l=10u
 XMK VSS KG IAVF VDD sg13_hv_pmos w=1u l=10u        ; pulls IAVF off VDD within a 10 us supply ramp at ss and -40 C
-XCK KG VSS cap_cmim w=26u l=26u                    ; 1 pF holds KG low through the supply ramp and puts the clamp loop's crossover near 17 kHz
+XCK KG VSS cap_cmim w=26u l=26u                    ; 1 pF holds KG low through the supply ramp and puts the clamp loop's crossover near 40 kHz
 .ends startup
