@@ -20,7 +20,7 @@ A class AB MOS translinear squarer is biased by its own averaged output. The loo
 | core | ip/core.spice | squarer and mirrors, drawn as one cell by layout/core.py |
 | averager | ip/averager.spice | long nmos diode with 20 pF of cmim on its gate, cascoded outputs to the mirrors and the root mirror |
 | rootmirror | ip/rootmirror.spice | 6:1 pmos mirror into Rout of 21 rppd units, with a 5 pF output filter on its diode |
-| startup | ip/startup.spice | trickle of about 1.3 nA into the mirrors' input, and a clamp that holds the mirrors' diode near its 50 nA threshold, so Ib near 225 nA, while the loop is at rest |
+| startup | ip/startup.spice | trickle of about 1.3 nA into the mirrors' input, and a clamp that holds the mirrors' diode near its 50 nA threshold (set by the device ratio, not measured) while the loop is at rest |
 | dulrms | ip/dulrms.spice | top level, wiring only |
 
 | Port | Use |
