@@ -70,8 +70,8 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - C3
      - One NCAS and one PCAS line cannot hold both the replicas at X's drain voltage and the mirrors' cascodes at ss_cold.
      - serious
-     - Shared lines kept for now. At tt the n replica's drain sits at 1.40 V and the p replica's at 1.37 V against X at 1.65 V, and the conversion at ss_cold is within 0.40 dB on sines. The crest-factor headroom of the replicas is not yet shown.
-     - Pending (cascode-lines), with the crest-factor run.
+     - Shared lines kept. Lines of their own cannot hold both replicas at X, because the n rest replica's cascode (XMNC3) sinks from SUM while the p replica's (XMPC2) sources into it, so SUM would have to sit both above and below X. At tt the n replica drains sit at 1.23 V and the p replica drains at 2.15 V against X at 1.65 V. A DC operating point of single pair devices at the reference gate voltage gives 0.21 % (n) and 0.08 % (p) more current at X's drain voltage than at the replicas'. That scales the law factor by about 0.15 % and the output by under 0.1 %, and the rest replicas sit within 9 mV of their replicas, so the DC term does not see it. A schematic copy of the crest bench at ss_cold, with the nodes probed, shows XMNC3 at 0.04 V from drain to source at the crest peaks (SUM down to 1.20 V), while the rest replica below it keeps 1.16 V and stays saturated. The crest_factor row reads -0.01 dB there.
+     - crest_factor at every corner in CI. The operating point and the probed crest run are recorded here and were not repeated after later changes.
    * - R1
      - The first cut's gain spread is 3.5 % sigma/mean against 1.33 %, led by the 9 Iav cancellation chain and the small replica against reference pairs.
      - serious
@@ -115,8 +115,8 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - RV2
      - A slow sum mirror lets the n replica's 500 kHz fundamental into the averager, 18 to 27 % of ripple.
      - serious
-     - The sum mirror (40/10, ng=4, 400 um2 a device) is sized for matching and its pole sits near 1.5 MHz at the 100 mV bias. An output filter on the root mirror's diode, outside the loop, takes the fundamental that leaks through.
-     - ripple at every corner in CI.
+     - The sum mirror (two series 28/7 units, ng=4, 392 um2 a device) is sized for matching, so its pole is not at the 7.5 MHz of the plan. An output filter on the root mirror's diode, outside the loop, takes the fundamental that leaks through. The squarer bench reads 56 % of one replica's fundamental at SUM at 500 kHz and the 100 mV bias (tt, schematic). A copy of the bench with the three currents probed splits it into 39 % from the mirror's 22 deg lag (a pole near 1.2 MHz) and 16 % from the n and p replicas' own fundamentals, which differ by 7 % and 8.5 deg. The earlier mirror (40/10, ng=4) read 47 %, of which 29 % from a 17 deg lag.
+     - ripple at every corner in CI, make squarer (sum_leak_500k_pct). The pole is pending (sum-mirror-pole).
    * - A1
      - The OTA's DC gain is only set by its output resistance and the 1 MOhm DC path, and the 40/0.5 input pair has 1.6 mV of threshold spread a device, so 3 sigma of offset may move DRV by 0.7 to 1 V, against little headroom at a crest factor of 2.8.
      - moderate

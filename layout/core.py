@@ -11,7 +11,7 @@ SIZES = {
     "replica_p": (28, 7, 4),  # each of the two series units
     "cascode_n": (10, 1, 1),  # MNC2, MNC3
     "cascode_p": (20, 1, 2),  # MPC2, MPC3
-    "sum_mirror": (40, 10, 4),
+    "sum_mirror": (28, 7, 4),  # each of the two series units
     "sum_cascode": (20, 1, 2),
     "feedback_pd": (4, 10, 2),
     "feedback_pn": (18, 10, 9),
@@ -58,8 +58,10 @@ DEVICES = {
     "MPS3B": ("p", "P3A", "GP3", "VDD", "replica_p"),
     "MPC2": ("p", "SUM", "PCAS", "RP2", "cascode_p"),
     "MPC3": ("p", "PREST", "PCAS", "RP3", "cascode_p"),
-    "MPM1": ("p", "SN", "SN", "VDD", "sum_mirror"),
-    "MPM2": ("p", "SMC", "SN", "VDD", "sum_mirror"),
+    "MPM1A": ("p", "SN", "SN", "PM1", "sum_mirror"),
+    "MPM1B": ("p", "PM1", "SN", "VDD", "sum_mirror"),
+    "MPM2A": ("p", "SMC", "SN", "PM2", "sum_mirror"),
+    "MPM2B": ("p", "PM2", "SN", "VDD", "sum_mirror"),
     "MPMC": ("p", "SUM", "PCAS", "SMC", "sum_cascode"),
     "MPD": ("p", "IAVF", "IAVF", "VDD", "feedback_pd"),
     "MPN": ("p", "PNC", "IAVF", "VDD", "feedback_pn"),
@@ -125,7 +127,7 @@ NMOS_ROWS = [
 PMOS_ROWS = [
     ["-", "MPS2A", "MPS3A", "-"],
     ["-", "MPS3B", "MPS2B", "-"],
-    ["-", "MPM1", "MPM2", "MPM2", "MPM1", "-"],
+    ["-", "MPM1A", "MPM2A", "MPM2B", "MPM1B", "MPM1B", "MPM2B", "MPM2A", "MPM1A", "-"],
     ["-", "MPN", "MPN", "MPN", "MPN", "MPD", "MPT", "MPN", "MPT", "MPD", "MPN", "MPN", "MPN", "MPN", "-"],
     ["-", "MPR", "MPS", "MPS", "MPR", "-"],
     ["MPC2", "MPC3", "MPMC", "MPNC", "MPTC"],

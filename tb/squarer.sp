@@ -113,5 +113,21 @@ let ib = i(vib)
 let freq = v(pf)
 let tmeas = v(pt)
 wrdata sq_tran_hi.dat i isum ib freq tmeas
+
+* FUNDAMENTAL IN SUM AT 500 KHZ
+* The replicas' fundamentals (i/2 each) cancel in SUM only while the sum mirror keeps up,
+* so this run reads what the averager gets at the ripple row's frequency, at the 100 mV bias.
+alterparam ib=3.57u
+alterparam freq=500k
+alterparam tmeas=30u
+alterparam tstop=70u
+reset
+run
+let i = i(vx)
+let isum = i(vsum) - i(vprest) + 2 * i(vib)
+let ib = i(vib)
+let freq = v(pf)
+let tmeas = v(pt)
+wrdata sq_tran_500k.dat i isum ib freq tmeas
 .endc
 .end

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 HERE = Path(__file__).resolve().parent
@@ -11,8 +12,8 @@ import make_cases  # noqa: E402
 import waves  # noqa: E402
 
 LEVELS = ["lo", "mid", "hi"]
-NAMES = ["dc_term_pct"] + ["law_1mhz_pct"] * 3 + ["law_1mhz_worst_pct"]
-FILES = ["sq_dc.dat"] + [f"sq_tran_{level}.dat" for level in LEVELS]
+NAMES = ["dc_term_pct"] + ["law_1mhz_pct"] * 3 + ["law_1mhz_worst_pct", "sum_leak_500k_pct"]
+FILES = ["sq_dc.dat"] + [f"sq_tran_{level}.dat" for level in LEVELS + ["500k"]]
 
 TERMS = {"lo": 0.004, "mid": 0.002, "hi": -0.003}
 DCS = {"lo": 0.003, "mid": -0.001, "hi": 0.002}
@@ -23,8 +24,8 @@ def levels(lo, mid, hi):
     return {"lo": lo, "mid": mid, "hi": hi}
 
 
-def run(folder, terms=TERMS, dcs=DCS, laws=LAWS):
-    make_cases.squarer(folder, terms, dcs, laws)
+def run(folder, terms=TERMS, dcs=DCS, laws=LAWS, leak=0.3):
+    make_cases.squarer(folder, terms, dcs, laws, leak)
     return harness.call("squarer", folder)
 
 
@@ -56,6 +57,25 @@ def test_law_per_level(tmp_path, dcs, laws):
     for (_, value), level in zip(figures[1:4], LEVELS):
         # The DC term counts 2 ib dc against a mean of i^2 / (8 ib) near 0.23 ib, so it weighs 9 times.
         assert value == pytest.approx(make_cases.sq_law_expected(dcs[level], laws[level]), abs=2e-3)
+
+
+@pytest.mark.parametrize("leak", [0.0, 0.12, 0.45])
+def test_sum_leak_at_500k(tmp_path, leak):
+    # The squared sine's own components sit at DC and 1 MHz, so only the leak is read at 500 kHz.
+    figures = harness.figures(run(tmp_path, leak=leak))
+    assert figures[5] == ("sum_leak_500k_pct", pytest.approx(100 * leak, abs=0.05))
+
+
+def test_sum_leak_ignores_the_settling_before_tmeas(tmp_path):
+    make_cases.squarer(tmp_path)
+    table = waves.read(tmp_path / "sq_tran_500k.dat")
+    early = table.real("time") < table.constant("tmeas")
+    make_cases.write(tmp_path / "sq_tran_500k.dat", [
+        (name, table.real(name) + (5e-6 * np.sin(2 * np.pi * 5e5 * table.real("time")) * early
+                                   if name == "isum" else 0))
+        for name in ["time", "i", "isum", "ib", "freq", "tmeas"]])
+    figures = harness.figures(harness.call("squarer", tmp_path))
+    assert figures[5][1] == pytest.approx(30.0, abs=0.05)
 
 
 def test_law_expected_counts_the_dc_term():
@@ -98,7 +118,8 @@ def test_missing_file_fails(tmp_path, name):
 @pytest.mark.parametrize("name, column", [
     ("sq_dc.dat", "ib"), ("sq_dc.dat", "isum"),
 ] + [(f"sq_tran_{level}.dat", column) for level in LEVELS
-     for column in ["time", "i", "isum", "ib", "freq", "tmeas"]])
+     for column in ["time", "i", "isum", "ib", "freq", "tmeas"]]
+  + [("sq_tran_500k.dat", column) for column in ["time", "i", "isum", "freq", "tmeas"]])
 def test_missing_column_fails(tmp_path, name, column):
     make_cases.squarer(tmp_path)
     harness.drop_column(tmp_path / name, column)

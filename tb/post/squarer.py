@@ -3,6 +3,7 @@ import numpy as np
 import waves
 
 LEVELS = ["lo", "mid", "hi"]  # 30, 100 and 300 mV rms, one sq_tran_LEVEL.dat each
+LEAK_RUN = "sq_tran_500k"  # 100 mV bias at 500 kHz
 MIN_PERIODS = 10
 SETTLED_PCT = 0.25  # largest change of the law between the two halves of the window, in % points
 
@@ -65,12 +66,38 @@ def law_1mhz_pct(table):
     return law
 
 
+def fundamental(time, values, freq, start, stop):
+    """Complex amplitude of the component at freq over the window."""
+    phasor = np.exp(-2j * np.pi * freq * time)
+    return 2 * (waves.mean(time, values * phasor.real, start, stop)
+                + 1j * waves.mean(time, values * phasor.imag, start, stop))
+
+
+def sum_leak_pct(table):
+    """The fundamental that reaches SUM, against the i/2 that each replica carries."""
+    time = table.real("time")
+    current = table.real("i")
+    total = table.real("isum")
+    freq = table.constant("freq")
+    tmeas = table.constant("tmeas", positive=False)
+    try:
+        start, stop = waves.whole_periods(time, tmeas, 1.0 / freq, minimum=MIN_PERIODS)
+        replica = abs(fundamental(time, current / 2, freq, start, stop))
+        leak = abs(fundamental(time, total, freq, start, stop))
+    except waves.DataError as error:
+        raise waves.DataError(f"{table.path}: {error}") from None
+    if replica <= 0:
+        raise waves.DataError(f"{table.path}: no input current at {freq:g} Hz")
+    return 100.0 * leak / replica
+
+
 def measure(folder):
     dc = dc_term_pct(waves.read(folder / "sq_dc.dat"))
     laws = [law_1mhz_pct(waves.read(folder / f"sq_tran_{level}.dat")) for level in LEVELS]
     return ([("dc_term_pct", dc)]
             + [("law_1mhz_pct", law) for law in laws]
-            + [("law_1mhz_worst_pct", worst(laws, "law at 1 MHz"))])
+            + [("law_1mhz_worst_pct", worst(laws, "law at 1 MHz"))]
+            + [("sum_leak_500k_pct", sum_leak_pct(waves.read(folder / f"{LEAK_RUN}.dat")))])
 
 
 if __name__ == "__main__":

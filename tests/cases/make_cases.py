@@ -161,11 +161,12 @@ def sq_dc(path, terms):
     ])
 
 
-def sq_tran(path, level, dc, law, freq=1e6, periods=20, tmeas_periods=30.2, drift=0.0):
+def sq_tran(path, level, dc, law, freq=1e6, periods=20, tmeas_periods=30.2, drift=0.0, leak=0.0):
     """Isum = 2 ib (1 + dc) + (1 + law) i^2 / (8 ib) from tmeas on, with i a sine of 1.9 ib.
 
     Before tmeas Isum is far off, so a script that ignores tmeas is caught. drift adds a slow
-    rise of the law, in parts per period, starting at tmeas."""
+    rise of the law, in parts per period, starting at tmeas. leak adds that fraction of i/2,
+    lagging by 60 degrees, as a slow sum mirror would pass it."""
     ib = SQUARER_IB[level]
     period = 1 / freq
     tmeas = tmeas_periods * period
@@ -174,6 +175,7 @@ def sq_tran(path, level, dc, law, freq=1e6, periods=20, tmeas_periods=30.2, drif
     current = 1.9 * ib * np.sin(2 * np.pi * freq * time + 0.4)
     gain = 1 + law + drift * np.maximum(time - tmeas, 0) / period
     total = np.where(time < tmeas, 0.5 * ib, 2 * ib * (1 + dc) + gain * current ** 2 / (8 * ib))
+    total = total + leak * 0.95 * ib * np.sin(2 * np.pi * freq * time + 0.4 - np.pi / 3)
     constant = np.ones_like(time)
     write(path, [
         ("time", time),
@@ -191,13 +193,14 @@ def sq_law_expected(dc, law):
     return 100 * (law + 2 * dc / ideal)
 
 
-def squarer(folder, terms=None, dcs=None, laws=None):
+def squarer(folder, terms=None, dcs=None, laws=None, leak=0.3):
     terms = terms or {"lo": 0.004, "mid": 0.002, "hi": -0.003}
     dcs = dcs or {"lo": 0.004, "mid": 0.002, "hi": -0.003}
     laws = laws or {"lo": 0.15, "mid": 0.08, "hi": -0.04}
     sq_dc(Path(folder) / "sq_dc.dat", terms)
     for level in SQUARER_IB:
         sq_tran(Path(folder) / f"sq_tran_{level}.dat", level, dcs[level], laws[level])
+    sq_tran(Path(folder) / "sq_tran_500k.dat", "mid", dcs["mid"], laws["mid"], freq=5e5, leak=leak)
 
 
 # ONE OF EACH

@@ -55,7 +55,7 @@ Every figure below comes from ngspice, from one run of .ci/run on a clean clone 
 | DC term left by the rest replicas, extracted core alone, 30 to 300 mV bias | 0.061 to 0.066 % | 0.002 to 0.030 % | 0.094 to 0.105 % | within 0.15 % (own row, signoff/core.toml) | core |
 | Error at 5 MHz less the error at 1 MHz, 30, 100 and 300 mV rms | -2.13, -1.23, -2.69 dB | -1.50, -0.97, -2.27 dB | -2.90, -1.54, -3.14 dB | stretch, within 0.5 dB, missed | wideband |
 
-The core's layout (doc/core_layout.png) is 544 by 235 um (127,720 um2), most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). signoff/core.toml ends SIGNOFF PASS. signoff/dulrms.toml ends SIGNOFF OPEN, with only model_agreement failing, which is pending because the model is not built yet. Its planted fault (the DRV compensation capacitor at a tenth of its size) is caught by the stability row at ss_cold (39.6 deg), and the core's (a rest replica unit wired to the signal gate) by LVS. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics.
+The core's layout (doc/core_layout.png) is 544 by 233 um (126,738 um2), most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). signoff/core.toml ends SIGNOFF PASS. signoff/dulrms.toml ends SIGNOFF OPEN, with only model_agreement failing, which is pending because the model is not built yet. Its planted fault (the DRV compensation capacitor at a tenth of its size) is caught by the stability row at ss_cold (39.6 deg), and the core's (a rest replica unit wired to the signal gate) by LVS. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics.
 
 Figures recorded outside CI, each from one `signoff sim` run of the same netlists:
 
@@ -66,8 +66,10 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 | Shift with the input's DC at VCM -20 and +20 mV, tt | -0.01 and -0.81 dB | offset, --at far=1 (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM") |
 | DRV at the crest-factor peaks, 300 mV rms | 1.90 to 3.29 V (tt), 1.85 to 2.99 V (ss_cold), 1.92 to 3.59 V (ff_hot) | crest, first CI run of the drawn core |
 | Crossings (ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives) | every row held | doc/crossings.md |
-| Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +25, +15, +6 % and +0.07 % at tt (schematic) | make squarer |
-| Gain spread of the core's DC term by device group | sum mirror 0.51 %, n replicas 0.39 %, p replicas 0.34 %, cancellation 0.31 %, whole core 1.00 % | make core-mismatch, 40 seeds at tt |
+| Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +24.7, +15.3, +5.8 % and +0.05 % at tt (schematic) | make squarer |
+| Fundamental that reaches SUM at 500 kHz, 100 mV bias, against the i/2 of one replica | 56 % at tt (schematic) | make squarer |
+| Gain spread of the core's DC term by device group | n replicas 0.39 %, sum mirror 0.37 %, p replicas 0.34 %, cancellation 0.31 %, whole core 0.64 % | make core-mismatch, 40 seeds at tt |
+| Ripple at 500 kHz, 100 mV rms, ss_cold, 12 mismatch samples | 5.0 % without mismatch, 6.2 % at most | convert, --corner ss_cold --at freq=5e5 |
 
 The open items are in signoff/pending, which CI prints. The gain spread meets its row, but repeated 30-sample estimates on two netlists read 0.92 to 1.55 %, so the sizes are not yet at the 1.0 % that we aim for. The wideband row misses at every level on the extracted core, and the loss at 100 and 300 mV is not traced.
 
