@@ -69,9 +69,9 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 | Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +24.7, +15.3, +5.8 % and +0.05 % at tt (schematic) | make squarer |
 | Fundamental that reaches SUM at 500 kHz, 100 mV bias, against the i/2 of one replica | 56 % at tt (schematic) | make squarer |
 | Gain spread of the core's DC term by device group | n replicas 0.39 %, sum mirror 0.37 %, p replicas 0.34 %, cancellation 0.31 %, whole core 0.64 % | make core-mismatch, 40 seeds at tt |
-| Ripple at 500 kHz, 100 mV rms, ss_cold, 12 mismatch samples | 5.0 % without mismatch, 6.2 % at most | convert, --corner ss_cold --at freq=5e5 |
+| Ripple at 500 kHz, 100 mV rms, ss_cold, 10 mismatch samples | 5.0 % without mismatch, 6.2 % at most. The figure is the peak-to-peak over the 20 us window, so it includes 2 to 3 % of settling drift. Each of the last ten periods alone reads 2.8 to 3.3 % in every run | convert, --corner ss_cold --at freq=5e5 (stopped after 10 samples) |
 
-The open items are in signoff/pending, which CI prints. The gain spread meets its row, but repeated 30-sample estimates on two netlists read 0.92 to 1.55 %, so the sizes are not yet at the 1.0 % that we aim for. The wideband row misses at every level on the extracted core, and the loss at 100 and 300 mV is not traced.
+The open items are in signoff/pending, which CI prints. The gain spread meets its row, but repeated 30-sample estimates on two netlists read 0.92 to 1.55 %, so the sizes are not yet at the 1.0 % that we aim for. The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
 
 ### CI time
 
