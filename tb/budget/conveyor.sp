@@ -18,12 +18,17 @@ RS src in 1k
 
 * CONVEYOR AND SQUARER AT THE IB OF EACH LEVEL
 XCONV vdd 0 in vcm x drv iref ncas pcas nbias conveyor
-XSQ vdd 0 x drv ibn ibp sum ncas pcas squarer
+XSQ vdd 0 x drv ibn ibp sum prest ncas pcas squarer
 IBN vdd ibn 1u
 IBP ibp 0 1u
 
+* IDEAL CANCELLATION
+EPREST pk 0 isq 0 1
+VPREST prest pk 0
+FK sum 0 VPREST 1
+
 * SUM HELD AT THE AVERAGER GATE
-XAVG vdd 0 isq iavf iavo averager
+XAVG vdd 0 isq iavf iavo ncas averager
 IAV 0 isq 1u
 VAF vdd iavf 0
 VAO vdd iavo 0

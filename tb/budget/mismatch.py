@@ -53,7 +53,9 @@ def run(group, cores):
     folder = ROOT / "build" / "mismatch" / group
     shutil.rmtree(folder, ignore_errors=True)
     config = write_copy(group, folder)
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), "convert", "--corner", "tt",
+    # The configuration takes the core from its extraction, which would keep the mismatch of
+    # every core device whatever the edited schematics say. --schematic runs the core from them.
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), "convert", "--corner", "tt", "--schematic",
                "--at", "vrms=0.1", "-j", str(cores), "--out", str((folder / "out").relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     for line in result.stdout.splitlines():

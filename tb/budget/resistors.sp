@@ -34,11 +34,17 @@ foreach level 30m 100m 300m
   let r_in = 0.01 / (-i(vin))
   let r_out = vrms[n] / (-i(vout))
   let out_resistor = r_out / (1e3 + r_in) - 1
+
+  * Rout has a 22nd unit that offsets the conveyor's loss, so the ratio error proper is
+  * taken against 22/21 and the whole line holds both.
+  let ratio_error = (21 / 22) * r_out / (1e3 + r_in) - 1
   let rin_kohm = r_in / 1e3
   let rout_kohm = r_out / 1e3
   let p_resistor = 100 * out_resistor
+  let p_ratio = 100 * ratio_error
   echo "rin_kohm_$level = $&rin_kohm"
   echo "rout_kohm_$level = $&rout_kohm"
+  echo "ratio_error_pct_$level = $&p_ratio"
   echo "out_resistor_pct_$level = $&p_resistor"
   let n = n + 1
 end

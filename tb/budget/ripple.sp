@@ -16,9 +16,9 @@ RS cms in 1k
 * DETECTOR WITH THE LOOP OPEN AT THE AVERAGER
 * IAV has the squarer output of a sine, Iav (1 + sin 2wt), which starts at its mean.
 XCONV vdd 0 in vcm x drv iref ncas pcas nbias conveyor
-XSQ vdd 0 x drv ibn ibp sum ncas pcas squarer
-XMIR vdd 0 iavf ibn ibp sum ncas pcas mirrors
-XAVG vdd 0 isq iavf iavo averager
+XSQ vdd 0 x drv ibn ibp sum prest ncas pcas squarer
+XMIR vdd 0 iavf ibn ibp sum prest ncas pcas mirrors
+XAVG vdd 0 isq iavf iavo ncas averager
 XROOT vdd 0 iavo out pcas rootmirror
 XSTART vdd 0 iavf nbias iavf startup
 IAV 0 isq dc 1u sin(1u 1u {2*freq})

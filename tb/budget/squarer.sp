@@ -19,11 +19,18 @@ XBIAS vdd 0 vcm vcm bx bdrv iref ncas pcas nbias conveyor
 IBN vdd ibn 1u
 IBP ibp 0 1u
 VX x vcm 0
-VDRV drv 0 dc 2.1 sin(2.1 0.05 {freq})
-XSQ vdd 0 x drv ibn ibp sum ncas pcas squarer
+VDRV drv 0 dc 2.27 sin(2.27 0.05 {freq})
+XSQ vdd 0 x drv ibn ibp sum prest ncas pcas squarer
+
+* IDEAL CANCELLATION
+* PREST sits at the averager gate, within 30 mV of where the real mirror's diode holds it,
+* and FK takes the p rest replica's current out of SUM.
+EPREST pk 0 isq 0 1
+VPREST prest pk 0
+FK sum 0 VPREST 1
 
 * SUM HELD AT THE AVERAGER GATE
-XAVG vdd 0 isq iavf iavo averager
+XAVG vdd 0 isq iavf iavo ncas averager
 IAV 0 isq 1u
 VAF vdd iavf 0
 VAO vdd iavo 0
@@ -37,7 +44,7 @@ let vrms[0] = 0.03
 let vrms[1] = 0.1
 let vrms[2] = 0.3
 let drive = vector(3)
-let drive[0] = 2.1
+let drive[0] = 2.27
 let drive[2] = 1e6
 let scale = vector(2)
 let scale[0] = 1
@@ -53,18 +60,28 @@ foreach level 30m 100m 300m
   alter ibp dc = ib
 
   * COUPLING AS DRAWN, THEN STIFF
-  * The second pass scales the coupling and restore capacitors by 100, so the gates
-  * follow DRV and no signal reaches the reference diodes.
+  * The second pass scales every capacitor of the squarer by 100, so the signal gates follow
+  * DRV, no signal reaches the reference diodes, and DRVL keeps the 1 MHz off the rest gates.
   let k = 0
   while k < 2
-    alter @c.xsq.xccn.c1[w] = 25.8 * scale[k]
-    alter @c.xsq.xccn.c1[l] = 25.8 * scale[k]
-    alter @c.xsq.xccp.c1[w] = 25.8 * scale[k]
-    alter @c.xsq.xccp.c1[l] = 25.8 * scale[k]
-    alter @c.xsq.xcmn.c1[w] = 57.7 * scale[k]
-    alter @c.xsq.xcmn.c1[l] = 57.7 * scale[k]
-    alter @c.xsq.xcmp.c1[w] = 57.7 * scale[k]
-    alter @c.xsq.xcmp.c1[l] = 57.7 * scale[k]
+    alter @c.xsq.xccn.c1[w] = 73 * scale[k]
+    alter @c.xsq.xccn.c1[l] = 73 * scale[k]
+    alter @c.xsq.xccp.c1[w] = 54.8 * scale[k]
+    alter @c.xsq.xccp.c1[l] = 54.8 * scale[k]
+    alter @c.xsq.xcmn.c1[w] = 44.7 * scale[k]
+    alter @c.xsq.xcmn.c1[l] = 44.7 * scale[k]
+    alter @c.xsq.xcmp.c1[w] = 44.7 * scale[k]
+    alter @c.xsq.xcmp.c1[l] = 44.7 * scale[k]
+    alter @c.xsq.xcmn3.c1[w] = 44.7 * scale[k]
+    alter @c.xsq.xcmn3.c1[l] = 44.7 * scale[k]
+    alter @c.xsq.xcmp3.c1[w] = 44.7 * scale[k]
+    alter @c.xsq.xcmp3.c1[l] = 44.7 * scale[k]
+    alter @c.xsq.xcgn3.c1[w] = 73.6 * scale[k]
+    alter @c.xsq.xcgn3.c1[l] = 73.6 * scale[k]
+    alter @c.xsq.xcgp3.c1[w] = 58.4 * scale[k]
+    alter @c.xsq.xcgp3.c1[l] = 58.4 * scale[k]
+    alter @c.xsq.xclp.c1[w] = 44.7 * scale[k]
+    alter @c.xsq.xclp.c1[l] = 44.7 * scale[k]
 
     * DRIVE SET FROM A FIRST RUN
     * The pair is close to linear in the gate swing, so one rescale lands within 1 %.

@@ -68,6 +68,7 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 | Crossings (ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives) | every row held | doc/crossings.md |
 | Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +25, +15, +6 % and +0.07 % at tt (schematic) | make squarer |
 | Gain spread of the core's DC term by device group | sum mirror 0.51 %, n replicas 0.39 %, p replicas 0.34 %, cancellation 0.31 %, whole core 1.00 % | make core-mismatch, 40 seeds at tt |
+| Gain spread of the whole detector by device group outside the core's DC term, 100 mV rms | feedback mirrors 0.39 %, averager 0.36 %, resistors and capacitors 0.27 %, pair and reference diodes 0.22 %, root mirror 0.20 % (schematic) | make mismatch, 30 samples at tt |
 
 The open items are in signoff/pending, which CI prints. The gain spread meets its row, but repeated 30-sample estimates on two netlists read 0.92 to 1.55 %, so the sizes are not yet at the 1.0 % that we aim for. The wideband row misses at every level on the extracted core, and the loss at 100 and 300 mV is not traced.
 
@@ -97,7 +98,7 @@ The project needs the ihp-sg13g2 PDK under $PDK_ROOT, ngspice, KLayout with the 
 
 `make signoff` runs every configuration in signoff/, and .ci/run does what CI does. It installs the Python packages into a virtual environment under build/venv, since Debian's own Python refuses pip, and puts that environment first on PATH. It then runs `make test`, draws the core, measures the two kit rules on it, runs `signoff run` on each configuration and prints signoff/pending. Where the system Python lacks the packages, run the tests as `PYTHON=build/venv/bin/python make test`. The GDS is built from the script on every run and is never committed.
 
-`make mismatch` runs the gain spread by device group (30 samples each at tt), `make core-mismatch` the core's DC term by group, `make squarer` the squarer block bench, and `make budget` the error-budget decks, which still wire the first cut (listed in signoff/pending).
+`make mismatch` runs the gain spread by device group (30 samples each at tt, on the schematics), `make core-mismatch` the core's DC term by group, `make squarer` the squarer block bench, and `make budget` the error-budget decks (doc/error_budget.md).
 
 ## Layout of the repository
 
