@@ -55,8 +55,8 @@ foreach level 30m 100m 300m
   let i_mpr = @n.xsq.xmpr.nsg13_hv_pmos[ids]
   let i_mps2 = @n.xsq.xmps2a.nsg13_hv_pmos[ids]
   let i_mps3 = @n.xsq.xmps3a.nsg13_hv_pmos[ids]
-  let i_mpm1 = @n.xsq.xmpm1.nsg13_hv_pmos[ids]
-  let i_mpm2 = @n.xsq.xmpm2.nsg13_hv_pmos[ids]
+  let i_mpm1 = @n.xsq.xmpm1a.nsg13_hv_pmos[ids]
+  let i_mpm2 = @n.xsq.xmpm2a.nsg13_hv_pmos[ids]
   let i_mrd = @n.xroot.xmrda.nsg13_hv_pmos[ids]
   let i_mro = @n.xroot.xmroa.nsg13_hv_pmos[ids]
 

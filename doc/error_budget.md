@@ -26,7 +26,7 @@ All figures are in percent of the output. "Hand" marks figures that are arithmet
 
 | Line and devices | Budget 30 mV | Budget 100 mV | Budget 300 mV | ngspice 30 mV | ngspice 100 mV | ngspice 300 mV | Deck or run |
 |---|---|---|---|---|---|---|---|
-| Square-law deviation (XSQ.XMNS and XSQ.XMPS, with the replicas, rest replicas and XSQ.XMPM1 and XMPM2 under signal) | +7 | +2 | -3 | +11.40 | +7.53 | +3.43 | squarer.sp, stiff coupling |
+| Square-law deviation (XSQ.XMNS and XSQ.XMPS, with the replicas, rest replicas and XSQ.XMPM1 and XMPM2 under signal) | +7 | +2 | -3 | +11.39 | +7.53 | +3.44 | squarer.sp, stiff coupling |
 | Body effect (only upper series units and cascodes have their sources off a rail) | ±0.5 | ±0.5 | ±0.5 | 0 | 0 | 0 | netlist, by inspection, not rerun |
 | Feedback Ib, XMIR.XMPN | ±0.1 | ±0.1 | ±0.1 | -0.02 | 0.00 | +0.02 | mirrors.sp |
 | Feedback Ib, XMIR.XMPT | ±0.1 | ±0.1 | ±0.1 | -0.02 | -0.01 | +0.01 | mirrors.sp |
@@ -35,27 +35,27 @@ All figures are in percent of the output. "Hand" marks figures that are arithmet
 | DC term, cancellation XMIR.XMK2A to E against XMK1A to E | ±0.15 | ±0.15 | ±0.15 | +0.01 | +0.02 | +0.09 | mirrors.sp |
 | DC term, n replica XSQ.XMNS2A to E against n rest replica XSQ.XMNS3A to E | ±0.1 | ±0.1 | ±0.1 | +0.28 | +0.11 | +0.01 | mirrors.sp |
 | DC term, p replica XSQ.XMPS2A and B against p rest replica XSQ.XMPS3A and B | ±0.1 | ±0.1 | ±0.1 | 0.00 | 0.00 | 0.00 | mirrors.sp |
-| DC term, sum mirror XSQ.XMPM2 against XMPM1 | ±0.1 | ±0.1 | ±0.1 | +0.21 | +0.12 | -0.02 | mirrors.sp |
-| DC term as a whole, from the current into SUM | | | | +0.54 | +0.26 | +0.07 | mirrors.sp |
+| DC term, sum mirror XSQ.XMPM2A and B against XMPM1A and B | ±0.1 | ±0.1 | ±0.1 | +0.11 | +0.04 | -0.08 | mirrors.sp |
+| DC term as a whole, from the current into SUM | | | | +0.43 | +0.17 | +0.01 | mirrors.sp |
 | Root K, XAVG.XMAOA to D | ±0.1 | ±0.1 | ±0.1 | +0.17 | +0.07 | -0.03 | mirrors.sp |
 | Root K, XROOT.XMROA and B against XMRDA and B | ±0.1 | ±0.1 | ±0.1 | +0.02 | -0.01 | -0.09 | mirrors.sp |
-| Mirror ratios, total | ±1.0 | ±1.0 | ±1.0 | +0.40 | +0.18 | -0.01 | mirrors.sp |
+| Mirror ratios, total | ±1.0 | ±1.0 | ±1.0 | +0.29 | +0.09 | -0.07 | mirrors.sp |
 | Resistor ratio (XROOT.XRO1 to XRO22 against Rs and XCONV.XRI1 to XRI20, taken at 22/21) | ±0.5 | ±0.5 | ±0.5 | 0.00 | 0.00 | 0.00 | resistors.sp |
 | Rout's 22nd unit, XROOT.XRO22 | | | | +4.76 | +4.76 | +4.76 | resistors.sp |
 | Conveyor (XCONV.XM1 to XM4, XCONV.XCZ and XRZ, divider of XSQ.XCCN and XCCP) | -2 | -0.5 | -0.2 | -15.54 | -7.96 | -4.40 | conveyor.sp |
 | Conveyor from the loop bench's T, hand | | | | -15.2 | no point | -4.3 | loop (`signoff sim --schematic`, tt), then \|T / (1 + T)\| - 1 |
-| Gate restore (XSQ.XRN1 to XRN4, XRP1 to XRP4, XCMN, XCMP, XCMN3, XCMP3, XCGN3, XCGP3, XRLP, XCLP) | ±1.0 | ±0.5 | ±0.3 | -0.24 | -0.02 | -0.24 | squarer.sp, drawn minus stiff |
+| Gate restore (XSQ.XRN1 to XRN4, XRP1 to XRP4, XCMN, XCMP, XCMN3, XCMP3, XCGN3, XCGP3, XRLP, XCLP) | ±1.0 | ±0.5 | ±0.3 | -0.24 | -0.03 | -0.19 | squarer.sp, drawn minus stiff |
 | Start-up trickle (XSTART.XMS1 to XMS20, It = 1.28 nA, and the clamp XSTART.XMK) | -0.4 | -0.1 | 0 | -0.27 | -0.08 | -0.03 | startup.sp |
 | Ripple and averaging (XAVG.XMAA to D, XAVG.XCAV, XROOT.XCRF) | ±0.1 | ±0.1 | ±0.1 | +0.06 | +0.01 | 0.00 | ripple.sp |
-| Signed sum of the lines | +4.6 ±3.1 | +1.4 ±2.6 | -3.2 ±2.4 | +0.57 | +4.42 | +3.51 | |
-| Sum of magnitudes | 12.5 | 5.2 | 5.6 | 32.7 | 20.5 | 12.9 | |
+| Signed sum of the lines | +4.6 ±3.1 | +1.4 ±2.6 | -3.2 ±2.4 | +0.45 | +4.32 | +3.50 | |
+| Sum of magnitudes | 12.5 | 5.2 | 5.6 | 32.6 | 20.5 | 12.9 | |
 | Lines through the loop equation, hand | | | | -1.45 | +3.78 | +3.30 | |
 | Whole detector, extracted core | | | | -1.83 | +3.87 | +3.16 | convert in the CI run of signoff run, tt (README) |
 | Whole detector, schematic | | | | -1.59 | +3.87 | +3.17 | convert, `signoff sim --schematic --samples 0`, tt |
 
-The sums take the mirror total in place of its device lines, and count the 22nd unit of Rout as a line of its own.
+The sums take the mirror total in place of its device lines, and count the 22nd unit of Rout as a line of its own. The sum mirror was then changed from one 40/10 device (ng=4) to two series 28/7 units. `make budget` was rerun on the new mirror, and the table gives those figures. The rerun moved the sum mirror's line from +0.21, +0.12 and -0.02 % to the figures above and every other line by under 0.06 % points. The rows from "Lines through the loop equation" down, and the reconciliation below, were worked out on the earlier mirror and were not redone.
 
-The squarer deck holds X at VCM and feeds Ib from ideal sources, then drives DRV so that the pair's channel current has the level's rms. It runs once with the capacitors as drawn and once with every capacitor of the squarer scaled by 100, so that the signal gates follow DRV exactly and DRVL keeps the signal off the rest gates. The stiff run gives the square-law line, and the difference gives the gate-restore line. The square-law line includes the replicas' copy gain. The rest replicas carry 6.6 to 7.4 % more than XSQ.XMNR (n) and 1.9 to 2.3 % more than XSQ.XMPR (p) at equal W/L (copy lines of mirrors.sp), and the replicas copy the pair in the same way, so about 2 % points of the line at 30 mV come from the series units rather than from the pair's law (hand, a quarter of the two copy gains). The squarer block bench (`make squarer`) reads the law factor as +25, +15 and +6 %, which is +11.8, +7.2 and +3.0 % at the output, close to this line.
+The squarer deck holds X at VCM and feeds Ib from ideal sources, then drives DRV so that the pair's channel current has the level's rms. It runs once with the capacitors as drawn and once with every capacitor of the squarer scaled by 100, so that the signal gates follow DRV exactly and DRVL keeps the signal off the rest gates. The stiff run gives the square-law line, and the difference gives the gate-restore line. The square-law line includes the replicas' copy gain. The rest replicas carry 6.6 to 7.4 % more than XSQ.XMNR (n) and 1.9 to 2.3 % more than XSQ.XMPR (p) at equal W/L (copy lines of mirrors.sp), and the replicas copy the pair in the same way, so about 2 % points of the line at 30 mV come from the series units rather than from the pair's law (hand, a quarter of the two copy gains). The squarer block bench (`make squarer`) reads the law factor as +24.7, +15.3 and +5.8 %, which is +11.7, +7.4 and +2.9 % at the output, close to this line.
 
 The conveyor deck drives the real conveyor and squarer through Rs at the Ib of each level and compares the pair's channel current with Vrms / 21 kOhm. The residual on X is 25.6, 14.5 and 8.6 % of the input. The loop bench on the schematics gives T = 3.32 at -59.9 deg at the 30 mV bias and 11.3 at -61.4 deg at the 300 mV bias, which implies -15.2 and -4.3 %, so the deck and the bench agree within 0.3 % points. The loop gain at 1 MHz and the 30 mV bias was 5.64 on the first cut and is now 3.32, near the 3.5 that the architecture expected once the replicas' gate area loads GN and GP.
 
@@ -74,17 +74,17 @@ Two runs give the ngspice column:
 |---|---|---|---|---|---|---|---|---|
 | n replica and rest replica | XSQ.XMNS2A to E, XSQ.XMNS3A to E | 1000 | 4.5 | 2.25 | 0.10 | 0.32 | 0.39 | make core-mismatch, extracted, 40 seeds, DC term |
 | p replica and rest replica | XSQ.XMPS2A and B, XSQ.XMPS3A and B | 392 | 5.2 | 2.25 | 0.12 | 0.38 | 0.34 | make core-mismatch, extracted, 40 seeds, DC term |
-| sum mirror | XSQ.XMPM1, XSQ.XMPM2 | 400 | 6.5 | 2.25 | 0.15 | 0.47 | 0.51 | make core-mismatch, extracted, 40 seeds, DC term |
+| sum mirror | XSQ.XMPM1A and B, XSQ.XMPM2A and B | 392 | 5.4 | 2.25 | 0.12 | 0.38 | 0.37 | make core-mismatch, extracted, 40 seeds, DC term |
 | cancellation mirror | XMIR.XMK1A to E, XMIR.XMK2A to E | 720 | 3.5 | 2.25 | 0.09 | 0.29 | 0.31 | make core-mismatch, extracted, 40 seeds, DC term |
-| whole core, DC term | | | | | | 0.79 | 1.00 | make core-mismatch, extracted, 40 seeds, DC term |
+| whole core, DC term | | | | | | 0.69 | 0.64 | make core-mismatch, extracted, 40 seeds, DC term |
 | pair and reference diodes (law factor) | XSQ.XMNS, XMNR, XMPS, XMPR | 40 and 200 | 4.5 | 0.5 | 0.50 | 0.50 | 0.22 | make mismatch, schematic, 30 samples, tt, gain spread |
 | averager | XAVG.XMAA to D, XMAFA to D, XMAOA to D, with the cascodes XMAFC2 and XMAOC2 | 140 | 4 | 0.5 to 1 | 0.24 | 0.29 | 0.36 | make mismatch, schematic, 30 samples, tt, gain spread |
 | root mirror | XROOT.XMRDA and B, XMROA and B, with the cascode XMROC | 80 | 3.3 | 1 | 0.17 | 0.23 | 0.20 | make mismatch, schematic, 30 samples, tt, gain spread |
 | feedback mirrors | XMIR.XMPD, XMPN, XMPT, XMND, XMNP, with their cascodes | 40 | 5 | 0.25 | 0.43 | 0.24 | 0.39 (0.004 in the core's DC term) | make mismatch, schematic, 30 samples, tt, gain spread |
 | resistors and capacitors | every rppd of the conveyor, squarer and root mirror, every cmim of the squarer, averager and root mirror | | | 1 | | | 0.27 | make mismatch, schematic, 30 samples, tt, gain spread |
-| Root sum | | | | | | 0.99 | 1.03 | hand, over the rows above except the whole core's DC term |
+| Root sum | | | | | | 0.96 | 0.97 | hand, over the rows above except the whole core's DC term |
 
-The whole detector read 0.93 and 0.92 % on the schematics and 1.28 and 1.55 % on the extracted core, each over 30 samples (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"). The core's own DC term gives 1.00 %, more than the root sum of its four groups (0.79 %). The difference is not traced. The sum mirror leads, because its size is held down by the pole that the 500 kHz ripple asks for.
+The whole detector read 0.93 and 0.92 % on the schematics and 1.28 and 1.55 % on the extracted core, each over 30 samples (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"). The sum mirror led the core's DC term at 0.51 % as one 40/10 device (ng=4, gm/I 7.3 /V), and the whole core then read 1.00 %. As two series 28/7 units of the same area (W/L 2, gm/I 5.4 /V from a DC operating point at 3.57 uA) it reads 0.37 %, and the whole core 0.64 % against a root sum of its four groups of 0.71 %. The core rows of the table are those of the new mirror, and the rows outside the core were run on the earlier one, which they do not contain.
 
 The groups outside the core's DC term read 0.20 to 0.39 % each and 0.67 % together, so they are not small beside the core:
 
@@ -93,7 +93,7 @@ The groups outside the core's DC term read 0.20 to 0.39 % each and 0.67 % togeth
 - The pair and reference diodes read 0.22 %, under half the hand figure, which took 0.5 dVt / Vov for the law factor.
 - The resistors and capacitors read 0.27 %. The architecture allows 0.1 % for Rout against Rs + Rin alone, and this group also holds the squarer's coupling and restore devices and C_AV. No run splits it further.
 
-The root sum of the ngspice column is 1.03 %, or 1.20 % with the whole core's 1.00 % in place of its four groups, against the 1.0 % we size for. A 30-sample estimate of sigma is good to about 13 %, so the averager and root-mirror rows are consistent with their hand figures, and the feedback and pair rows are not. The averager group ran on two cores in 8 minutes, and each of the other four on three cores in about 6 minutes.
+The root sum of the ngspice column is 0.97 %, or 0.92 % with the whole core's 0.64 % in place of its four groups, against the 1.0 % we size for. A 30-sample estimate of sigma is good to about 13 %, so the averager and root-mirror rows are consistent with their hand figures, and the feedback and pair rows are not. The averager group ran on two cores in 8 minutes, and each of the other four on three cores in about 6 minutes.
 
 ## Reconciliation
 
