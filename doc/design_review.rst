@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
+The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. A reviewer with no part in the design then read the change of the sum mirror to two series units (B1, B2), by hand analysis, small numerical models and waveforms of earlier runs. The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,13 @@ The plan of the detector was reviewed before design, and a second review of the 
      - minor
      - None. The bottom plate's parasitic is under 1 % of the gate node, and the layout matches the schematic as it is.
      - lvs of the core in CI.
+   * - B1
+     - The series sum mirror lets 56 % of one replica's fundamental into SUM at 500 kHz against 47 %. A phasor model fitted to the probed squarer run and the CI output's harmonics puts the ripple at 300 mV rms and 500 kHz near 10 % at ss with bcs passives, and above 10 % below about 490 kHz.
+     - moderate
+     - The crossing run (convert, ss_cold_bcs, 300 mV, 500 kHz, extracted core) read 10.2 %. XCRF went from 5 to 8 pF, and the same run reads 7.4 %. The step at ss_cold then reads 21.1 us up and 60 us down, and the start-up at ff_hot -0.79 dB, against -0.76 dB with 5 pF and the same mirror.
+     - ripple at every corner in CI. The crossing, step and start-up runs named here were made once, outside CI.
+   * - B2
+     - ripple_pct is the peak-to-peak over the whole 20 us window, so at 100 mV and 500 kHz it counts 2 to 3 % of settling drift, and the 6.2 % read in one mismatch sample at ss_cold is drift, not mismatch.
+     - minor
+     - The figure is kept as it is, since it can only read high. The README gives the one-period figure beside it (2.8 to 3.3 % in every run).
+     - ripple at every corner in CI.
