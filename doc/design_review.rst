@@ -116,7 +116,7 @@ The plan of the detector was reviewed before design, and a second review of the 
      - A slow sum mirror lets the n replica's 500 kHz fundamental into the averager, 18 to 27 % of ripple.
      - serious
      - The sum mirror (two series 28/7 units, ng=4, 392 um2 a device) is sized for matching, so its pole is not at the 7.5 MHz of the plan. An output filter on the root mirror's diode, outside the loop, takes the fundamental that leaks through. The squarer bench reads 56 % of one replica's fundamental at SUM at 500 kHz and the 100 mV bias (tt, schematic). A copy of the bench with the three currents probed splits it into 39 % from the mirror's 22 deg lag (a pole near 1.2 MHz) and 16 % from the n and p replicas' own fundamentals, which differ by 7 % and 8.5 deg. The earlier mirror (40/10, ng=4) read 47 %, of which 29 % from a 17 deg lag.
-     - ripple at every corner in CI, make squarer (sum_leak_500k_pct). The pole is pending (sum-mirror-pole).
+     - ripple at every corner in CI, make squarer (sum_leak_500k_pct). The filter in place of the fast mirror is a change to the plan, read by a reviewer as B1 and B2. That reading also found that a mirror with the plan's 7.5 MHz pole would still pass 21 % of the fundamental, from the replicas' own lags.
    * - A1
      - The OTA's DC gain is only set by its output resistance and the 1 MOhm DC path, and the 40/0.5 input pair has 1.6 mV of threshold spread a device, so 3 sigma of offset may move DRV by 0.7 to 1 V, against little headroom at a crest factor of 2.8.
      - moderate
