@@ -15,7 +15,7 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - DR1
      - Two OTA outputs into megohm gate resistors turn any DC current difference into translinear offset (12 mV at 6 nA, a floor near 9 mV).
      - serious
-     - One OTA output (DRV) drives both gates through 1 pF cmim couplings. Each gate is restored to its reference diode through an R-C-R tee that carries no DC current, and DRV's DC level is held by a servo of its own (A1).
+     - One OTA output (DRV) drives both gates through 1 pF cmim couplings. Each gate is restored to its reference diode through an R-C-R tee that carries no DC current, and DRV has its own 1 MOhm DC path.
      - floor bench after a supply ramp (0.0002 mV at tt, 2.6 mV at ff_hot, met), squarer block bench (tb/squarer.sp), gain_spread (missed, pending).
    * - DR2
      - The gate restore delays the pair's DC term while the cancellation follows Iav at once, so settling from 30 to 300 mV takes 35 to 100 us.
@@ -90,8 +90,8 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - R4
      - 100 mV rms with the input's DC 20 mV off VCM reads 1.04 dB low, because DRV has no defined DC level.
      - moderate
-     - Sensing X through a capacitor removed the shift but slowed the start-up (design failure note "Floor of 27 mV after the rest replicas went in"), so it was not kept. DRV's level servo (A1) now holds the shift at 20 mV off VCM within 0.07 dB.
-     - input_offset (VCM -10 and +10 mV, within 0.25 dB of the centred error) at every corner in CI. The 20 mV runs (offset, far=1) at tt, ss_cold and ff_hot are recorded in the design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM".
+     - DRV's DC path (1 MOhm to OA) stays, and the input pair is 40/0.5. Sensing X through a capacitor removed the shift but slowed the start-up (design failure note "Floor of 27 mV after the rest replicas went in"), so it was not kept.
+     - input_offset (VCM -10 and +10 mV, within 0.25 dB of the centred error) at every corner in CI. At 20 mV above VCM the conversion reads 0.81 dB low at tt (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM", pending as drv-dc-level).
    * - R5
      - Ripple at 500 kHz and 300 mV rms reads 14.4 % at ff, 3.6 V, -40 C.
      - moderate
@@ -120,8 +120,8 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - A1
      - The OTA's DC gain is only set by its output resistance and the 1 MOhm DC path, and the 40/0.5 input pair has 1.6 mV of threshold spread a device, so 3 sigma of offset may move DRV by 0.7 to 1 V, against little headroom at a crest factor of 2.8.
      - moderate
-     - A servo in the conveyor compares DRV, low-passed at 5 kHz, with 5/9 VDD and sinks the difference from X, so that DRV rests at 1.89 V at tt with 100 mV rms and an offset at X moves it 5 to 6 times rather than 37 times. Its current goes into X, where at 1 MHz it is in quadrature with the pair's feedback, and the conveyor's loop gain at 1 MHz moves by 0.5 % at most.
-     - crest_factor in CI (no mismatch), the level servo's margin with the conveyor closed in the loop bench (66 deg at least, ss_cold). A crest-factor run with mismatch at ss_cold is not made (pending, drv-dc-level).
+     - None yet. The crest-factor row is met without mismatch at every corner.
+     - crest_factor in CI (no mismatch). A crest-factor run with mismatch at ss_cold is not made (pending, drv-dc-level).
    * - A2
      - The comment on Rz and Cz no longer held: with the coupled gate load Rz gives only 5 to 7 deg.
      - minor

@@ -50,38 +50,9 @@ XM4 DRV OA VDD VDD sg13_hv_pmos w=24u l=2u ng=4
 XCZ DZ VSS cap_cmim w=28.3u l=28.3u                   ; 1.2 pF
 XRZ DRV DZ VSS rppd w=1u l=18u                        ; 5 kOhm
 
-* DRV LEVEL SERVO
-* The coupling capacitors break the OTA's DC loop. A slow transconductor compares DRV, low-passed,
-* with VLEV and sinks the difference from X, so that through Rs + Rin and the OTA's DC gain DRV is
-* held near VLEV with a loop gain near 9. The current is put into X rather than DRV because at 1 MHz
-* it stands there in quadrature with the pair's feedback and barely moves the conveyor's loop gain.
-XRF DRV DRVF VSS rhigh w=0.5u l=1080u                  ; 3.2 MOhm, with 10 pF a pole near 5 kHz
-* The filter capacitor is split between the rails in VLEV's ratio, so that DRVF starts near VLEV
-* as the supply ramps. Returned to VDD alone, it held the servo at full current for 70 us after power-up.
-XCFP VDD DRVF cap_cmim w=54.4u l=54.4u                 ; 4.4 pF, 4/9 of 10 pF
-XCFN DRVF VSS cap_cmim w=60.9u l=60.9u                 ; 5.6 pF
-XMST ST IREF VSS VSS sg13_hv_nmos w=2u l=2u            ; 2 uA, so the servo can move X by 40 mV
-XMS1 SD VLEV ST VSS sg13_hv_nmos w=4u l=4u
-XMS2 X DRVF ST VSS sg13_hv_nmos w=4u l=4u              ; W/L 1 gives near 13 uS at 1 uA
-XMS3 SD SD VDD VDD sg13_hv_pmos w=4u l=4u
-XMS4 X SD VDD VDD sg13_hv_pmos w=4u l=4u
-
-* DRV LEVEL
-* VLEV = 5/9 VDD sits between the OTA's output limits (TAIL plus a saturation voltage, and
-* VDD less XM4's), lowered because DRV swings further up than down at the crest.
-XRV1 VDD V1 VSS rhigh w=0.5u l=124u                    ; units of 367 kOhm, 1 uA at 3.3 V
-XRV2 V1 V2 VSS rhigh w=0.5u l=124u
-XRV3 V2 V3 VSS rhigh w=0.5u l=124u
-XRV4 V3 VLEV VSS rhigh w=0.5u l=124u
-XRV5 VLEV V5 VSS rhigh w=0.5u l=124u
-XRV6 V5 V6 VSS rhigh w=0.5u l=124u
-XRV7 V6 V7 VSS rhigh w=0.5u l=124u
-XRV8 V7 V8 VSS rhigh w=0.5u l=124u
-XRV9 V8 VSS VSS rhigh w=0.5u l=124u
-
-* OTA LOAD
-* sets the OTA's DC gain near 37, which the compensation and the servo's loop gain assume
-XRL DRV OA VSS rppd w=0.5u l=1970u                    ; 1 MOhm
+* DRV DC PATH
+* The coupling capacitors break the OTA's DC loop, so this resistor sets DRV near OA.
+XRL DRV OA VSS rppd w=0.5u l=1970u                    ; 1 MOhm, well above Cz's reactance at 1 MHz
 
 * WIRE LOADS
 CWX X VSS 20f

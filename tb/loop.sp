@@ -1,4 +1,4 @@
-* dulrms conveyor and DRV level servo loop gains at the lowest and highest squarer bias, and the start-up clamp loop at rest
+* dulrms conveyor loop gain at the lowest and highest squarer bias, and the start-up clamp loop at rest
 .include ../ip/dulrms.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -44,16 +44,6 @@ let ret = i(vret)
 let inj = 1 + 0 * i(vret)
 wrdata loop_lo.dat ret inj
 
-* LEVEL SERVO, LOWEST BIAS
-* The servo's current into x is the part of the current in RS that IINJ does not supply, which
-* holds while x's own capacitance is negligible (below 1 MHz). Its loop gain with the conveyor
-* closed is that current over what Rin and the pair take, -is / (irin - ip).
-ac dec 40 10 1meg
-let irin = v(in) / 1k
-let ret = irin - 1
-let inj = irin - i(vret)
-wrdata loop_level_lo.dat ret inj
-
 * HIGHEST BIAS
 alterparam iav=2.38u
 reset
@@ -61,13 +51,6 @@ ac dec 40 100k 1g
 let ret = i(vret)
 let inj = 1 + 0 * i(vret)
 wrdata loop_hi.dat ret inj
-
-* LEVEL SERVO, HIGHEST BIAS
-ac dec 40 10 1meg
-let irin = v(in) / 1k
-let ret = irin - 1
-let inj = irin - i(vret)
-wrdata loop_level_hi.dat ret inj
 
 * START-UP CLAMP, NO INPUT
 alterparam iav=0

@@ -14,7 +14,7 @@ A class AB MOS translinear squarer is biased by its own averaged output. The loo
 
 | Block | File | Contents |
 |---|---|---|
-| conveyor | ip/conveyor.spice | class AB CCII with the 20 kOhm rppd input resistor, the OTA (50 uA tail) driving DRV, a servo that holds DRV's DC level near 5/9 VDD through a 2 uA current into X, and the bias generator fed by IREF |
+| conveyor | ip/conveyor.spice | class AB CCII with the 20 kOhm rppd input resistor, the OTA (50 uA tail) driving DRV, and the bias generator fed by IREF |
 | squarer | ip/squarer.spice | signal pair on the rails, reference diodes, 8 and 4.5 pF couplings from DRV, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the restored gates, and the sum mirror |
 | mirrors | ip/mirrors.spice | cascoded feedback mirror (Ib = 9/2 Iav) and the long cancellation mirror that takes the p rest replica's Ib out of SUM |
 | core | ip/core.spice | squarer and mirrors, drawn as one cell by layout/core.py |
@@ -57,15 +57,13 @@ Every figure below comes from ngspice, from one run of .ci/run on a clean clone 
 
 The core's layout (doc/core_layout.png) is 544 by 233 um (126,738 um2), most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). signoff/core.toml ends SIGNOFF PASS. signoff/dulrms.toml ends SIGNOFF OPEN, with only model_agreement failing, which is pending because the model is not built yet. Its planted fault (the DRV compensation capacitor at a tenth of its size) is caught by the stability row at ss_cold (39.6 deg), and the core's (a rest replica unit wired to the signal gate) by LVS. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics.
 
-The DRV level servo in the conveyor came after that CI run. Its own figures at every corner, from `signoff sim` runs of the revision that carries it, are in the design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM". Every row that those runs hold is met there too (conversion, ripple, supply current, floor, settling, stability, start-up, crest factor and input offset, all without mismatch), and the servo's loop adds a phase margin of 66 to 86 deg to the loop bench. The mismatch runs, signoff/core.toml and the wideband bench were not run again.
-
 Figures recorded outside CI, each from one `signoff sim` run of the same netlists:
 
 | Figure | Value | Run |
 |---|---|---|
 | Ripple at 500 kHz, 300 mV rms | 6.0, 5.5 and 7.1 % at tt, ss_cold and ff_hot | convert, --at vrms=0.3 --at freq=5e5 |
 | Floor with 30 mismatch samples at tt | 0.00005 mV at most | floor, --corner tt --samples 30 |
-| Shift with the input's DC at VCM -20 and +20 mV | +0.015 and -0.036 dB (tt), -0.001 and +0.015 dB (ss_cold), +0.018 and -0.068 dB (ff_hot), with the level servo; -0.01 and -0.81 dB at tt before it | offset, --at far=1 (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM") |
+| Shift with the input's DC at VCM -20 and +20 mV, tt | -0.01 and -0.81 dB | offset, --at far=1 (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM") |
 | DRV at the crest-factor peaks, 300 mV rms | 1.90 to 3.29 V (tt), 1.85 to 2.99 V (ss_cold), 1.92 to 3.59 V (ff_hot) | crest, first CI run of the drawn core |
 | Crossings (ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives) | every row held | doc/crossings.md |
 | Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +24.7, +15.3, +5.8 % and +0.05 % at tt (schematic) | make squarer |
