@@ -8,4 +8,28 @@ The pair is restored to its reference at DC, so X carries the input's DC offset 
 
 ## Fix
 
-None yet. A lower DC gain (XRL near 200 kOhm, about six times the load's reactance at 1 MHz), or a DC level for DRV set from the middle of the OTA's range, would widen the tolerated offset. It is tied to review finding A1 and listed with it in signoff/pending.
+None kept yet. The offset bench on the present netlist (signoff sim, extracted core, tt, far=1) still reads 0.00 and -0.03 dB at VCM -10 and +10 mV, and -0.01 and -0.83 dB at VCM -20 and +20 mV. It is tied to review finding A1 and listed with it in signoff/pending.
+
+## First attempt, a DRV level servo
+
+A servo in the conveyor compared DRV, low-passed at 5 kHz (3.2 MOhm of rhigh and 10 pF of cmim, split 4.4 pF to VDD and 5.6 pF to VSS), with 5/9 VDD and sank the difference from X through a 2 uA n pair with a p mirror load. Its loop gain was 8.7 at DC, so an offset at X moved DRV 5 to 6 times rather than 37 times. With the current into X rather than DRV, the conveyor's loop gain at 1 MHz moved by 0.5 % at most. Its figures (signoff sim, extracted core, no mismatch, with the earlier sum mirror and the 5 pF output filter) were:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Shift at VCM -20 and +20 mV | +0.015 and -0.036 dB | -0.001 and +0.015 dB | +0.018 and -0.068 dB |
+| DRV mean, centred, 100 mV rms | 1.89 V (2.40 V before) | 1.72 V (2.05 V) | 2.08 V (2.76 V) |
+| Level servo phase margin, 30 and 300 mV bias | 73.7 and 76.7 deg | 66.1 and 69.2 deg | 82.4 and 86.0 deg |
+| Error at 300 mV rms, crest factor 2.8 | +0.41 dB | +0.58 dB | +0.23 dB |
+| Settling, 300 to 30 mV rms | 76.8 us | 90.5 us | 43.7 us |
+
+A crest-factor run at ss_cold with 30 mismatch samples, with the series sum mirror and the 8 pF filter, read +0.42 to +0.70 dB, with DRV between 1.05 and 2.60 V at the peaks in every sample.
+
+The servo was taken out again because it made the power-up depend on the supply ramp. With the series sum mirror and the 8 pF output filter, the startup bench read (error 100 us after the ramp, 30 mV rms):
+
+| Ramp | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 2 us | -1.79 dB | -21.9 dB | -0.93 dB |
+| 10 us | -0.16 dB (earlier mirror, 5 pF) | +0.10 dB (earlier mirror, 5 pF) | -0.91 dB |
+| 50 us | -0.63 dB | -1.57 dB | -0.81 dB |
+
+Without the servo the same runs read -0.74, -2.63 and -0.81 dB with a 2 us ramp and -0.37, -0.09 and -0.71 dB with a 50 us ramp (design failure note "Start-up at ss_cold misses with a 2 us supply ramp"). A probe at ff_hot showed that the servo, starting from DRVF below its reference, drove DRV up to 2.17 V by 30 us and then let it fall to 2.10 V over the next 30 us. While DRV falls, DRVL lags and the rest gates sit above the signal gates, so Isq stays at zero. Moving the filter capacitor's split changed the start-up strongly and not in one direction (DRVF starting at the reference: -1.14, -4.4 and -0.98 dB at tt, ss_cold and ff_hot; starting at 0.17 VDD: -3.97, -76 and -0.81 dB).
