@@ -120,8 +120,8 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - A1
      - The OTA's DC gain is only set by its output resistance and the 1 MOhm DC path, and the 40/0.5 input pair has 1.6 mV of threshold spread a device, so 3 sigma of offset may move DRV by 0.7 to 1 V, against little headroom at a crest factor of 2.8.
      - moderate
-     - None yet. The crest-factor row is met without mismatch at every corner.
-     - crest_factor in CI (no mismatch). A crest-factor run with mismatch at ss_cold is not made (pending, drv-dc-level).
+     - None kept. A crest-factor run at ss_cold with 30 mismatch samples reads -0.22 to +0.15 dB, with DRV at 2.99 V, the 3.0 V rail, at the peaks in every sample and no lower than 1.81 V. A level servo held DRV near 5/9 VDD but made the power-up depend on the supply ramp and was taken out (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM").
+     - crest_factor at every corner in CI (no mismatch). The mismatch run (crest, --corner ss_cold --samples 30, extracted core) was made once, outside CI. DRV's level stays pending (drv-dc-level).
    * - A2
      - The comment on Rz and Cz no longer held: with the coupled gate load Rz gives only 5 to 7 deg.
      - minor
