@@ -29,7 +29,20 @@ The servo was taken out again because it made the power-up depend on the supply 
 | Ramp | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 2 us | -1.79 dB | -21.9 dB | -0.93 dB |
-| 10 us | -0.16 dB (earlier mirror, 5 pF) | +0.10 dB (earlier mirror, 5 pF) | -0.91 dB |
+| 10 us | -0.16 dB (earlier mirror, 5 pF) | +0.10 dB (earlier mirror, 5 pF), -13.1 dB (present mirror, 8 pF) | -0.91 dB |
 | 50 us | -0.63 dB | -1.57 dB | -0.81 dB |
 
 Without the servo the same runs read -0.74, -2.63 and -0.81 dB with a 2 us ramp and -0.37, -0.09 and -0.71 dB with a 50 us ramp (design failure note "Start-up at ss_cold misses with a 2 us supply ramp"). A probe at ff_hot showed that the servo, starting from DRVF below its reference, drove DRV up to 2.17 V by 30 us and then let it fall to 2.10 V over the next 30 us. While DRV falls, DRVL lags and the rest gates sit above the signal gates, so Isq stays at zero. Moving the filter capacitor's split changed the start-up strongly and not in one direction (DRVF starting at the reference: -1.14, -4.4 and -0.98 dB at tt, ss_cold and ff_hot; starting at 0.17 VDD: -3.97, -76 and -0.81 dB).
+
+## Second attempt, a slower servo
+
+A second variant cut the servo's loop gain to about 2.7 (XMS1 and XMS2 at 1/16, near 3.4 uS), set VLEV to VDD / 2 and split the filter capacitor 6.8 pF to VDD and 3.2 pF to VSS, so that DRVF starts above its settled level and the servo first holds DRV down while the gate restore recovers from the ramp. By hand it settles in 40 to 90 us without overshoot. It held the shifts at VCM -20 and +20 mV within 0.007 dB at every corner and met the conversion, ripple, floor, step and loop rows at the three corners (signoff sim, extracted core, no mismatch). The startup bench read:
+
+| Ramp | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 2 us | -0.68 dB | -0.65 dB | -1.003 dB |
+| 10 us | -0.62 dB | -0.33 dB | -0.99 dB |
+| 50 us | -0.55 dB | -0.01 dB | -0.90 dB |
+
+It was not kept, because ff_hot sits at the row's edge with the bench's own 10 us ramp and misses it with a 2 us ramp. No variant of the split or of VLEV moved ff_hot by more than 0.03 dB, since the 30 mV conversion there is itself -0.68 dB. The crest-factor, wideband and mismatch runs were not made for it.
+
