@@ -10,10 +10,11 @@ XMROB ROA IAVO VDD VDD sg13_hv_pmos w=24u l=10u ng=6
 XMROC OUT PCAS ROC VDD sg13_hv_pmos w=10u l=1u
 
 * OUTPUT FILTER
-* Puts a second pole, 3 to 4 us at 100 mV rms, after the loop. It takes the 500 kHz
+* Puts a second pole, 2 to 3 us at 100 mV rms, after the loop. It takes the 500 kHz
 * fundamental that the sum mirror lets through without slowing the loop itself. At 5 pF the
-* ripple at 300 mV rms and ss with bcs passives read 10.2 %, so it was raised to 8 pF.
-XCRF VDD IAVO cap_cmim w=73u l=73u                    ; 8 pF
+* ripple at 300 mV rms and ss with bcs passives read 10.2 %. At 8 pF the start-up at ss_cold
+* began only 90 us after the ramp, because the pole follows Iav and is slow while Iav is small.
+XCRF VDD IAVO cap_cmim w=63.2u l=63.2u                ; 6 pF
 
 * OUTPUT RESISTOR
 * 21 units of 1 kOhm with K = 6 set Vout = Vrms in the ideal loop. A 22nd unit takes back

@@ -61,11 +61,11 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 
 | Figure | Value | Run |
 |---|---|---|
-| Ripple at 500 kHz, 300 mV rms | 6.0, 5.5 and 7.1 % at tt, ss_cold and ff_hot with the earlier sum mirror and a 5 pF output filter, 7.4 % at ss with bcs passives (the worst crossing) with the present ones | convert, --at vrms=0.3 --at freq=5e5 |
+| Ripple at 500 kHz, 300 mV rms | 6.0, 5.5 and 7.1 % at tt, ss_cold and ff_hot with the earlier sum mirror and a 5 pF output filter, 9.1 % at ss with bcs passives (the worst crossing) with the present ones | convert, --at vrms=0.3 --at freq=5e5 |
 | Floor with 30 mismatch samples at tt | 0.00005 mV at most | floor, --corner tt --samples 30 |
 | Shift with the input's DC at VCM -20 and +20 mV, tt | -0.01 and -0.83 dB | offset, --at far=1 (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM") |
 | Error at 300 mV rms with a crest factor of 2.8, ss_cold, 30 mismatch samples | -0.22 to +0.15 dB, DRV at 2.99 V (the rail) at the peaks in every sample | crest, --corner ss_cold --samples 30 |
-| Error 100 us after a 2 us and a 50 us supply ramp, 30 mV rms | -0.74, -2.63 and -0.81 dB (2 us), -0.37, -0.09 and -0.71 dB (50 us) at tt, ss_cold and ff_hot | startup, --at tramp=2e-6 and 5e-5 (design failure note "Start-up at ss_cold misses with a 2 us supply ramp") |
+| Error 100 us after a 2 us and a 50 us supply ramp, 30 mV rms | -0.74, -2.63 and -0.81 dB (2 us), -0.37, -0.09 and -0.71 dB (50 us) at tt, ss_cold and ff_hot | startup, --at tramp=2e-6 and 5e-5, with XCRF at 8 pF (design failure note "Start-up at ss_cold misses with a 2 us supply ramp") |
 | DRV at the crest-factor peaks, 300 mV rms | 1.90 to 3.29 V (tt), 1.85 to 2.99 V (ss_cold), 1.92 to 3.59 V (ff_hot) | crest, first CI run of the drawn core |
 | Crossings (ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives) | every row held | doc/crossings.md |
 | Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +24.7, +15.3, +5.8 % and +0.05 % at tt (schematic) | make squarer |

@@ -23,4 +23,4 @@ Before the corners count as closed, each block's shortest bench ran once at cros
 
 Every block works at the crossings and every figure holds its row, so no crossing was added as a row. The case that the first cut missed (floor at ff, 3.6 V, 85 C with wcs passives, 4.37 mV) now reads 0.0004 mV. The loop gain at 1 MHz and the 30 mV bias is lowest at ff with a 3.0 V supply, which is also where the conversion at 30 mV reads lowest. The ripple at 300 mV rms is highest at ss with bcs passives, where the averager and the output filter are both fastest.
 
-After the sum mirror went to two series units, the ripple at 300 mV rms at ss_cold_bcs read 10.2 %, over the 10 % that the table holds it to. The root mirror's output filter XCRF was raised from 5 to 8 pF, and the same run then read 7.4 % (convert, ss_cold_bcs, 300 mV, 500 kHz, extracted core, one run each). The other crossing figures were not rerun after these two changes.
+After the sum mirror went to two series units, the ripple at 300 mV rms at ss_cold_bcs read 10.2 %, over the 10 % that the table holds it to. The root mirror's output filter XCRF was raised from 5 to 6 pF, and the same run then read 9.1 % (convert, ss_cold_bcs, 300 mV, 500 kHz, extracted core, one run each). At 8 pF it read 7.4 %, but the start-up at ss_cold missed its row. The other crossing figures were not rerun after these two changes.

@@ -8,6 +8,6 @@ The drawn core splits every multi-finger device into single-finger instances, an
 
 ## Fix
 
-The sum mirror, which led the core's DC term, went from 40/10 (ng=4, W/L 4, gm/I of 7.3 /V) to two series 28/7 units (W/L 2, 5.4 /V) of the same area. Its share fell from 0.51 to 0.37 % and the whole core's from 1.00 to 0.64 % (make core-mismatch, 40 seeds at tt, extracted). The root sum of the four groups fell only from 0.79 to 0.71 %, so part of the whole core's drop is the spread of a 40-seed estimate itself. The price is a slower mirror: 56 % of one replica's 500 kHz fundamental now reaches SUM against 47 % (make squarer, tt, schematic), and the ripple at 500 kHz and 100 mV rms at ss_cold rose from 4.5 to 5.0 % with the 5 pF output filter of that time (convert, extracted core). The filter is now 8 pF (design review, B1).
+The sum mirror, which led the core's DC term, went from 40/10 (ng=4, W/L 4, gm/I of 7.3 /V) to two series 28/7 units (W/L 2, 5.4 /V) of the same area. Its share fell from 0.51 to 0.37 % and the whole core's from 1.00 to 0.64 % (make core-mismatch, 40 seeds at tt, extracted). The root sum of the four groups fell only from 0.79 to 0.71 %, so part of the whole core's drop is the spread of a 40-seed estimate itself. The price is a slower mirror: 56 % of one replica's 500 kHz fundamental now reaches SUM against 47 % (make squarer, tt, schematic), and the ripple at 500 kHz and 100 mV rms at ss_cold rose from 4.5 to 5.0 % with the 5 pF output filter of that time (convert, extracted core). The filter is now 6 pF (design review, B1).
 
 Two 30-sample estimates of the whole detector with the new mirror read 0.95 % and 1.19 % (convert at tt with --samples 30, extracted core), the second on a netlist with a DRV level servo that was later taken out again. The root sum of the groups in doc/error_budget.md is 0.97 %. The sizes therefore sit at the 1.0 % that we size for rather than below it, and signoff/pending keeps gain-spread-margin.

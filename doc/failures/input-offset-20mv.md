@@ -32,7 +32,7 @@ The servo was taken out again because it made the power-up depend on the supply 
 | 10 us | -0.16 dB (earlier mirror, 5 pF) | +0.10 dB (earlier mirror, 5 pF), -13.1 dB (present mirror, 8 pF) | -0.91 dB |
 | 50 us | -0.63 dB | -1.57 dB | -0.81 dB |
 
-Without the servo the same runs read -0.74, -2.63 and -0.81 dB with a 2 us ramp and -0.37, -0.09 and -0.71 dB with a 50 us ramp (design failure note "Start-up at ss_cold misses with a 2 us supply ramp"). A probe at ff_hot showed that the servo, starting from DRVF below its reference, drove DRV up to 2.17 V by 30 us and then let it fall to 2.10 V over the next 30 us. While DRV falls, DRVL lags and the rest gates sit above the signal gates, so Isq stays at zero. Moving the filter capacitor's split changed the start-up strongly and not in one direction (DRVF starting at the reference: -1.14, -4.4 and -0.98 dB at tt, ss_cold and ff_hot; starting at 0.17 VDD: -3.97, -76 and -0.81 dB).
+The output filter was 8 pF in these runs, which alone delayed the start at ss_cold (design review, B1). Without the servo the same runs read -0.74, -2.63 and -0.81 dB with a 2 us ramp and -0.37, -0.09 and -0.71 dB with a 50 us ramp (design failure note "Start-up at ss_cold misses with a 2 us supply ramp"). A probe at ff_hot showed that the servo, starting from DRVF below its reference, drove DRV up to 2.17 V by 30 us and then let it fall to 2.10 V over the next 30 us. While DRV falls, DRVL lags and the rest gates sit above the signal gates, so Isq stays at zero. Moving the filter capacitor's split changed the start-up strongly and not in one direction (DRVF starting at the reference: -1.14, -4.4 and -0.98 dB at tt, ss_cold and ff_hot; starting at 0.17 VDD: -3.97, -76 and -0.81 dB).
 
 ## Second attempt, a slower servo
 

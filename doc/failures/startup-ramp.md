@@ -1,6 +1,6 @@
 # Start-up at ss_cold misses with a 2 us supply ramp
 
-The startup bench ramps the supply in 10 us and holds the error at 30 mV rms within 1 dB 100 us after the ramp. Runs with the ramp time changed (`signoff sim signoff/dulrms.toml startup --at tramp=...`, extracted core, no mismatch) read:
+The startup bench ramps the supply in 10 us and holds the error at 30 mV rms within 1 dB 100 us after the ramp. Runs with the ramp time changed (`signoff sim signoff/dulrms.toml startup --at tramp=...`, extracted core, no mismatch, with the output filter XCRF at 8 pF, which itself delays the visible start at ss_cold; not rerun at its present 6 pF) read:
 
 | Ramp | tt | ss_cold | ff_hot |
 |---|---|---|---|
