@@ -91,11 +91,11 @@ The plan of the detector was reviewed before design, and a second review of the 
      - 100 mV rms with the input's DC 20 mV off VCM reads 1.04 dB low, because DRV has no defined DC level.
      - moderate
      - DRV's DC path (1 MOhm to OA) stays, and the input pair is 40/0.5. Sensing X through a capacitor removed the shift but slowed the start-up (design failure note "Floor of 27 mV after the rest replicas went in"), so it was not kept.
-     - input_offset (VCM -10 and +10 mV, within 0.25 dB of the centred error) at every corner in CI. At 20 mV above VCM the conversion reads 0.81 dB low at tt (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM", pending as drv-dc-level).
+     - input_offset (VCM -10 and +10 mV, within 0.25 dB of the centred error) at every corner in CI. At 20 mV above VCM the conversion reads 0.83 dB low at tt (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM", pending as drv-dc-level).
    * - R5
      - Ripple at 500 kHz and 300 mV rms reads 14.4 % at ff, 3.6 V, -40 C.
      - moderate
-     - The root mirror's output filter (5 pF on its diode).
+     - The root mirror's output filter (6 pF on its diode, see B1).
      - convert at 300 mV at 500 kHz, recorded in the README.
    * - R6
      - pip install stops with externally-managed-environment where Debian's Python is first on PATH.

@@ -19,7 +19,7 @@ A class AB MOS translinear squarer is biased by its own averaged output. The loo
 | mirrors | ip/mirrors.spice | cascoded feedback mirror (Ib = 9/2 Iav) and the long cancellation mirror that takes the p rest replica's Ib out of SUM |
 | core | ip/core.spice | squarer and mirrors, drawn as one cell by layout/core.py |
 | averager | ip/averager.spice | long nmos diode with 20 pF of cmim on its gate, cascoded outputs to the mirrors and the root mirror |
-| rootmirror | ip/rootmirror.spice | 6:1 pmos mirror into Rout of 21 rppd units, with a 5 pF output filter on its diode |
+| rootmirror | ip/rootmirror.spice | 6:1 pmos mirror into Rout of 22 rppd units, with a 6 pF output filter on its diode |
 | startup | ip/startup.spice | trickle of about 1.3 nA into the mirrors' input, and a clamp that holds the mirrors' diode near its 50 nA threshold (set by the device ratio, not measured) while the loop is at rest |
 | dulrms | ip/dulrms.spice | top level, wiring only |
 
@@ -37,23 +37,23 @@ Every figure below comes from ngspice, from one run of .ci/run on a clean clone 
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Conversion error at 30 mV rms, 1 MHz | -0.16 dB | +0.25 dB | -0.63 dB | within 1 dB | convert |
-| Conversion error at 100 mV rms, 1 MHz | +0.33 dB | +0.57 dB | +0.03 dB | within 0.5 dB at tt, 1 dB elsewhere | convert |
-| Conversion error at 300 mV rms, 1 MHz | +0.27 dB | +0.48 dB | +0.04 dB | within 1 dB | convert |
-| Gain spread at 100 mV rms, sigma/mean of 30 samples | 0.0128 | | | at most 0.0133 | convert |
+| Conversion error at 30 mV rms, 1 MHz | -0.17 dB | +0.24 dB | -0.65 dB | within 1 dB | convert |
+| Conversion error at 100 mV rms, 1 MHz | +0.31 dB | +0.56 dB | +0.01 dB | within 0.5 dB at tt, 1 dB elsewhere | convert |
+| Conversion error at 300 mV rms, 1 MHz | +0.26 dB | +0.49 dB | +0.03 dB | within 1 dB | convert |
+| Gain spread at 100 mV rms, sigma/mean of 30 samples | 0.0095 | | | at most 0.0133 | convert |
 | Supply current at 300 mV rms | 170 uA | | | at most 240 uA at tt | convert |
-| Ripple at 500 kHz, 100 mV rms | 3.4 % | 4.5 % | 4.0 % | at most 10 % | convert |
+| Ripple at 500 kHz, 100 mV rms | 3.5 % | 4.7 % | 4.1 % | at most 10 % | convert |
 | Output with the input at VCM, 100 us after power-up | 0.00005 mV | 0.00004 mV | 0.0003 mV | at most 3 mV | floor |
 | The same, every one of 30 mismatch samples | | | 0.0003 mV at most | at most 3 mV | floor |
-| Settling, 30 to 300 mV rms | 18.3 us | 20.3 us | 16.6 us | at most 25 us | step |
-| Settling, 300 to 30 mV rms | 54 us | 75 us | 50 us | goal 100 us | step |
+| Settling, 30 to 300 mV rms | 18.4 us | 20.4 us | 17.3 us | at most 25 us | step |
+| Settling, 300 to 30 mV rms | 55 us | 58 us | 50 us | goal 100 us | step |
 | Phase margin, conveyor at the 30 and 300 mV bias | 84.1 and 67.2 deg | 77.9 and 58.7 deg | 90.2 and 73.1 deg | at least 45 deg | loop |
 | Phase margin, start-up clamp at rest | 82.3 deg | 83.1 deg | 81.3 deg | at least 45 deg | loop |
-| Error 100 us after the supply ramp, 30 mV rms | -0.07 dB | +0.65 dB | -0.74 dB | within 1 dB | startup |
-| Error at 300 mV rms with a crest factor of 2.8 | -0.21 dB | -0.01 dB | -0.41 dB | within 1 dB (own row) | crest |
-| Shift with the input's DC at VCM -10 and +10 mV | 0.00 and -0.03 dB | +0.01 and +0.01 dB | 0.00 and -0.14 dB | within 0.25 dB (own row) | offset |
-| DC term left by the rest replicas, extracted core alone, 30 to 300 mV bias | 0.061 to 0.066 % | 0.002 to 0.030 % | 0.094 to 0.105 % | within 0.15 % (own row, signoff/core.toml) | core |
-| Error at 5 MHz less the error at 1 MHz, 30, 100 and 300 mV rms | -2.13, -1.23, -2.69 dB | -1.50, -0.97, -2.27 dB | -2.90, -1.54, -3.14 dB | stretch, within 0.5 dB, missed | wideband |
+| Error 100 us after the supply ramp, 30 mV rms | -0.11 dB | +0.47 dB | -0.75 dB | within 1 dB | startup |
+| Error at 300 mV rms with a crest factor of 2.8 | -0.22 dB | -0.01 dB | -0.43 dB | within 1 dB (own row) | crest |
+| Shift with the input's DC at VCM -10 and +10 mV | 0.00 and -0.03 dB | +0.01 and +0.01 dB | 0.00 and -0.15 dB | within 0.25 dB (own row) | offset |
+| DC term left by the rest replicas, extracted core alone, 30 to 300 mV bias | 0.040 to 0.047 % | 0.010 to 0.028 % | 0.051 to 0.075 % | within 0.15 % (own row, signoff/core.toml) | core |
+| Error at 5 MHz less the error at 1 MHz, 30, 100 and 300 mV rms | -2.14, -1.24, -2.70 dB | -1.51, -0.97, -2.27 dB | -2.91, -1.55, -3.15 dB | stretch, within 0.5 dB, missed | wideband |
 
 The core's layout (doc/core_layout.png) is 544 by 233 um (126,738 um2), most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). signoff/core.toml ends SIGNOFF PASS. signoff/dulrms.toml ends SIGNOFF OPEN, with only model_agreement failing, which is pending because the model is not built yet. Its planted fault (the DRV compensation capacitor at a tenth of its size) is caught by the stability row at ss_cold (39.6 deg), and the core's (a rest replica unit wired to the signal gate) by LVS. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics.
 
@@ -66,7 +66,7 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 | Shift with the input's DC at VCM -20 and +20 mV, tt | -0.01 and -0.83 dB | offset, --at far=1 (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM") |
 | Error at 300 mV rms with a crest factor of 2.8, ss_cold, 30 mismatch samples | -0.22 to +0.15 dB, DRV at 2.99 V (the rail) at the peaks in every sample | crest, --corner ss_cold --samples 30 |
 | Error 100 us after a 2 us and a 50 us supply ramp, 30 mV rms | -0.74, -2.63 and -0.81 dB (2 us), -0.37, -0.09 and -0.71 dB (50 us) at tt, ss_cold and ff_hot | startup, --at tramp=2e-6 and 5e-5, with XCRF at 8 pF (design failure note "Start-up at ss_cold misses with a 2 us supply ramp") |
-| DRV at the crest-factor peaks, 300 mV rms | 1.90 to 3.29 V (tt), 1.85 to 2.99 V (ss_cold), 1.92 to 3.59 V (ff_hot) | crest, first CI run of the drawn core |
+| DRV at the crest-factor peaks, 300 mV rms | 1.89 to 3.28 V (tt), 1.84 to 2.99 V (ss_cold), 1.91 to 3.58 V (ff_hot), so DRV reaches the rail at the peaks | crest, in the CI run above |
 | Crossings (ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives) | every row held | doc/crossings.md |
 | Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +24.7, +15.3, +5.8 % and +0.05 % at tt (schematic) | make squarer |
 | Fundamental that reaches SUM at 500 kHz, 100 mV bias, against the i/2 of one replica | 56 % at tt (schematic) | make squarer |
@@ -74,22 +74,22 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 | Ripple at 500 kHz, 100 mV rms, ss_cold, 10 mismatch samples | 5.0 % without mismatch, 6.2 % at most. The figure is the peak-to-peak over the 20 us window, so it includes 2 to 3 % of settling drift. Each of the last ten periods alone reads 2.8 to 3.3 % in every run | convert, --corner ss_cold --at freq=5e5 (stopped after 10 samples) |
 | Gain spread of the whole detector by device group outside the core's DC term, 100 mV rms | feedback mirrors 0.39 %, averager 0.36 %, resistors and capacitors 0.27 %, pair and reference diodes 0.22 %, root mirror 0.20 % (schematic) | make mismatch, 30 samples at tt |
 
-The open items are in signoff/pending, which CI prints. The gain spread meets its row, but repeated 30-sample estimates on two netlists read 0.92 to 1.55 %, so the sizes are not yet at the 1.0 % that we aim for. The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
+The open items are in signoff/pending, which CI prints. The gain spread meets its row, and estimates with the series sum mirror read 0.95 and 1.19 %, so the sizes sit at the 1.0 % that we aim for rather than below it. DRV has no DC level of its own, so +20 mV of input DC costs 0.83 dB at tt. Two level servos fixed that but made the power-up depend on the supply ramp, and were taken out. A 2 us supply ramp at ss_cold missed the start-up row with an 8 pF output filter, and that case was not rerun at the present 6 pF. The squarer's law is well above its budget line. The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
 
 ### CI time
 
-The last run took 25 min of wall time (1521 s) on 8 cores, of which the spec check of signoff/dulrms.toml took 1396 s and signoff/core.toml under a minute. The run before it, on the same netlists, took 29 min. Runs are sized in accepted time points, set by each bench's step and stop time. The extracted core makes each transient some four times slower than the schematic did.
+The last run took 20 min of wall time (1211 s) on 8 cores, of which the spec check of signoff/dulrms.toml took 1125 s and signoff/core.toml under a minute. Runs are sized in accepted time points, set by each bench's step and stop time. The extracted core makes each transient some four times slower than the schematic did. The run times below are the sums over each bench's runs, from the run folders' file times.
 
 | Bench | Runs | Accepted time points, largest run | Run time, all runs |
 |---|---|---|---|
-| convert (with 30 mismatch samples) | 42 | 30008 | 3882 s |
-| wideband | 9 | 75008 | 4507 s |
-| floor (with 30 mismatch samples at ff_hot) | 33 | 12015 | 1539 s |
-| step | 3 | 56034 | 1048 s |
-| offset | 3 (3 transients each) | 16008 | 845 s |
-| crest | 3 | 20008 | 812 s |
-| startup | 3 | 22038 | 360 s |
-| loop (AC) | 3 | 281 frequencies | 39 s |
+| convert (with 30 mismatch samples) | 42 | 30008 | 2723 s |
+| wideband | 9 | 75008 | 2891 s |
+| floor (with 30 mismatch samples at ff_hot) | 33 | 12015 | 1110 s |
+| step | 3 | 56034 | 676 s |
+| offset | 3 (3 transients each) | 16008 | 616 s |
+| crest | 3 | 20008 | 540 s |
+| startup | 3 | 22038 | 241 s |
+| loop (AC) | 3 | 281 frequencies | 26 s |
 
 ## Use
 
