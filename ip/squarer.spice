@@ -68,8 +68,8 @@ XMPC3 PREST PCAS RP3 VDD sg13_hv_pmos w=20u l=1u ng=2
 
 * SUM MIRROR
 * Carries the n replica's fundamental, which cancels the p replica's in SUM. Two series units
-* make W/L 2 over 392 um2: gm/I of 5.4 /V against 7.3 at W/L 4, for less spread at the same
-* pole. The root mirror's filter takes the fundamental that leaks at 500 kHz.
+* make W/L 2 over 392 um2: gm/I of 5.4 /V against 7.3 at W/L 4, for less spread. The pole falls
+* to near 1.2 MHz at the 100 mV bias, and the root mirror's filter takes what leaks at 500 kHz.
 XMPM1A SN SN PM1 VDD sg13_hv_pmos w=28u l=7u ng=4
 XMPM1B PM1 SN VDD VDD sg13_hv_pmos w=28u l=7u ng=4
 XMPM2A SMC SN PM2 VDD sg13_hv_pmos w=28u l=7u ng=4

@@ -59,7 +59,7 @@ The squarer deck holds X at VCM and feeds Ib from ideal sources, then drives DRV
 
 The conveyor deck drives the real conveyor and squarer through Rs at the Ib of each level and compares the pair's channel current with Vrms / 21 kOhm. The residual on X is 25.6, 14.5 and 8.6 % of the input. The loop bench on the schematics gives T = 3.32 at -59.9 deg at the 30 mV bias and 11.3 at -61.4 deg at the 300 mV bias, which implies -15.2 and -4.3 %, so the deck and the bench agree within 0.3 % points. The loop gain at 1 MHz and the 30 mV bias was 5.64 on the first cut and is now 3.32, near the 3.5 that the architecture expected once the replicas' gate area loads GN and GP.
 
-The mirror deck reads each ratio at the operating point, and the DC term as the current that SUM returns when it is held at the averager's gate voltage (+0.12, +0.06 and +0.02 % of 2 Ib). The four DC-term lines add to within 0.04 % points of the whole. The p replica and its rest replica agree within 1e-7, since their cascodes work into SUM and PREST, which sit within 30 mV of each other. The n replica's cascode XSQ.XMNC2 works into the sum mirror's diode while XSQ.XMNC3 works into SUM, which leaves +0.28 % at 30 mV. The resistor deck reads Rin as 20.0009 kOhm and Rout as 22.0009 kOhm, so the ratio error proper is under 0.001 % and the line is the 22nd unit alone. The start-up clamp carries under 1e-20 A at every level. The ripple deck drives the averager with an ideal sin^2 current at 2 MHz. Its output still drifts by -0.07 % from the window 20 to 30 us to the window 30 to 40 us at 30 mV, which is the size of the line there.
+The mirror deck reads each ratio at the operating point, and the DC term as the current that SUM returns when it is held at the averager's gate voltage (+0.10, +0.04 and +0.003 % of 2 Ib). The four DC-term lines add to within 0.04 % points of the whole. The p replica and its rest replica agree within 1e-7, since their cascodes work into SUM and PREST, which sit within 30 mV of each other. The n replica's cascode XSQ.XMNC2 works into the sum mirror's diode while XSQ.XMNC3 works into SUM, which leaves +0.28 % at 30 mV. The resistor deck reads Rin as 20.0009 kOhm and Rout as 22.0009 kOhm, so the ratio error proper is under 0.001 % and the line is the 22nd unit alone. The start-up clamp carries under 1e-20 A at every level. The ripple deck drives the averager with an ideal sin^2 current at 2 MHz. Its output still drifts by -0.07 % from the window 20 to 30 us to the window 30 to 40 us at 30 mV, which is the size of the line there.
 
 ## Mismatch at 100 mV rms
 
