@@ -24,7 +24,8 @@ budget:
 	cd tb/budget && for deck in mirrors startup resistors squarer conveyor ripple; do \
 	  PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice ngspice -b $$deck.sp > ../../build/budget/$$deck.log 2>&1 || exit 1; \
 	  grep -E '^[a-z0-9_]+ = ' ../../build/budget/$$deck.log || exit 1; \
-	  if grep -E '^[a-z0-9_]+ = *$$' ../../build/budget/$$deck.log; then echo "$$deck: a figure has no value"; exit 1; fi; done
+	  if grep -E '^[a-z0-9_]+ = *$$' ../../build/budget/$$deck.log; then echo "$$deck: a figure has no value"; exit 1; fi; \
+	  if grep -E '^Error' ../../build/budget/$$deck.log; then echo "$$deck: ngspice reported an error"; exit 1; fi; done
 
 # squarer block bench, outside signoff since no row holds it
 squarer:

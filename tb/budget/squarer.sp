@@ -39,6 +39,14 @@ ESUM sum 0 isq 0 1
 .control
 set num_threads=1
 save i(esum) @n.xsq.xmns.nsg13_hv_nmos[ids] @n.xsq.xmps.nsg13_hv_pmos[ids]
+
+* CAPACITORS AS DRAWN
+set caps = ( xccn xccp xcmn xcmp xcmn3 xcmp3 xcgn3 xcgp3 xclp )
+foreach cap $caps
+  let width_{$cap} = @c.xsq.{$cap}.c1[w]
+  let length_{$cap} = @c.xsq.{$cap}.c1[l]
+end
+
 let vrms = vector(3)
 let vrms[0] = 0.03
 let vrms[1] = 0.1
@@ -64,24 +72,10 @@ foreach level 30m 100m 300m
   * DRV, no signal reaches the reference diodes, and DRVL keeps the 1 MHz off the rest gates.
   let k = 0
   while k < 2
-    alter @c.xsq.xccn.c1[w] = 73 * scale[k]
-    alter @c.xsq.xccn.c1[l] = 73 * scale[k]
-    alter @c.xsq.xccp.c1[w] = 54.8 * scale[k]
-    alter @c.xsq.xccp.c1[l] = 54.8 * scale[k]
-    alter @c.xsq.xcmn.c1[w] = 44.7 * scale[k]
-    alter @c.xsq.xcmn.c1[l] = 44.7 * scale[k]
-    alter @c.xsq.xcmp.c1[w] = 44.7 * scale[k]
-    alter @c.xsq.xcmp.c1[l] = 44.7 * scale[k]
-    alter @c.xsq.xcmn3.c1[w] = 44.7 * scale[k]
-    alter @c.xsq.xcmn3.c1[l] = 44.7 * scale[k]
-    alter @c.xsq.xcmp3.c1[w] = 44.7 * scale[k]
-    alter @c.xsq.xcmp3.c1[l] = 44.7 * scale[k]
-    alter @c.xsq.xcgn3.c1[w] = 73.6 * scale[k]
-    alter @c.xsq.xcgn3.c1[l] = 73.6 * scale[k]
-    alter @c.xsq.xcgp3.c1[w] = 58.4 * scale[k]
-    alter @c.xsq.xcgp3.c1[l] = 58.4 * scale[k]
-    alter @c.xsq.xclp.c1[w] = 44.7 * scale[k]
-    alter @c.xsq.xclp.c1[l] = 44.7 * scale[k]
+    foreach cap $caps
+      alter @c.xsq.{$cap}.c1[w] = width_{$cap} * scale[k]
+      alter @c.xsq.{$cap}.c1[l] = length_{$cap} * scale[k]
+    end
 
     * DRIVE SET FROM A FIRST RUN
     * The pair is close to linear in the gate swing, so one rescale lands within 1 %.
