@@ -91,7 +91,7 @@ The plan of the detector was reviewed before design, and a second review of the 
      - 100 mV rms with the input's DC 20 mV off VCM reads 1.04 dB low, because DRV has no defined DC level.
      - moderate
      - DRV's DC path (1 MOhm to OA) stays, and the input pair is 40/0.5. Sensing X through a capacitor removed the shift but slowed the start-up (design failure note "Floor of 27 mV after the rest replicas went in"), so it was not kept.
-     - input_offset (VCM -10 and +10 mV, within 0.25 dB of the centred error) at every corner in CI. At 20 mV above VCM the conversion reads 0.83 dB low at tt (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM", pending as drv-dc-level).
+     - input_offset (VCM -10 and +10 mV, within 0.25 dB of the centred error) at every corner in CI. At 20 mV above VCM the conversion reads 0.83 dB low at tt. Three attempts at a DC level for DRV (two level servos, and the OTA's reference input on X's own DC) held +-20 mV within 0.07 dB and each made the start-up miss (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM", pending as drv-dc-level).
    * - R5
      - Ripple at 500 kHz and 300 mV rms reads 14.4 % at ff, 3.6 V, -40 C.
      - moderate
@@ -120,7 +120,7 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - A1
      - The OTA's DC gain is only set by its output resistance and the 1 MOhm DC path, and the 40/0.5 input pair has 1.6 mV of threshold spread a device, so 3 sigma of offset may move DRV by 0.7 to 1 V, against little headroom at a crest factor of 2.8.
      - moderate
-     - None kept. A crest-factor run at ss_cold with 30 mismatch samples reads -0.22 to +0.15 dB, with DRV at 2.99 V, the 3.0 V rail, at the peaks in every sample and no lower than 1.81 V. A level servo held DRV near 5/9 VDD but made the power-up depend on the supply ramp and was taken out (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM").
+     - None kept. A crest-factor run at ss_cold with 30 mismatch samples reads -0.22 to +0.15 dB, with DRV at 2.99 V, the 3.0 V rail, at the peaks in every sample and no lower than 1.81 V. Two level servos and a reference input on X's own DC each set DRV's level but made the power-up miss the startup row, and were taken out (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM").
      - crest_factor at every corner in CI (no mismatch). The mismatch run (crest, --corner ss_cold --samples 30, extracted core) was made once, outside CI. DRV's level stays pending (drv-dc-level).
    * - A2
      - The comment on Rz and Cz no longer held: with the coupled gate load Rz gives only 5 to 7 deg.

@@ -46,3 +46,25 @@ A second variant cut the servo's loop gain to about 2.7 (XMS1 and XMS2 at 1/16, 
 
 It was not kept, because ff_hot sits at the row's edge with the bench's own 10 us ramp and misses it with a 2 us ramp. No variant of the split or of VLEV moved ff_hot by more than 0.03 dB, since the 30 mV conversion there is itself -0.68 dB. The crest-factor, wideband and mismatch runs were not made for it.
 
+
+## Third attempt, the OTA's reference input on X's own DC
+
+The third variant took the servo's slow loop away and gave the OTA nothing to amplify at DC. The gate of XM2 went from VCM to a node Y, tied to X through 1.6 MOhm of rhigh and to VCM through 10 pF of cmim, so Y follows VCM above some 10 kHz and X's own DC below it. DRV then rests at OA's level through XRL whatever DC the input carries. Its figures (signoff sim, extracted core, no mismatch):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Shift at VCM -10 and +10 mV | -0.0006 and +0.0006 dB | not run | not run |
+| Shift at VCM -20 and +20 mV | -0.0013 and +0.0013 dB | not run | not run |
+| Conversion, 30 to 300 mV rms | +0.19 dB at 100 mV (offset bench, centred) | +0.15 to +0.44 dB | -0.71 to +0.02 dB |
+| Ripple at 500 kHz, 100 mV rms | not run | 5.0 % | 3.8 % |
+| Stability, worst of three biases | 65.8 deg | not run | not run |
+| settle_up and settle_down | 18.4 and 57.8 us | not run | not run |
+| Start-up, 10 us ramp | -0.95 dB | -0.44 dB | -1.16 dB |
+| Start-up, 2 us ramp | -1.35 dB | -1.47 dB | -1.09 dB |
+| Start-up, 50 us ramp | stopped before its end | -0.10 dB | -1.34 dB |
+
+It was not kept, because the start-up misses its row at ff_hot with the bench's own ramp and at every corner with a 2 us ramp. A probe copy of the startup run at ff_hot (10 us ramp) shows why. X drifts up by some 50 mV between 20 and 100 us while the pair's Ib grows, and Y lags it, so the OTA sees 8 to 9 mV and DRV climbs from 1.89 V at 10 us to 2.96 V at 80 us (on main, from 1.85 V to 2.36 V over 10 to 100 us). While DRV climbs, DRVL lags it, GN3 sits 14 to 16 mV above GN between 60 and 90 us (3 to 4 mV on main), and the output reaches only 6.6 mV at 80 us against 27 mV on main. A faster Y does not help: with 500 and 200 kOhm (poles near 32 and 80 kHz) the 2 us ramp at tt read -2.97 and -3.00 dB and the 10 us ramp at ff_hot -1.32 and -1.04 dB. Returning XCZ to VDD in place of VSS, so that DRV rides up with the supply, moved neither figure by more than 0.01 dB.
+
+## What limits it
+
+Each of the three ways of setting DRV's DC level adds a slow state that settles after power-up and moves DRV while it does. The rest gates follow DRV only through DRVL, which lags it by some 5 us, so a DRV that still moves holds the rest gates above the signal gates, the replicas carry less than the rest replicas, and Isq stays at zero. The start-up row then misses. A level for DRV needs the rest-gate network to follow DRV at low frequencies, which is a change to the drawn core. The present circuit keeps the input_offset row (VCM -10 and +10 mV) at every corner, and +20 mV reads 0.83 dB low at tt. The item stays listed in signoff/pending as drv-dc-level with that figure.
