@@ -61,11 +61,11 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 
 | Figure | Value | Run |
 |---|---|---|
-| Ripple at 500 kHz, 300 mV rms | 6.0, 5.5 and 7.1 % at tt, ss_cold and ff_hot with the earlier sum mirror and a 5 pF output filter, 9.1 % at ss with bcs passives (the worst crossing) with the present ones | convert, --at vrms=0.3 --at freq=5e5 |
+| Ripple at 500 kHz, 300 mV rms | 6.3, 5.8 and 7.5 % at tt, ss_cold and ff_hot, 9.1 % at ss with bcs passives (the worst crossing) | convert, --at vrms=0.3 --at freq=5e5 |
 | Floor with 30 mismatch samples at tt | 0.00005 mV at most | floor, --corner tt --samples 30 |
 | Shift with the input's DC at VCM -20 and +20 mV, tt | -0.01 and -0.83 dB | offset, --at far=1 (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM") |
 | Error at 300 mV rms with a crest factor of 2.8, ss_cold, 30 mismatch samples | -0.22 to +0.15 dB, DRV at 2.99 V (the rail) at the peaks in every sample | crest, --corner ss_cold --samples 30 |
-| Error 100 us after a 2 us and a 50 us supply ramp, 30 mV rms | -0.74, -2.63 and -0.81 dB (2 us), -0.37, -0.09 and -0.71 dB (50 us) at tt, ss_cold and ff_hot | startup, --at tramp=2e-6 and 5e-5, with XCRF at 8 pF (design failure note "Start-up at ss_cold misses with a 2 us supply ramp") |
+| Error 100 us after a 2 us and a 50 us supply ramp, 30 mV rms | -0.02, +0.51 and -0.74 dB (2 us), -0.30, +0.07 and -0.70 dB (50 us) at tt, ss_cold and ff_hot | startup, --at tramp=2u and 50u (design failure note "Start-up at ss_cold misses with a 2 us supply ramp") |
 | DRV at the crest-factor peaks, 300 mV rms | 1.89 to 3.28 V (tt), 1.84 to 2.99 V (ss_cold), 1.91 to 3.58 V (ff_hot), so DRV reaches the rail at the peaks | crest, in the CI run above |
 | Crossings (ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives) | every row held | doc/crossings.md |
 | Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +24.7, +15.3, +5.8 % and +0.05 % at tt (schematic) | make squarer |
@@ -74,7 +74,7 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 | Ripple at 500 kHz, 100 mV rms, ss_cold, 10 mismatch samples | 5.0 % without mismatch, 6.2 % at most. The figure is the peak-to-peak over the 20 us window, so it includes 2 to 3 % of settling drift. Each of the last ten periods alone reads 2.8 to 3.3 % in every run | convert, --corner ss_cold --at freq=5e5 (stopped after 10 samples) |
 | Gain spread of the whole detector by device group outside the core's DC term, 100 mV rms | feedback mirrors 0.39 %, averager 0.36 %, resistors and capacitors 0.27 %, pair and reference diodes 0.22 %, root mirror 0.20 % (schematic) | make mismatch, 30 samples at tt |
 
-The open items are in signoff/pending, which CI prints. The gain spread meets its row, and estimates with the series sum mirror read 0.95 and 1.19 %, so the sizes sit at the 1.0 % that we aim for rather than below it. DRV has no DC level of its own, so +20 mV of input DC costs 0.83 dB at tt. Two level servos fixed that but made the power-up depend on the supply ramp, and were taken out. A 2 us supply ramp at ss_cold missed the start-up row with an 8 pF output filter, and that case was not rerun at the present 6 pF. The squarer's law is well above its budget line. The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
+The open items are in signoff/pending, which CI prints. The gain spread meets its row, and estimates with the series sum mirror read 0.95 and 1.19 %, so the sizes sit at the 1.0 % that we aim for rather than below it. DRV has no DC level of its own, so +20 mV of input DC costs 0.83 dB at tt. Three attempts at a level (two servos, and the OTA's reference input on X's own DC) fixed that but each made the start-up miss its row, and were taken out. The squarer's law is well above its budget line. The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
 
 ### CI time
 

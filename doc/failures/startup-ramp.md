@@ -1,14 +1,13 @@
 # Start-up at ss_cold misses with a 2 us supply ramp
 
-The startup bench ramps the supply in 10 us and holds the error at 30 mV rms within 1 dB 100 us after the ramp. Runs with the ramp time changed (`signoff sim signoff/dulrms.toml startup --at tramp=...`, extracted core, no mismatch, with the output filter XCRF at 8 pF, which itself delays the visible start at ss_cold; not rerun at its present 6 pF) read:
+The startup bench ramps the supply in 10 us and holds the error at 30 mV rms within 1 dB 100 us after the ramp. Runs with the ramp time changed (`signoff sim signoff/dulrms.toml startup --at tramp=...`, extracted core, no mismatch, with the output filter XCRF at 8 pF, which itself delays the visible start at ss_cold) read:
 
 | Ramp | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 2 us | -0.74 dB | -2.63 dB | -0.81 dB |
-| 10 us (CI) | see README | see README | see README |
 | 50 us | -0.37 dB | -0.09 dB | -0.71 dB |
 
-A fast ramp at ss_cold misses the row, and slower ramps meet it at every corner.
+With 8 pF a fast ramp at ss_cold misses the row, and slower ramps meet it at every corner.
 
 ## Cause
 
@@ -24,4 +23,12 @@ The ramp kicks the signal gates through the coupling capacitors at once, and the
 
 ## Fix
 
-None yet. A DRVL that follows DRV more closely at low frequencies (a second-order low-pass with a higher corner, for the same 1 MHz rejection) would shorten the stall, but it changes the drawn core. The power-up time in the datasheet must state the ramp. The item is listed in signoff/pending as startup-ramp.
+The output filter went back from 8 to 6 pF (design failure note "Start-up missed at ss_cold with an 8 pF output filter"), which brings the output forward while Iav is small. With 6 pF the same runs (extracted core, no mismatch) read:
+
+| Ramp | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 2 us | -0.02 dB | +0.51 dB | -0.74 dB |
+| 10 us (CI) | -0.11 dB | +0.47 dB | -0.75 dB |
+| 50 us | -0.30 dB | +0.07 dB | -0.70 dB |
+
+Every ramp now meets the row at every corner. The stall that the probe shows is still there, so the margin at ff_hot is about 0.25 dB whatever the ramp. A DRVL that follows DRV more closely at low frequencies (a second-order low-pass with a higher corner, for the same 1 MHz rejection) would shorten it, but it changes the drawn core.
