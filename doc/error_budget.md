@@ -49,11 +49,11 @@ All figures are in percent of the output. "Hand" marks figures that are arithmet
 | Ripple and averaging (XAVG.XMAA to D, XAVG.XCAV, XROOT.XCRF) | ±0.1 | ±0.1 | ±0.1 | +0.06 | +0.01 | 0.00 | ripple.sp |
 | Signed sum of the lines | +4.6 ±3.1 | +1.4 ±2.6 | -3.2 ±2.4 | +0.45 | +4.32 | +3.50 | |
 | Sum of magnitudes | 12.5 | 5.2 | 5.6 | 32.6 | 20.5 | 12.9 | |
-| Lines through the loop equation, hand | | | | -1.45 | +3.78 | +3.30 | |
-| Whole detector, extracted core | | | | -1.83 | +3.87 | +3.16 | convert in the CI run of signoff run, tt (README) |
-| Whole detector, schematic | | | | -1.59 | +3.87 | +3.17 | convert, `signoff sim --schematic --samples 0`, tt |
+| Lines through the loop equation, hand | | | | -1.57 | +3.68 | +3.30 | |
+| Whole detector, extracted core | | | | -1.9 | +3.6 | +3.0 | convert in the CI run of signoff run, tt (README, given there to 0.01 dB) |
+| Whole detector, schematic | | | | -1.71 | +3.72 | +3.13 | convert, `signoff sim --schematic --samples 0`, tt |
 
-The sums take the mirror total in place of its device lines, and count the 22nd unit of Rout as a line of its own. The sum mirror was then changed from one 40/10 device (ng=4) to two series 28/7 units. `make budget` was rerun on the new mirror, and the table gives those figures. The rerun moved the sum mirror's line from +0.21, +0.12 and -0.02 % to the figures above and every other line by under 0.06 % points. The rows from "Lines through the loop equation" down, and the reconciliation below, were worked out on the earlier mirror and were not redone.
+The sums take the mirror total in place of its device lines, and count the 22nd unit of Rout as a line of its own. The sum mirror was then changed from one 40/10 device (ng=4) to two series 28/7 units. `make budget` was rerun on the new mirror, and the table gives those figures. The rerun moved the sum mirror's line from +0.21, +0.12 and -0.02 % to the figures above and every other line by under 0.06 % points. The rows from "Lines through the loop equation" down, and the reconciliation below, were worked out again on the present circuit, with the 6 pF output filter.
 
 The squarer deck holds X at VCM and feeds Ib from ideal sources, then drives DRV so that the pair's channel current has the level's rms. It runs once with the capacitors as drawn and once with every capacitor of the squarer scaled by 100, so that the signal gates follow DRV exactly and DRVL keeps the signal off the rest gates. The stiff run gives the square-law line, and the difference gives the gate-restore line. The square-law line includes the replicas' copy gain. The rest replicas carry 6.6 to 7.4 % more than XSQ.XMNR (n) and 1.9 to 2.3 % more than XSQ.XMPR (p) at equal W/L (copy lines of mirrors.sp), and the replicas copy the pair in the same way, so about 2 % points of the line at 30 mV come from the series units rather than from the pair's law (hand, a quarter of the two copy gains). The squarer block bench (`make squarer`) reads the law factor as +24.7, +15.3 and +5.8 %, which is +11.7, +7.4 and +2.9 % at the output, close to this line.
 
@@ -97,18 +97,18 @@ The root sum of the ngspice column is 0.97 %, or 0.92 % with the whole core's 0.
 
 ## Reconciliation
 
-The CI run of the present circuit (README, convert at tt) reads -0.16, +0.33 and +0.27 dB at 30, 100 and 300 mV, which is -1.83, +3.87 and +3.16 %. The core there was extracted, while the decks run the schematics. The same bench on the schematics (`signoff sim --schematic --samples 0`, tt) reads -0.139, +0.330 and +0.271 dB, which is -1.59, +3.87 and +3.17 %, so the extraction moves the output by -0.24 % points at 30 mV and by under 0.02 % points at 100 and 300 mV. The lines add to +0.57, +4.42 and +3.51 %. At 30 mV the lines are large enough that their products matter, and adding them is not the loop's own arithmetic. Put through the loop's equation,
+The CI run of the present circuit (README, convert at tt) reads -0.17, +0.31 and +0.26 dB at 30, 100 and 300 mV, which is -1.9, +3.6 and +3.0 %. The core there was extracted, while the decks run the schematics. The same bench on the schematics (`signoff sim --schematic --samples 0`, tt) reads gains of 0.9829, 1.0372 and 1.0313, which is -1.71, +3.72 and +3.13 %, so the extraction moves the output by about -0.2 % points at 30 mV and by about -0.1 % points at 100 and 300 mV. The lines add to +0.45, +4.32 and +3.50 %. At 30 mV the lines are large enough that their products matter, and adding them is not the loop's own arithmetic. Put through the loop's equation,
 
     x^2 F (1 - 9 d F) = g,   F = (1 + aF + t) (1 + eb)
     Vout / Vrms = (1 + c) (1 + aO) (1 + k) (1 + r) (1 + p) x
 
-they give -1.45, +3.78 and +3.30 %. Here x is Iav over its ideal value for the current that reaches the squarer, g comes from the squarer line as drawn, c is the conveyor line, d the DC term, eb the mean Ib error, t = It / Iav, aF, aO and k are the ratio errors of XAVG.XMAF, XAVG.XMAO and XROOT.XMRO, r is the resistor line with the 22nd unit and p the ripple line. That leaves -0.38, +0.10 and -0.15 % points unassigned against the extracted core, and -0.14, +0.09 and -0.13 % points against the schematics that the decks run. The decks hold Ib at its ideal value, while the loop runs it 5.0, 0.6 and 1.3 % lower (x F (1 + c) is 0.950, 0.994 and 0.987), and the remainder is of the size of that approximation.
+they give -1.57, +3.68 and +3.30 %. Here x is Iav over its ideal value for the current that reaches the squarer, g comes from the squarer line as drawn, c is the conveyor line, d the DC term, eb the mean Ib error, t = It / Iav, aF, aO and k are the ratio errors of XAVG.XMAF, XAVG.XMAO and XROOT.XMRO, r is the resistor line with the 22nd unit and p the ripple line. That leaves -0.14, +0.04 and -0.17 % points unassigned against the schematics that the decks run, and some -0.4, -0.05 and -0.3 % points against the extracted core. The decks hold Ib at its ideal value, while the loop runs it 5.2, 0.7 and 1.3 % lower (x F (1 + c) is 0.948, 0.993 and 0.987), and the remainder is of the size of that approximation.
 
-The signed totals meet the specification's rows at tt, but only by cancellation of three large lines. The conveyor line is 7.8, 16 and 22 times its allocation, the square-law line, of the opposite sign, is 1.6 and 3.8 times its own at 30 and 100 mV (at 300 mV it is +3.4 % where -3 % was allocated), and the 22nd unit of Rout adds +4.76 % at every level. The conveyor and square-law lines both grow as Ib falls, because the pair's inversion level and its gm fall together. The conveyor error is set by the in-phase part of the loop gain (cos 59.9 deg / 3.32 = 15 % at 30 mV) and not by |T| alone, which the allocation assumed. The mirror lines now meet the allocation, with +0.40 % in total at 30 mV. The DC term of +0.12 % of 2 Ib at 30 mV is within the 0.15 % that the architecture sets. The sum of magnitudes is 32.7 % at 30 mV and 20.5 % at 100 mV (27.9 and 15.8 % without the 22nd unit), against the architecture's 12 % and 5.9 %. The allocation itself already sums to 12.5 % at 30 mV.
+The signed totals meet the specification's rows at tt, but only by cancellation of three large lines. The conveyor line is 7.8, 16 and 22 times its allocation, the square-law line, of the opposite sign, is 1.6 and 3.8 times its own at 30 and 100 mV (at 300 mV it is +3.4 % where -3 % was allocated), and the 22nd unit of Rout adds +4.76 % at every level. The conveyor and square-law lines both grow as Ib falls, because the pair's inversion level and its gm fall together. The conveyor error is set by the in-phase part of the loop gain (cos 59.9 deg / 3.32 = 15 % at 30 mV) and not by |T| alone, which the allocation assumed. The mirror lines now meet the allocation, with +0.29 % in total at 30 mV. The DC term of +0.10 % of 2 Ib at 30 mV is within the 0.15 % that the architecture sets. The sum of magnitudes is 32.6 % at 30 mV and 20.5 % at 100 mV (27.8 and 15.7 % without the 22nd unit), against the architecture's 12 % and 5.9 %. The allocation itself already sums to 12.5 % at 30 mV.
 
 ## Not yet measured
 
-- Corners. The decks ran at tt only. Copies of two decks with the corner libraries swapped (under build/, not committed) read the trickle as 1.04 nA at ss_cold and 1.48 nA at ff_hot (-0.22 and -0.31 % at 30 mV), and the resistor ratio as -0.49 % at res_bcs and +0.41 % at res_wcs, and -0.02 and +0.03 % at -40 C and 85 C. Whether the square-law, conveyor and 22nd-unit lines still cancel at ss with -40 C and at ff with 85 C is the main open question, since the first two are 11 and 15 % at 30 mV. The whole detector stays within 0.64 dB at ss_cold, ff_hot and the three crossings (README and doc/crossings.md), which are runs on the extracted core.
+- Corners. The decks ran at tt only. Copies of two decks with the corner libraries swapped (under build/, not committed) read the trickle as 1.04 nA at ss_cold and 1.48 nA at ff_hot (-0.22 and -0.31 % at 30 mV), and the resistor ratio as -0.49 % at res_bcs and +0.41 % at res_wcs, and -0.02 and +0.03 % at -40 C and 85 C. Whether the square-law, conveyor and 22nd-unit lines still cancel at ss with -40 C and at ff with 85 C is the main open question, since the first two are 11 and 15 % at 30 mV. The whole detector stays within 0.65 dB at ss_cold, ff_hot and the three crossings (README and doc/crossings.md), which are runs on the extracted core.
 - Mismatch. The block decks use the typical libraries only. The sensitivities above apply to random ratio errors as well, and the DC term's gain of 4.5 makes the sum mirror, the replicas and the cancellation mirror the devices to watch (dulrms architecture, section Mismatch budget).
 - Closed loop. The block decks run with the loop open at the ideal Iav, and ripple.sp drives the averager with an ideal sin^2 current. Interactions through the real loop are only seen in the remainder above.
 - Frequency and supply. Every line is at 1 MHz and 3.3 V. The conveyor line will grow towards 5 MHz.
