@@ -27,3 +27,23 @@ The ways out are:
 - Raise the pair's inversion level. Four times the Vov^2 (W/L of MNS, MNR and MNS2 and of the p devices cut by 4, for example by series units of L = 10 um) takes the inversion coefficient near 28 at 30 mV and the EKV term under 3 %. Check the gate headroom of the 300 mV crest at ss_cold again, because Vov at rest doubles.
 - Alternatively, keep the sizing and rewrite the budget's square-law row as +19, +11 and +4 %, then split the level errors with the conveyor's loss. The sum of magnitudes at 100 mV then exceeds 5.9 %.
 - Size the p devices for the same current factor as the n devices, or correct the comment. The law hardly depends on it, but the range does (+3.5 ib and -4.7 ib instead of +-4 ib for a 35 % mismatch).
+
+## Three attempts
+
+Three variants raised the pair's inversion level on copies of the schematics (squarer bench and `signoff sim --schematic --samples 0`, no extracted core, since the drawn core was left as it is). Each scaled the pair, the reference diodes, the replicas and the rest replicas together, and resized the coupling and rest-gate capacitors for the new gate load.
+
+| Variant | Law at 30, 100, 300 mV bias | Conversion at tt, 30, 100, 300 mV | Loop gain at 1 MHz, 30 mV bias |
+|---|---|---|---|
+| Present circuit | +24.7, +15.3, +5.8 % | -0.15, +0.32, +0.27 dB | 3.32 |
+| a1: W/L / 4 by series units of L | +47.1, +14.8, -47.1 % | +0.06, -0.34, -1.47 dB | 1.31 |
+| a2: W/L / 2 by series units of L | +22.3, +9.6, -2.4 % | -0.68, -0.28, -0.23 dB | 2.28 |
+| a3: W/L / 2 by half the width, wider replica cascodes, OTA tail 100 uA | +17.5, +7.9, -3.3 % | -0.58, -0.05, -0.19 dB | 3.68 |
+| a3 with a 23rd unit in Rout | as a3 | -0.19, +0.34, +0.20 dB | as a3 |
+
+- a1 fails in two ways. Four series units drop the p pair's transit frequency from about 2.5 MHz to 0.3 MHz, so the charge current into X makes the channel currents differ from the input current by 64 % rms and the gates swing twice as far, which doubles the law excess at 30 mV. At the 300 mV crest the replicas are 0.3 to 0.5 V into triode.
+- a2 keeps the law near its budget at 300 mV only, and the conveyor's loop gain falls with the pair's gm, so the 30 mV conversion drops by 0.5 dB.
+- a3 keeps the transit frequency up by halving the width, and doubles the OTA's tail to give back the loop gain. It still misses at 30 mV at ff_hot (-1.08 dB) until Rout gets a 23rd unit. With that unit it holds every conversion row on the schematics (worst -0.69 dB at 30 mV ff_hot), but the supply rises from 170 to 213 uA at 300 mV, the phase margin at the 300 mV bias at ss_cold falls from 54.9 to 51.7 deg, and at the 300 mV crest the p replica is 0.09 V into triode at ss_cold and the n replica 0.14 V at ff_hot.
+
+## Analysis
+
+The law excess and the conveyor's loss are both set by the pair's gm at a given Ib, so they move together. Every step up in inversion with the OTA unchanged cut the loop gain at 30 mV and raised the conveyor's loss from -15 % to -19 to -21 %, while the law's share of the output fell only from about +12 % to +8.5 %. Driven ideally, the pair's own DC curves give +18.8 % (present), +14.2 % (half width) and +9.9 % (four series units) at 30 mV, which falls more slowly than the EKV figures above, and the 300 mV crest leaves no headroom beyond a 2 times cut. The budget's +7, +2 and -3 % is therefore out of reach in this topology at the 3.0 V supply. The best law (a3, +17.5, +7.9 and -3.3 %) was not kept, because it buys no accuracy at the output, costs 43 uA and the replicas' headroom at the crest, and centres the error with one more fixed unit of Rout. The item stays listed in signoff/pending as squarer-law.
