@@ -1,6 +1,6 @@
 # Corner crossings
 
-Before the corners count as closed, each block's shortest bench ran once at crossings of the specification's ranges that the three locked corners leave out. The runs used a scratch copy of the configurations with three extra corners, made by hand and not committed, and `signoff sim` on the revised circuit with the core extracted from its layout. They are not part of CI.
+Before the corners count as closed, each block's shortest bench ran once at crossings of the specification's ranges that the three locked corners leave out. The runs used a scratch copy of the configurations with three extra corners, which is not committed, and `signoff sim` on the revised circuit with the core extracted from its layout. They are not part of CI.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
