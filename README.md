@@ -74,7 +74,7 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 | Ripple at 500 kHz, 100 mV rms, ss_cold, 10 mismatch samples | 5.0 % without mismatch, 6.2 % at most. The figure is the peak-to-peak over the 20 us window, so it includes 2 to 3 % of settling drift. Each of the last ten periods alone reads 2.8 to 3.3 % in every run | convert, --corner ss_cold --at freq=5e5 (stopped after 10 samples) |
 | Gain spread of the whole detector by device group outside the core's DC term, 100 mV rms | feedback mirrors 0.39 %, averager 0.36 %, resistors and capacitors 0.27 %, pair and reference diodes 0.22 %, root mirror 0.20 % (schematic) | make mismatch, 30 samples at tt |
 
-The open items are in signoff/pending, which CI prints. The gain spread meets its row, and estimates with the series sum mirror read 0.95 and 1.19 %, so the sizes sit at the 1.0 % that we aim for rather than below it. DRV has no DC level of its own, so +20 mV of input DC costs 0.83 dB at tt. Three attempts at a level (two servos, and the OTA's reference input on X's own DC) fixed that but each made the start-up miss its row, and were taken out. The squarer's law is well above its budget line. The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
+The open items are in signoff/pending, which CI prints. The gain spread meets its row, and estimates with the series sum mirror read 0.95 and 1.19 %, so the sizes sit at the 1.0 % that we aim for rather than below it. DRV has no DC level of its own, so +20 mV of input DC costs 0.83 dB at tt. Three attempts at a level (two servos, and the OTA's reference input on X's own DC) fixed that but each made the start-up miss its row, and were taken out. The squarer's law is well above its budget line, and three attempts at a higher inversion level brought it at best to +17.5, +7.9 and -3.3 % while costing loop gain or the replicas' headroom at the 300 mV crest (design failure note "Squarer law far above the square law at 30 and 100 mV"). The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
 
 ### CI time
 
