@@ -95,7 +95,7 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - R5
      - Ripple at 500 kHz and 300 mV rms reads 14.4 % at ff, 3.6 V, -40 C.
      - moderate
-     - The root mirror's output filter (6 pF on its diode, see B1).
+     - The root mirror's output filter (7.8 pF on its diode with the mirror's own gates, see B1).
      - convert at 300 mV at 500 kHz, recorded in the README.
    * - R6
      - pip install stops with externally-managed-environment where Debian's Python is first on PATH.

@@ -2,27 +2,28 @@
 .subckt conveyor VDD VSS IN VCM X DRV IREF NCAS PCAS NBIAS
 
 * INPUT RESISTOR
-* 20 units of 1 kOhm, matched to the 21 units of Rout in rootmirror
-XRI1 IN R1 VSS rppd w=1u l=3.62u
-XRI2 R1 R2 VSS rppd w=1u l=3.62u
-XRI3 R2 R3 VSS rppd w=1u l=3.62u
-XRI4 R3 R4 VSS rppd w=1u l=3.62u
-XRI5 R4 R5 VSS rppd w=1u l=3.62u
-XRI6 R5 R6 VSS rppd w=1u l=3.62u
-XRI7 R6 R7 VSS rppd w=1u l=3.62u
-XRI8 R7 R8 VSS rppd w=1u l=3.62u
-XRI9 R8 R9 VSS rppd w=1u l=3.62u
-XRI10 R9 R10 VSS rppd w=1u l=3.62u
-XRI11 R10 R11 VSS rppd w=1u l=3.62u
-XRI12 R11 R12 VSS rppd w=1u l=3.62u
-XRI13 R12 R13 VSS rppd w=1u l=3.62u
-XRI14 R13 R14 VSS rppd w=1u l=3.62u
-XRI15 R14 R15 VSS rppd w=1u l=3.62u
-XRI16 R15 R16 VSS rppd w=1u l=3.62u
-XRI17 R16 R17 VSS rppd w=1u l=3.62u
-XRI18 R17 R18 VSS rppd w=1u l=3.62u
-XRI19 R18 R19 VSS rppd w=1u l=3.62u
-XRI20 R19 X VSS rppd w=1u l=3.62u
+* 20 units of 1 kOhm, matched to the units of Rout in rootmirror. Each is 2 um wide, four
+* times the area of a 1 um unit, which halves the spread of Rout against Rin.
+XRI1 IN R1 VSS rppd w=2u l=7.47u
+XRI2 R1 R2 VSS rppd w=2u l=7.47u
+XRI3 R2 R3 VSS rppd w=2u l=7.47u
+XRI4 R3 R4 VSS rppd w=2u l=7.47u
+XRI5 R4 R5 VSS rppd w=2u l=7.47u
+XRI6 R5 R6 VSS rppd w=2u l=7.47u
+XRI7 R6 R7 VSS rppd w=2u l=7.47u
+XRI8 R7 R8 VSS rppd w=2u l=7.47u
+XRI9 R8 R9 VSS rppd w=2u l=7.47u
+XRI10 R9 R10 VSS rppd w=2u l=7.47u
+XRI11 R10 R11 VSS rppd w=2u l=7.47u
+XRI12 R11 R12 VSS rppd w=2u l=7.47u
+XRI13 R12 R13 VSS rppd w=2u l=7.47u
+XRI14 R13 R14 VSS rppd w=2u l=7.47u
+XRI15 R14 R15 VSS rppd w=2u l=7.47u
+XRI16 R15 R16 VSS rppd w=2u l=7.47u
+XRI17 R16 R17 VSS rppd w=2u l=7.47u
+XRI18 R17 R18 VSS rppd w=2u l=7.47u
+XRI19 R18 R19 VSS rppd w=2u l=7.47u
+XRI20 R19 X VSS rppd w=2u l=7.47u
 
 * BIAS
 XMB0 IREF IREF VSS VSS sg13_hv_nmos w=10u l=2u        ; unit of every bias current, 10 uA

@@ -39,9 +39,9 @@ foreach level 30m 100m 300m
 
   * DEVICE CURRENTS
   * Series units carry one current, so the top unit stands for each stack.
-  let i_ma = @n.xavg.xmaa.nsg13_hv_nmos[ids]
-  let i_maf = @n.xavg.xmafa.nsg13_hv_nmos[ids]
-  let i_mao = @n.xavg.xmaoa.nsg13_hv_nmos[ids]
+  let i_ma = @n.xavg.xma1.nsg13_hv_nmos[ids]
+  let i_maf = @n.xavg.xmaf1.nsg13_hv_nmos[ids]
+  let i_mao = @n.xavg.xmao1.nsg13_hv_nmos[ids]
   let i_mpd = @n.xmir.xmpd.nsg13_hv_pmos[ids]
   let i_mpn = @n.xmir.xmpn.nsg13_hv_pmos[ids]
   let i_mpt = @n.xmir.xmpt.nsg13_hv_pmos[ids]
@@ -57,8 +57,8 @@ foreach level 30m 100m 300m
   let i_mps3 = @n.xsq.xmps3a.nsg13_hv_pmos[ids]
   let i_mpm1 = @n.xsq.xmpm1a.nsg13_hv_pmos[ids]
   let i_mpm2 = @n.xsq.xmpm2a.nsg13_hv_pmos[ids]
-  let i_mrd = @n.xroot.xmrda.nsg13_hv_pmos[ids]
-  let i_mro = @n.xroot.xmroa.nsg13_hv_pmos[ids]
+  let i_mrd = @n.xroot.xmrd1.nsg13_hv_pmos[ids]
+  let i_mro = @n.xroot.xmro1.nsg13_hv_pmos[ids]
 
   * RATIO ERRORS
   let e_maf = i_maf / i_ma - 1

@@ -19,6 +19,7 @@ GROUPS = {
     "feedback": [("mirrors", "XMP"), ("mirrors", "XMN")],
     "averager": [("averager", "XMA")],
     "root_mirror": [("rootmirror", "XMR")],
+    "input_and_output_resistors": [("conveyor", "XRI"), ("rootmirror", "XRO")],
     "resistors_and_capacitors": [(block, "XR") for block in ("conveyor", "rootmirror", "squarer")]
     + [(block, "XC") for block in ("squarer", "averager", "rootmirror")],
 }

@@ -18,8 +18,8 @@ A class AB MOS translinear squarer is biased by its own averaged output. The loo
 | squarer | ip/squarer.spice | signal pair on the rails, reference diodes, 8 and 4.5 pF couplings from DRV, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the restored gates, and the sum mirror |
 | mirrors | ip/mirrors.spice | cascoded feedback mirror (Ib = 9/2 Iav) and the long cancellation mirror that takes the p rest replica's Ib out of SUM |
 | core | ip/core.spice | squarer and mirrors, drawn as one cell by layout/core.py |
-| averager | ip/averager.spice | long nmos diode with 20 pF of cmim on its gate, cascoded outputs to the mirrors and the root mirror |
-| rootmirror | ip/rootmirror.spice | 6:1 pmos mirror into Rout of 22 rppd units, with a 6 pF output filter on its diode |
+| averager | ip/averager.spice | long nmos diode with 21 pF on its gate (16.3 pF of cmim and the gates of its three stacks), cascoded outputs to the mirrors and the root mirror |
+| rootmirror | ip/rootmirror.spice | 6:1 pmos mirror into Rout of 22 rppd units, with an output filter on its diode (7.8 pF, of which 0.68 pF cmim and the rest the mirror's own gates) |
 | startup | ip/startup.spice | trickle of about 1.3 nA into the mirrors' input, and a clamp that holds the mirrors' diode near its 50 nA threshold (set by the device ratio, not measured) while the loop is at rest |
 | dulrms | ip/dulrms.spice | top level, wiring only |
 
@@ -72,9 +72,9 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 | Fundamental that reaches SUM at 500 kHz, 100 mV bias, against the i/2 of one replica | 56 % at tt (schematic) | make squarer |
 | Gain spread of the core's DC term by device group | n replicas 0.39 %, sum mirror 0.37 %, p replicas 0.34 %, cancellation 0.31 %, whole core 0.64 % | make core-mismatch, 40 seeds at tt |
 | Ripple at 500 kHz, 100 mV rms, ss_cold, 10 mismatch samples | 5.0 % without mismatch, 6.2 % at most. The figure is the peak-to-peak over the 20 us window, so it includes 2 to 3 % of settling drift. Each of the last ten periods alone reads 2.8 to 3.3 % in every run | convert, --corner ss_cold --at freq=5e5 (stopped after 10 samples) |
-| Gain spread of the whole detector by device group outside the core's DC term, 100 mV rms | feedback mirrors 0.39 %, averager 0.36 %, resistors and capacitors 0.27 %, pair and reference diodes 0.22 %, root mirror 0.20 % (schematic) | make mismatch, 30 samples at tt |
+| Gain spread of the whole detector by device group outside the core's DC term, 100 mV rms | feedback mirrors 0.39 %, pair and reference diodes 0.22 %, averager 0.16 %, root mirror 0.13 %, resistors and capacitors 0.12 % (Rin and Rout alone 0.14 %) (schematic) | make mismatch, 30 samples at tt |
 
-The open items are in signoff/pending, which CI prints. The gain spread meets its row, and estimates with the series sum mirror read 0.95 and 1.19 %, so the sizes sit at the 1.0 % that we aim for rather than below it. DRV has no DC level of its own, so +20 mV of input DC costs 0.83 dB at tt. Three attempts at a level (two servos, and the OTA's reference input on X's own DC) fixed that but each made the start-up miss its row, and were taken out. The squarer's law is well above its budget line, and three attempts at a higher inversion level brought it at best to +17.5, +7.9 and -3.3 % while costing loop gain or the replicas' headroom at the 300 mV crest (design failure note "Squarer law far above the square law at 30 and 100 mV"). The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
+The open items are in signoff/pending, which CI prints. The gain spread meets its row. The averager, the root mirror and the unit resistors of Rin and Rout were enlarged for matching, and the root sum of the groups' shares is now 0.87 % against the 1.0 % that we size for, while single 30-sample runs of the whole detector read anywhere from 0.95 to 1.19 % for one circuit (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"). DRV has no DC level of its own, so +20 mV of input DC costs 0.83 dB at tt. Three attempts at a level (two servos, and the OTA's reference input on X's own DC) fixed that but each made the start-up miss its row, and were taken out. The squarer's law is well above its budget line, and three attempts at a higher inversion level brought it at best to +17.5, +7.9 and -3.3 % while costing loop gain or the replicas' headroom at the 300 mV crest (design failure note "Squarer law far above the square law at 30 and 100 mV"). The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
 
 ### CI time
 

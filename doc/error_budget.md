@@ -31,35 +31,35 @@ All figures are in percent of the output. "Hand" marks figures that are arithmet
 | Feedback Ib, XMIR.XMPN | ±0.1 | ±0.1 | ±0.1 | -0.02 | 0.00 | +0.02 | mirrors.sp |
 | Feedback Ib, XMIR.XMPT | ±0.1 | ±0.1 | ±0.1 | -0.02 | -0.01 | +0.01 | mirrors.sp |
 | Feedback Ib, XMIR.XMNP | ±0.1 | ±0.1 | ±0.1 | -0.21 | -0.09 | -0.01 | mirrors.sp |
-| Feedback Ib, XAVG.XMAFA to D | ±0.05 | ±0.05 | ±0.05 | -0.09 | -0.03 | +0.01 | mirrors.sp |
-| DC term, cancellation XMIR.XMK2A to E against XMK1A to E | ±0.15 | ±0.15 | ±0.15 | +0.01 | +0.02 | +0.09 | mirrors.sp |
-| DC term, n replica XSQ.XMNS2A to E against n rest replica XSQ.XMNS3A to E | ±0.1 | ±0.1 | ±0.1 | +0.28 | +0.11 | +0.01 | mirrors.sp |
+| Feedback Ib, XAVG.XMAF1 to 8 | ±0.05 | ±0.05 | ±0.05 | -0.05 | -0.02 | +0.01 | mirrors.sp |
+| DC term, cancellation XMIR.XMK2A to E against XMK1A to E | ±0.15 | ±0.15 | ±0.15 | +0.02 | +0.02 | +0.09 | mirrors.sp |
+| DC term, n replica XSQ.XMNS2A to E against n rest replica XSQ.XMNS3A to E | ±0.1 | ±0.1 | ±0.1 | +0.29 | +0.11 | +0.01 | mirrors.sp |
 | DC term, p replica XSQ.XMPS2A and B against p rest replica XSQ.XMPS3A and B | ±0.1 | ±0.1 | ±0.1 | 0.00 | 0.00 | 0.00 | mirrors.sp |
 | DC term, sum mirror XSQ.XMPM2A and B against XMPM1A and B | ±0.1 | ±0.1 | ±0.1 | +0.11 | +0.04 | -0.08 | mirrors.sp |
-| DC term as a whole, from the current into SUM | | | | +0.43 | +0.17 | +0.01 | mirrors.sp |
-| Root K, XAVG.XMAOA to D | ±0.1 | ±0.1 | ±0.1 | +0.17 | +0.07 | -0.03 | mirrors.sp |
-| Root K, XROOT.XMROA and B against XMRDA and B | ±0.1 | ±0.1 | ±0.1 | +0.02 | -0.01 | -0.09 | mirrors.sp |
-| Mirror ratios, total | ±1.0 | ±1.0 | ±1.0 | +0.29 | +0.09 | -0.07 | mirrors.sp |
+| DC term as a whole, from the current into SUM | | | | +0.44 | +0.18 | +0.01 | mirrors.sp |
+| Root K, XAVG.XMAO1 to 8 | ±0.1 | ±0.1 | ±0.1 | +0.09 | +0.04 | -0.01 | mirrors.sp |
+| Root K, XROOT.XMRO1 to 4 against XMRD1 to 4 | ±0.1 | ±0.1 | ±0.1 | +0.01 | -0.01 | -0.05 | mirrors.sp |
+| Mirror ratios, total | ±1.0 | ±1.0 | ±1.0 | +0.25 | +0.09 | -0.02 | mirrors.sp |
 | Resistor ratio (XROOT.XRO1 to XRO22 against Rs and XCONV.XRI1 to XRI20, taken at 22/21) | ±0.5 | ±0.5 | ±0.5 | 0.00 | 0.00 | 0.00 | resistors.sp |
 | Rout's 22nd unit, XROOT.XRO22 | | | | +4.76 | +4.76 | +4.76 | resistors.sp |
-| Conveyor (XCONV.XM1 to XM4, XCONV.XCZ and XRZ, divider of XSQ.XCCN and XCCP) | -2 | -0.5 | -0.2 | -15.54 | -7.96 | -4.40 | conveyor.sp |
+| Conveyor (XCONV.XM1 to XM4, XCONV.XCZ and XRZ, divider of XSQ.XCCN and XCCP) | -2 | -0.5 | -0.2 | -15.54 | -7.97 | -4.42 | conveyor.sp |
 | Conveyor from the loop bench's T, hand | | | | -15.2 | no point | -4.3 | loop (`signoff sim --schematic`, tt), then \|T / (1 + T)\| - 1 |
 | Gate restore (XSQ.XRN1 to XRN4, XRP1 to XRP4, XCMN, XCMP, XCMN3, XCMP3, XCGN3, XCGP3, XRLP, XCLP) | ±1.0 | ±0.5 | ±0.3 | -0.24 | -0.03 | -0.19 | squarer.sp, drawn minus stiff |
 | Start-up trickle (XSTART.XMS1 to XMS20, It = 1.28 nA, and the clamp XSTART.XMK) | -0.4 | -0.1 | 0 | -0.27 | -0.08 | -0.03 | startup.sp |
-| Ripple and averaging (XAVG.XMAA to D, XAVG.XCAV, XROOT.XCRF) | ±0.1 | ±0.1 | ±0.1 | +0.06 | +0.01 | 0.00 | ripple.sp |
-| Signed sum of the lines | +4.6 ±3.1 | +1.4 ±2.6 | -3.2 ±2.4 | +0.45 | +4.32 | +3.50 | |
-| Sum of magnitudes | 12.5 | 5.2 | 5.6 | 32.6 | 20.5 | 12.9 | |
-| Lines through the loop equation, hand | | | | -1.57 | +3.68 | +3.30 | |
-| Whole detector, extracted core | | | | -1.9 | +3.6 | +3.0 | convert in the CI run of signoff run, tt (README, given there to 0.01 dB) |
-| Whole detector, schematic | | | | -1.71 | +3.72 | +3.13 | convert, `signoff sim --schematic --samples 0`, tt |
+| Ripple and averaging (XAVG.XMA1 to 8, XAVG.XCAV, XROOT.XCRF) | ±0.1 | ±0.1 | ±0.1 | +0.06 | +0.01 | 0.00 | ripple.sp |
+| Signed sum of the lines | +4.6 ±3.1 | +1.4 ±2.6 | -3.2 ±2.4 | +0.41 | +4.32 | +3.55 | |
+| Sum of magnitudes | 12.5 | 5.2 | 5.6 | 32.5 | 20.5 | 12.9 | |
+| Lines through the loop equation, hand | | | | -1.61 | +3.67 | +3.34 | |
+| Whole detector, extracted core | | | | -1.92 | +3.72 | +3.15 | convert, `signoff sim --samples 0`, tt |
+| Whole detector, schematic | | | | -1.74 | +3.76 | +3.18 | convert, `signoff sim --schematic --samples 0`, tt |
 
-The sums take the mirror total in place of its device lines, and count the 22nd unit of Rout as a line of its own. The sum mirror was then changed from one 40/10 device (ng=4) to two series 28/7 units. `make budget` was rerun on the new mirror, and the table gives those figures. The rerun moved the sum mirror's line from +0.21, +0.12 and -0.02 % to the figures above and every other line by under 0.06 % points. The rows from "Lines through the loop equation" down, and the reconciliation below, were worked out again on the present circuit, with the 6 pF output filter.
+The sums take the mirror total in place of its device lines, and count the 22nd unit of Rout as a line of its own. The sum mirror was then changed from one 40/10 device (ng=4) to two series 28/7 units. `make budget` was rerun on the new mirror, and the table gives those figures. The rerun moved the sum mirror's line from +0.21, +0.12 and -0.02 % to the figures above and every other line by under 0.06 % points. The rows from "Lines through the loop equation" down, and the reconciliation below, were worked out again on the present circuit. The averager, the root mirror and the unit resistors of Rin and Rout were then enlarged for matching (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"), `make budget` was rerun, and every figure of the table is from that run.
 
 The squarer deck holds X at VCM and feeds Ib from ideal sources, then drives DRV so that the pair's channel current has the level's rms. It runs once with the capacitors as drawn and once with every capacitor of the squarer scaled by 100, so that the signal gates follow DRV exactly and DRVL keeps the signal off the rest gates. The stiff run gives the square-law line, and the difference gives the gate-restore line. The square-law line includes the replicas' copy gain. The rest replicas carry 6.6 to 7.4 % more than XSQ.XMNR (n) and 1.9 to 2.3 % more than XSQ.XMPR (p) at equal W/L (copy lines of mirrors.sp), and the replicas copy the pair in the same way, so about 2 % points of the line at 30 mV come from the series units rather than from the pair's law (hand, a quarter of the two copy gains). The squarer block bench (`make squarer`) reads the law factor as +24.7, +15.3 and +5.8 %, which is +11.7, +7.4 and +2.9 % at the output, close to this line.
 
 The conveyor deck drives the real conveyor and squarer through Rs at the Ib of each level and compares the pair's channel current with Vrms / 21 kOhm. The residual on X is 25.6, 14.5 and 8.6 % of the input. The loop bench on the schematics gives T = 3.32 at -59.9 deg at the 30 mV bias and 11.3 at -61.4 deg at the 300 mV bias, which implies -15.2 and -4.3 %, so the deck and the bench agree within 0.3 % points. The loop gain at 1 MHz and the 30 mV bias was 5.64 on the first cut and is now 3.32, near the 3.5 that the architecture expected once the replicas' gate area loads GN and GP.
 
-The mirror deck reads each ratio at the operating point, and the DC term as the current that SUM returns when it is held at the averager's gate voltage (+0.10, +0.04 and +0.003 % of 2 Ib). The four DC-term lines add to within 0.04 % points of the whole. The p replica and its rest replica agree within 1e-7, since their cascodes work into SUM and PREST, which sit within 30 mV of each other. The n replica's cascode XSQ.XMNC2 works into the sum mirror's diode while XSQ.XMNC3 works into SUM, which leaves +0.28 % at 30 mV. The resistor deck reads Rin as 20.0009 kOhm and Rout as 22.0009 kOhm, so the ratio error proper is under 0.001 % and the line is the 22nd unit alone. The start-up clamp carries under 1e-20 A at every level. The ripple deck drives the averager with an ideal sin^2 current at 2 MHz. Its output still drifts by -0.07 % from the window 20 to 30 us to the window 30 to 40 us at 30 mV, which is the size of the line there.
+The mirror deck reads each ratio at the operating point, and the DC term as the current that SUM returns when it is held at the averager's gate voltage (+0.10, +0.04 and +0.003 % of 2 Ib). The four DC-term lines add to within 0.04 % points of the whole. The p replica and its rest replica agree within 1e-7, since their cascodes work into SUM and PREST, which sit within 30 mV of each other. The n replica's cascode XSQ.XMNC2 works into the sum mirror's diode while XSQ.XMNC3 works into SUM, which leaves +0.28 % at 30 mV. The resistor deck reads Rin as 20.0063 kOhm and Rout as 22.0068 kOhm, so the ratio error proper is about 0.001 % and the line is the 22nd unit alone. The start-up clamp carries under 1e-20 A at every level. The ripple deck drives the averager with an ideal sin^2 current at 2 MHz. Its output still drifts by -0.07 % from the window 20 to 30 us to the window 30 to 40 us at 30 mV, which is the size of the line there.
 
 ## Mismatch at 100 mV rms
 
@@ -78,33 +78,33 @@ Two runs give the ngspice column:
 | cancellation mirror | XMIR.XMK1A to E, XMIR.XMK2A to E | 720 | 3.5 | 2.25 | 0.09 | 0.29 | 0.31 | make core-mismatch, extracted, 40 seeds, DC term |
 | whole core, DC term | | | | | | 0.69 | 0.64 | make core-mismatch, extracted, 40 seeds, DC term |
 | pair and reference diodes (law factor) | XSQ.XMNS, XMNR, XMPS, XMPR | 40 and 200 | 4.5 | 0.5 | 0.50 | 0.50 | 0.22 | make mismatch, schematic, 30 samples, tt, gain spread |
-| averager | XAVG.XMAA to D, XMAFA to D, XMAOA to D, with the cascodes XMAFC2 and XMAOC2 | 140 | 4 | 0.5 to 1 | 0.24 | 0.29 | 0.36 | make mismatch, schematic, 30 samples, tt, gain spread |
-| root mirror | XROOT.XMRDA and B, XMROA and B, with the cascode XMROC | 80 | 3.3 | 1 | 0.17 | 0.23 | 0.20 | make mismatch, schematic, 30 samples, tt, gain spread |
+| averager | XAVG.XMA1 to 8, XMAF1 to 8, XMAO1 to 8, with the cascodes XMAFC2 and XMAOC2 | 560 a stack | 4 | 0.5 to 1 | 0.12 | 0.15 | 0.16 | make mismatch, schematic, 30 samples, tt, gain spread |
+| root mirror | XROOT.XMRD1 to 4, XMRO1 to 4, with the cascode XMROC | 320 a unit | 3.3 | 1 | 0.09 | 0.12 | 0.13 | make mismatch, schematic, 30 samples, tt, gain spread |
 | feedback mirrors | XMIR.XMPD, XMPN, XMPT, XMND, XMNP, with their cascodes | 40 | 5 | 0.25 | 0.43 | 0.24 | 0.39 (0.004 in the core's DC term) | make mismatch, schematic, 30 samples, tt, gain spread |
-| resistors and capacitors | every rppd of the conveyor, squarer and root mirror, every cmim of the squarer, averager and root mirror | | | 1 | | | 0.27 | make mismatch, schematic, 30 samples, tt, gain spread |
-| Root sum | | | | | | 0.96 | 0.97 | hand, over the rows above except the whole core's DC term |
+| resistors and capacitors | every rppd of the conveyor, squarer and root mirror, every cmim of the squarer, averager and root mirror | | | 1 | | | 0.12 | make mismatch, schematic, 30 samples, tt, gain spread |
+| of which Rin and Rout | XCONV.XRI1 to 20, XROOT.XRO1 to 22 | 15 a unit | | 1 | | | 0.14 | make mismatch, schematic, 30 samples, tt, gain spread |
+| Root sum | | | | | | 0.91 | 0.87 | hand, over the rows above except the whole core's DC term and the Rin and Rout row |
 
-The whole detector read 0.93 and 0.92 % on the schematics and 1.28 and 1.55 % on the extracted core, each over 30 samples (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"). The sum mirror led the core's DC term at 0.51 % as one 40/10 device (ng=4, gm/I 7.3 /V), and the whole core then read 1.00 %. As two series 28/7 units of the same area (W/L 2, gm/I 5.4 /V from a DC operating point at 3.57 uA) it reads 0.37 %, and the whole core 0.64 % against a root sum of its four groups of 0.71 %. The core rows of the table are those of the new mirror, and the rows outside the core were run on the earlier one, which they do not contain.
+The whole detector read 0.93 and 0.92 % on the schematics and 1.28 and 1.55 % on the extracted core, each over 30 samples (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"). The sum mirror led the core's DC term at 0.51 % as one 40/10 device (ng=4, gm/I 7.3 /V), and the whole core then read 1.00 %. As two series 28/7 units of the same area (W/L 2, gm/I 5.4 /V from a DC operating point at 3.57 uA) it reads 0.37 %, and the whole core 0.64 % against a root sum of its four groups of 0.71 %.
 
-The groups outside the core's DC term read 0.20 to 0.39 % each and 0.67 % together, so they are not small beside the core:
+The core rows were run on the series sum mirror, and the averager, root mirror and resistor rows on their enlarged devices. The groups outside the core's DC term were first run with stacks of four 3.5/10 units in the averager, two 4/10 devices a unit in the root mirror and rppd units of 1/3.62 um, and read 0.36, 0.20 and 0.27 % (0.30 % for Rin and Rout alone). Each of these devices now has four times the area at the same W/L or resistance, and the three groups read 0.16, 0.13 and 0.12 %.
 
-- The feedback mirrors read 0.39 %, 1.6 times the hand figure, although they carry only 0.004 % in the core's DC term. Their share reaches the output through Ib. The kit also drew near twice the A_Vt estimate for the replicas at 490 um2 (note in ip/squarer.spice), which may be the same cause. It is not traced.
-- The averager reads 0.36 % against 0.29 % by hand, and the root mirror 0.20 % against 0.23 %.
+- The feedback mirrors read 0.39 %, 1.6 times the hand figure, although they carry only 0.004 % in the core's DC term. Their share reaches the output through Ib. The kit also drew near twice the A_Vt estimate for the replicas at 490 um2 (note in ip/squarer.spice), which may be the same cause. It is not traced. They sit in the drawn core.
 - The pair and reference diodes read 0.22 %, under half the hand figure, which took 0.5 dVt / Vov for the law factor.
-- The resistors and capacitors read 0.27 %. The architecture allows 0.1 % for Rout against Rs + Rin alone, and this group also holds the squarer's coupling and restore devices and C_AV. No run splits it further.
+- The resistors and capacitors read 0.12 %, and Rin with Rout alone 0.14 %, which is the same within the spread of a 30-sample estimate. The architecture allows 0.1 % for Rout against Rs + Rin.
 
-The root sum of the ngspice column is 0.97 %, or 0.92 % with the whole core's 0.64 % in place of its four groups, against the 1.0 % we size for. A 30-sample estimate of sigma is good to about 13 %, so the averager and root-mirror rows are consistent with their hand figures, and the feedback and pair rows are not. The averager group ran on two cores in 8 minutes, and each of the other four on three cores in about 6 minutes.
+The root sum of the ngspice column is 0.87 %, or 0.82 % with the whole core's 0.64 % in place of its four groups, against the 1.0 % we size for. A 30-sample estimate of sigma is good to about 13 %, so the averager and root-mirror rows are consistent with their hand figures, and the feedback and pair rows are not. Each group ran on three cores in about 6 minutes. Whole-detector estimates of 30 samples read more than this root sum (0.95 to 1.19 % on the netlist before the three groups were enlarged), and depend on the draws of every device after an added one, so they cannot resolve a change of 0.1 % points (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core").
 
 ## Reconciliation
 
-The CI run of the present circuit (README, convert at tt) reads -0.17, +0.31 and +0.26 dB at 30, 100 and 300 mV, which is -1.9, +3.6 and +3.0 %. The core there was extracted, while the decks run the schematics. The same bench on the schematics (`signoff sim --schematic --samples 0`, tt) reads gains of 0.9829, 1.0372 and 1.0313, which is -1.71, +3.72 and +3.13 %, so the extraction moves the output by about -0.2 % points at 30 mV and by about -0.1 % points at 100 and 300 mV. The lines add to +0.45, +4.32 and +3.50 %. At 30 mV the lines are large enough that their products matter, and adding them is not the loop's own arithmetic. Put through the loop's equation,
+The convert bench on the present circuit with the core extracted (`signoff sim --samples 0`, tt, the netlist that CI runs) reads gains of 0.98082, 1.0372 and 1.0315 at 30, 100 and 300 mV, which is -1.92, +3.72 and +3.15 %. The decks run the schematics, and the same bench on the schematics (`signoff sim --schematic --samples 0`, tt) reads 0.98264, 1.0376 and 1.0318, which is -1.74, +3.76 and +3.18 %, so the extraction moves the output by -0.18 % points at 30 mV and by under 0.05 % points at 100 and 300 mV. The lines add to +0.41, +4.32 and +3.55 %. At 30 mV the lines are large enough that their products matter, and adding them is not the loop's own arithmetic. Put through the loop's equation,
 
     x^2 F (1 - 9 d F) = g,   F = (1 + aF + t) (1 + eb)
     Vout / Vrms = (1 + c) (1 + aO) (1 + k) (1 + r) (1 + p) x
 
-they give -1.57, +3.68 and +3.30 %. Here x is Iav over its ideal value for the current that reaches the squarer, g comes from the squarer line as drawn, c is the conveyor line, d the DC term, eb the mean Ib error, t = It / Iav, aF, aO and k are the ratio errors of XAVG.XMAF, XAVG.XMAO and XROOT.XMRO, r is the resistor line with the 22nd unit and p the ripple line. That leaves -0.14, +0.04 and -0.17 % points unassigned against the schematics that the decks run, and some -0.4, -0.05 and -0.3 % points against the extracted core. The decks hold Ib at its ideal value, while the loop runs it 5.2, 0.7 and 1.3 % lower (x F (1 + c) is 0.948, 0.993 and 0.987), and the remainder is of the size of that approximation.
+they give -1.61, +3.67 and +3.34 %. Here x is Iav over its ideal value for the current that reaches the squarer, g comes from the squarer line as drawn, c is the conveyor line, d the DC term, eb the mean Ib error, t = It / Iav, aF, aO and k are the ratio errors of XAVG.XMAF, XAVG.XMAO and XROOT.XMRO, r is the resistor line with the 22nd unit and p the ripple line. That leaves -0.13, +0.09 and -0.16 % points unassigned against the schematics that the decks run, and -0.31, +0.05 and -0.19 % points against the extracted core. The decks hold Ib at its ideal value, while the loop runs it 5.2, 0.7 and 1.3 % lower (x F (1 + c) is 0.948, 0.993 and 0.987), and the remainder is of the size of that approximation.
 
-The signed totals meet the specification's rows at tt, but only by cancellation of three large lines. The conveyor line is 7.8, 16 and 22 times its allocation, the square-law line, of the opposite sign, is 1.6 and 3.8 times its own at 30 and 100 mV (at 300 mV it is +3.4 % where -3 % was allocated), and the 22nd unit of Rout adds +4.76 % at every level. The conveyor and square-law lines both grow as Ib falls, because the pair's inversion level and its gm fall together. The conveyor error is set by the in-phase part of the loop gain (cos 59.9 deg / 3.32 = 15 % at 30 mV) and not by |T| alone, which the allocation assumed. The mirror lines now meet the allocation, with +0.29 % in total at 30 mV. The DC term of +0.10 % of 2 Ib at 30 mV is within the 0.15 % that the architecture sets. The sum of magnitudes is 32.6 % at 30 mV and 20.5 % at 100 mV (27.8 and 15.7 % without the 22nd unit), against the architecture's 12 % and 5.9 %. The allocation itself already sums to 12.5 % at 30 mV.
+The signed totals meet the specification's rows at tt, but only by cancellation of three large lines. The conveyor line is 7.8, 16 and 22 times its allocation, the square-law line, of the opposite sign, is 1.6 and 3.8 times its own at 30 and 100 mV (at 300 mV it is +3.4 % where -3 % was allocated), and the 22nd unit of Rout adds +4.76 % at every level. The conveyor and square-law lines both grow as Ib falls, because the pair's inversion level and its gm fall together. The conveyor error is set by the in-phase part of the loop gain (cos 59.9 deg / 3.32 = 15 % at 30 mV) and not by |T| alone, which the allocation assumed. The mirror lines now meet the allocation, with +0.25 % in total at 30 mV. The DC term of +0.10 % of 2 Ib at 30 mV is within the 0.15 % that the architecture sets. The sum of magnitudes is 32.5 % at 30 mV and 20.5 % at 100 mV (27.8 and 15.7 % without the 22nd unit), against the architecture's 12 % and 5.9 %. The allocation itself already sums to 12.5 % at 30 mV.
 
 ## Not yet measured
 

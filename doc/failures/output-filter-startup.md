@@ -8,4 +8,6 @@ At ss_cold the output stayed at zero until 90 us after the ramp and reached 13.9
 
 ## Fix
 
-XCRF is 6 pF. The startup bench reads +0.47, -0.11 and -0.75 dB at ss_cold, tt and ff_hot, and the ripple case at 300 mV 9.1 % (signoff sim, extracted core, one run each). Every row that the filter touches must be run at every corner before a change to it lands.
+XCRF went back to 6 pF. The startup bench then read +0.47, -0.11 and -0.75 dB at ss_cold, tt and ff_hot, and the ripple case at 300 mV 9.1 % (signoff sim, extracted core, one run each). Every row that the filter touches must be run at every corner before a change to it lands.
+
+The root mirror's units later grew to four times their area for matching, and their gates now carry 7.1 of the 7.8 pF on the diode node at 100 mV rms and tt. XCRF was cut to 0.68 pF to keep the node's capacitance. With that, the startup bench reads +0.46 dB at ss_cold with the bench's ramp and +0.69 dB with a 2 us ramp, and the ripple case at 300 mV 8.3 % (signoff sim, extracted core, one run each).
