@@ -145,7 +145,7 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - B1
      - The series sum mirror lets 56 % of one replica's fundamental into SUM at 500 kHz against 47 %. A phasor model fitted to the probed squarer run and the CI output's harmonics puts the ripple at 300 mV rms and 500 kHz near 10 % at ss with bcs passives, and above 10 % below about 490 kHz.
      - moderate
-     - The crossing run (convert, ss_cold_bcs, 300 mV, 500 kHz, extracted core) read 10.2 %. With XCRF at 8 pF it read 7.4 %, but the CI run then missed the startup row at ss_cold (-1.54 dB, the output began 90 us after the ramp), because the filter's pole follows Iav and is slow while Iav is small. XCRF is now 6 pF. The crossing run reads 9.1 %, and the startup bench +0.47, -0.11 and -0.75 dB at ss_cold, tt and ff_hot (+0.64 and -0.76 dB at ss_cold and ff_hot with 5 pF).
+     - The crossing run (convert, ss_cold_bcs, 300 mV, 500 kHz, extracted core) read 10.2 %. With XCRF at 8 pF it read 7.4 %, but the CI run then missed the startup row at ss_cold (-1.54 dB, the output began 90 us after the ramp), because the filter's pole follows Iav and is slow while Iav is small. XCRF then went to 6 pF, and the crossing run read 9.1 %, and the startup bench +0.47, -0.11 and -0.75 dB at ss_cold, tt and ff_hot (+0.64 and -0.76 dB at ss_cold and ff_hot with 5 pF). The root mirror's units were later enlarged for matching, and their gates now carry most of the node's 7.8 pF, with XCRF at 0.68 pF. The crossing run then reads 8.3 % and the startup bench +0.46 dB at ss_cold.
      - ripple and startup at every corner in CI. The crossing run was made once, outside CI.
    * - B2
      - ripple_pct is the peak-to-peak over the whole 20 us window, so at 100 mV and 500 kHz it counts 2 to 3 % of settling drift, and the 6.2 % read in one mismatch sample at ss_cold is drift, not mismatch.

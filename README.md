@@ -61,11 +61,11 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 
 | Figure | Value | Run |
 |---|---|---|
-| Ripple at 500 kHz, 300 mV rms | 6.3, 5.8 and 7.5 % at tt, ss_cold and ff_hot, 9.1 % at ss with bcs passives (the worst crossing) | convert, --at vrms=0.3 --at freq=5e5 |
+| Ripple at 500 kHz, 300 mV rms | 6.2, 6.3 and 6.6 % at tt, ss_cold and ff_hot, 8.3 % at ss with bcs passives (the worst crossing) | convert, --at vrms=0.3 --at freq=5e5 |
 | Floor with 30 mismatch samples at tt | 0.00005 mV at most | floor, --corner tt --samples 30 |
 | Shift with the input's DC at VCM -20 and +20 mV, tt | -0.01 and -0.83 dB | offset, --at far=1 (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM") |
 | Error at 300 mV rms with a crest factor of 2.8, ss_cold, 30 mismatch samples | -0.22 to +0.15 dB, DRV at 2.99 V (the rail) at the peaks in every sample | crest, --corner ss_cold --samples 30 |
-| Error 100 us after a 2 us and a 50 us supply ramp, 30 mV rms | -0.02, +0.51 and -0.74 dB (2 us), -0.30, +0.07 and -0.70 dB (50 us) at tt, ss_cold and ff_hot | startup, --at tramp=2u and 50u (design failure note "Start-up at ss_cold misses with a 2 us supply ramp") |
+| Error 100 us after a 2 us and a 50 us supply ramp, 30 mV rms | -0.02, +0.69 and -0.74 dB (2 us), -0.31, +0.07 and -0.71 dB (50 us) at tt, ss_cold and ff_hot | startup, --at tramp=2u and 50u (design failure note "Start-up at ss_cold misses with a 2 us supply ramp") |
 | DRV at the crest-factor peaks, 300 mV rms | 1.89 to 3.28 V (tt), 1.84 to 2.99 V (ss_cold), 1.91 to 3.58 V (ff_hot), so DRV reaches the rail at the peaks | crest, in the CI run above |
 | Crossings (ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives) | every row held | doc/crossings.md |
 | Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +24.7, +15.3, +5.8 % and +0.05 % at tt (schematic) | make squarer |

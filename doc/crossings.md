@@ -30,3 +30,5 @@ Every block works at the crossings and every figure holds its row, so no crossin
 At ff_hot_wcs and 100 mV the output was still rising by some 2 % per 10 us in the bench's window (60 to 80 us), after an undershoot near 50 us, so the 80 us run reads the conversion low and the ripple high. A copy of the run with tstop = 200 us (`--at tstop=200u`) reads +0.31 dB with 0.76 % ripple at 1 MHz and 2.1 % at 500 kHz. The same 200 us run at ff_hot reads -0.006 dB against the CI run's +0.01 dB, so the window is long enough at the locked corners. The slow tail comes with the wcs resistors of the restore tees.
 
 After the sum mirror went to two series units, the ripple at 300 mV rms at ss_cold_bcs read 10.2 %, over the 10 % that the table holds it to. The root mirror's output filter XCRF was raised from 5 to 6 pF, and the run then read 9.1 %. At 8 pF it read 7.4 %, but the start-up at ss_cold missed its row (design failure note "Start-up missed at ss_cold with an 8 pF output filter").
+
+The averager, the root mirror and the unit resistors of Rin and Rout were then enlarged to four times their area for matching, with XCAV and XCRF cut to keep their nodes' capacitance (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"). Of this table only the ripple at 300 mV rms at ss_cold_bcs was run again on that circuit, and it reads 8.3 %.

@@ -31,4 +31,4 @@ The output filter went back from 8 to 6 pF (design failure note "Start-up missed
 | 10 us (CI) | -0.11 dB | +0.47 dB | -0.75 dB |
 | 50 us | -0.30 dB | +0.07 dB | -0.70 dB |
 
-Every ramp now meets the row at every corner. The stall that the probe shows is still there, so the margin at ff_hot is about 0.25 dB whatever the ramp. A DRVL that follows DRV more closely at low frequencies (a second-order low-pass with a higher corner, for the same 1 MHz rejection) would shorten it, but it changes the drawn core.
+Every ramp now meets the row at every corner. With the root mirror's units enlarged later (XCRF at 0.68 pF on top of their gates, 7.8 pF on the node as before) the runs read -0.02, +0.69 and -0.74 dB with a 2 us ramp and -0.31, +0.07 and -0.71 dB with a 50 us ramp at tt, ss_cold and ff_hot. The stall that the probe shows is still there, so the margin at ff_hot is about 0.25 dB whatever the ramp. A DRVL that follows DRV more closely at low frequencies (a second-order low-pass with a higher corner, for the same 1 MHz rejection) would shorten it, but it changes the drawn core.
