@@ -74,6 +74,8 @@ Figures recorded outside CI, each from one `signoff sim` run of the same netlist
 | Ripple at 500 kHz, 100 mV rms, ss_cold, 10 mismatch samples | 5.0 % without mismatch, 6.2 % at most. The figure is the peak-to-peak over the 20 us window, so it includes 2 to 3 % of settling drift. Each of the last ten periods alone reads 2.8 to 3.3 % in every run | convert, --corner ss_cold --at freq=5e5 (stopped after 10 samples) |
 | Gain spread of the whole detector by device group outside the core's DC term, 100 mV rms | feedback mirrors 0.39 %, pair and reference diodes 0.22 %, averager 0.16 %, root mirror 0.13 %, resistors and capacitors 0.12 % (Rin and Rout alone 0.14 %) (schematic) | make mismatch, 30 samples at tt |
 
+The ripple at 300 mV, the supply ramps and the groups outside the core were run on the present circuit. The floor, offset, crest-factor, 10-sample ripple and core-group rows were run before the averager, the root mirror and the unit resistors of Rin and Rout were enlarged for matching, and were not run again.
+
 The open items are in signoff/pending, which CI prints. The gain spread meets its row. The averager, the root mirror and the unit resistors of Rin and Rout were enlarged for matching, and the root sum of the groups' shares is now 0.87 % against the 1.0 % that we size for, while single 30-sample runs of the whole detector read anywhere from 0.95 to 1.19 % for one circuit (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"). DRV has no DC level of its own, so +20 mV of input DC costs 0.83 dB at tt. Three attempts at a level (two servos, and the OTA's reference input on X's own DC) fixed that but each made the start-up miss its row, and were taken out. The squarer's law is well above its budget line, and three attempts at a higher inversion level brought it at best to +17.5, +7.9 and -3.3 % while costing loop gain or the replicas' headroom at the 300 mV crest (design failure note "Squarer law far above the square law at 30 and 100 mV"). The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
 
 ### CI time
