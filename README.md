@@ -38,24 +38,24 @@ Every figure below comes from ngspice, from one run of .ci/run on a clean clone 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
 | Conversion error at 30 mV rms, 1 MHz | -0.17 dB | +0.24 dB | -0.65 dB | within 1 dB | convert |
-| Conversion error at 100 mV rms, 1 MHz | +0.31 dB | +0.56 dB | +0.01 dB | within 0.5 dB at tt, 1 dB elsewhere | convert |
-| Conversion error at 300 mV rms, 1 MHz | +0.26 dB | +0.49 dB | +0.03 dB | within 1 dB | convert |
-| Gain spread at 100 mV rms, sigma/mean of 30 samples | 0.0095 | | | at most 0.0133 | convert |
+| Conversion error at 100 mV rms, 1 MHz | +0.32 dB | +0.57 dB | +0.01 dB | within 0.5 dB at tt, 1 dB elsewhere | convert |
+| Conversion error at 300 mV rms, 1 MHz | +0.27 dB | +0.50 dB | +0.03 dB | within 1 dB | convert |
+| Gain spread at 100 mV rms, sigma/mean of 30 samples | 0.0105 | | | at most 0.0133 | convert |
 | Supply current at 300 mV rms | 170 uA | | | at most 240 uA at tt | convert |
-| Ripple at 500 kHz, 100 mV rms | 3.5 % | 4.7 % | 4.1 % | at most 10 % | convert |
-| Output with the input at VCM, 100 us after power-up | 0.00005 mV | 0.00004 mV | 0.0003 mV | at most 3 mV | floor |
-| The same, every one of 30 mismatch samples | | | 0.0003 mV at most | at most 3 mV | floor |
-| Settling, 30 to 300 mV rms | 18.4 us | 20.4 us | 17.3 us | at most 25 us | step |
-| Settling, 300 to 30 mV rms | 55 us | 58 us | 50 us | goal 100 us | step |
-| Phase margin, conveyor at the 30 and 300 mV bias | 84.1 and 67.2 deg | 77.9 and 58.7 deg | 90.2 and 73.1 deg | at least 45 deg | loop |
+| Ripple at 500 kHz, 100 mV rms | 3.3 % | 4.7 % | 3.6 % | at most 10 % | convert |
+| Output with the input at VCM, 100 us after power-up | 0.00009 mV | 0.00007 mV | 0.0005 mV | at most 3 mV | floor |
+| The same, every one of 30 mismatch samples | | | 0.0006 mV at most | at most 3 mV | floor |
+| Settling, 30 to 300 mV rms | 18.5 us | 20.4 us | 17.5 us | at most 25 us | step |
+| Settling, 300 to 30 mV rms | 55 us | 57 us | 51 us | goal 100 us | step |
+| Phase margin, conveyor at the 30 and 300 mV bias | 83.8 and 66.3 deg | 77.4 and 57.6 deg | 90.0 and 72.4 deg | at least 45 deg | loop |
 | Phase margin, start-up clamp at rest | 82.3 deg | 83.1 deg | 81.3 deg | at least 45 deg | loop |
-| Error 100 us after the supply ramp, 30 mV rms | -0.11 dB | +0.47 dB | -0.75 dB | within 1 dB | startup |
-| Error at 300 mV rms with a crest factor of 2.8 | -0.22 dB | -0.01 dB | -0.43 dB | within 1 dB (own row) | crest |
+| Error 100 us after the supply ramp, 30 mV rms | -0.14 dB | +0.46 dB | -0.76 dB | within 1 dB | startup |
+| Error at 300 mV rms with a crest factor of 2.8 | -0.21 dB | +0.00 dB | -0.43 dB | within 1 dB (own row) | crest |
 | Shift with the input's DC at VCM -10 and +10 mV | 0.00 and -0.03 dB | +0.01 and +0.01 dB | 0.00 and -0.15 dB | within 0.25 dB (own row) | offset |
 | DC term left by the rest replicas, extracted core alone, 30 to 300 mV bias | 0.040 to 0.047 % | 0.010 to 0.028 % | 0.051 to 0.075 % | within 0.15 % (own row, signoff/core.toml) | core |
-| Error at 5 MHz less the error at 1 MHz, 30, 100 and 300 mV rms | -2.14, -1.24, -2.70 dB | -1.51, -0.97, -2.27 dB | -2.91, -1.55, -3.15 dB | stretch, within 0.5 dB, missed | wideband |
+| Error at 5 MHz less the error at 1 MHz, 30, 100 and 300 mV rms | -2.10, -1.21, -2.68 dB | -1.46, -0.94, -2.24 dB | -2.89, -1.54, -3.15 dB | stretch, within 0.5 dB, missed | wideband |
 
-The core's layout (doc/core_layout.png) is 544 by 233 um (126,738 um2), most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). signoff/core.toml ends SIGNOFF PASS. signoff/dulrms.toml ends SIGNOFF OPEN, with only model_agreement failing, which is pending because the model is not built yet. Its planted fault (the DRV compensation capacitor at a tenth of its size) is caught by the stability row at ss_cold (39.6 deg), and the core's (a rest replica unit wired to the signal gate) by LVS. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics.
+The core's layout (doc/core_layout.png) is 544 by 233 um (126,738 um2), most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). signoff/core.toml ends SIGNOFF PASS. signoff/dulrms.toml ends SIGNOFF OPEN, with only model_agreement failing, which is pending because the model is not built yet. Its planted fault (the DRV compensation capacitor at a tenth of its size) is caught by the stability row at ss_cold (38.4 deg), and the core's (a rest replica unit wired to the signal gate) by LVS. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics.
 
 Figures recorded outside CI, each from one `signoff sim` run of the same netlists:
 
@@ -80,18 +80,18 @@ The open items are in signoff/pending, which CI prints. The gain spread meets it
 
 ### CI time
 
-The last run took 20 min of wall time (1211 s) on 8 cores, of which the spec check of signoff/dulrms.toml took 1125 s and signoff/core.toml under a minute. Runs are sized in accepted time points, set by each bench's step and stop time. The extracted core makes each transient some four times slower than the schematic did. The run times below are the sums over each bench's runs, from the run folders' file times.
+The last run took 24 min of wall time (1433 s) on 8 cores, of which the spec check of signoff/dulrms.toml took 1331 s and signoff/core.toml under a minute. Runs are sized in accepted time points, set by each bench's step and stop time. The extracted core makes each transient some four times slower than the schematic did. The run times below are the sums over each bench's runs, from the run folders' file times.
 
 | Bench | Runs | Accepted time points, largest run | Run time, all runs |
 |---|---|---|---|
-| convert (with 30 mismatch samples) | 42 | 30008 | 2723 s |
-| wideband | 9 | 75008 | 2891 s |
-| floor (with 30 mismatch samples at ff_hot) | 33 | 12015 | 1110 s |
-| step | 3 | 56034 | 676 s |
-| offset | 3 (3 transients each) | 16008 | 616 s |
-| crest | 3 | 20008 | 540 s |
-| startup | 3 | 22038 | 241 s |
-| loop (AC) | 3 | 281 frequencies | 26 s |
+| convert (with 30 mismatch samples) | 42 | 30008 | 3471 s |
+| wideband | 9 | 75008 | 3231 s |
+| floor (with 30 mismatch samples at ff_hot) | 33 | 12015 | 1248 s |
+| step | 3 | 56034 | 840 s |
+| offset | 3 (3 transients each) | 16008 | 725 s |
+| crest | 3 | 20008 | 589 s |
+| startup | 3 | 22038 | 312 s |
+| loop (AC) | 3 | 281 frequencies | 33 s |
 
 ## Use
 

@@ -22,3 +22,5 @@ The averager and the root mirror are schematic blocks outside the drawn core, so
 Both were kept. The step, startup, convert and loop rows hold at tt, ss_cold and ff_hot with them (signoff sim, extracted core, no mismatch), and the lowest phase margin at ss_cold fell from 58.7 to 57.6 deg with the wider input resistor.
 
 A whole-detector run cannot resolve a change of this size. The kit draws mismatch in netlist order, so adding devices changes the draws of every device after them. A copy of the previous netlist padded with 16 unconnected devices, which shares the later draws with the second attempt's netlist, read 1.185 % where the unpadded netlist read 0.95 %, and the second attempt read 1.109 % on those shared draws (convert, tt, 30 samples, extracted core). One 30-sample run therefore reads the same circuit anywhere from 0.95 to 1.19 %.
+
+The CI run with all three changes read 1.05 % (convert, tt, 30 samples, extracted core), within the row's 1.33 % but above the 1.0 % that we size for. The groups' root sum of 0.87 % is below it, and the largest shares left sit in the drawn core. signoff/pending keeps gain-spread-margin.
