@@ -51,3 +51,31 @@ mismatch:
 # DC-term spread of the extracted core by device group, 40 seeds each at tt
 core-mismatch: layout
 	$(PYTHON) tb/budget/core_mismatch.py 2
+
+# conversion error and ripple against frequency, extracted core, 45 runs (long)
+.PHONY: freq
+freq: layout
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/dulrms.toml convert --corner $$corner --at vrms=0.03,0.1,0.3 --at freq=1e5,3e5,1e6,2e6,5e6 \
+	    --samples 0 -j 3 --out build/freq/$$corner || echo "freq: $$corner has a row outside its limits or a run that failed"; \
+	done
+	$(PYTHON) tb/sweeps/frequency.py build/freq
+
+# datasheet figures in doc/, from the runs under build/
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py
+
+# MODEL
+.PHONY: model model-sweeps
+
+# the Verilog-A model, compiled as the model bench compiles it
+model:
+	mkdir -p build/model
+	openvaf model/dulrms.va -o build/model/dulrms.osdi
+
+# fits at the three corners and at four temperatures, then the long sweeps on each fitted model (outside CI)
+model-sweeps: layout
+	signoff sim signoff/dulrms.toml model --corner tt,ss_cold,ff_hot -j 3 --samples 0 --out build/sweeps/fit
+	signoff sim signoff/dulrms.toml model --corner tt --at temp=-40,0,85 -j 3 --samples 0 --out build/sweeps/fit_temp
+	$(PYTHON) tb/sweeps/model.py build/sweeps build/sweeps/fit build/sweeps/fit_temp

@@ -27,7 +27,7 @@ XRP2 MP GP VSS rppd w=0.5u l=985u
 * REST GATES
 * Each is a copy of its signal gate node: the same tee, and a capacitor equal to the
 * coupling capacitor plus the signal device's gate, so the DC term and its cancellation lag together.
-* Their capacitors return to DRVL, a copy of DRV low-passed by 1 MOhm against XCLP and the rest
+* Their capacitors return to DRVL, a copy of DRV low-passed by 330 kOhm against XCLP and the rest
 * gates' own capacitors (a pole between 6 and 19 us), so that DRV's slow drift
 * after power-up moves both gates alike while the 1 MHz signal stays off the rest gates.
 XRLP DRV DRVL VSS rppd w=0.5u l=650u                    ; 330 kOhm

@@ -8,10 +8,12 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
     electrical VDD, VSS, IN, VCM, IREF, OUT;
     electrical X;       // conveyor's X node, the squarer input
     electrical D;       // DRV less its rest level
+    electrical Z;       // DRV's compensation node
     electrical L;       // DRVL's low-passed share of DRV
     electrical A;       // averager gate, referred to VSS
     electrical R;       // root mirror's source-gate voltage
     electrical C;       // clamp current, in uA
+    electrical B;       // bias that the signal gates hold, in uA
 
     // REFERENCE
     parameter real iref0 = 10e-6;            // IREF at which the bias was fitted
@@ -23,8 +25,11 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
     parameter real rin = 20e3 from (0:inf);
     parameter real gota = 480e-6 from (0:inf);
     parameter real itail = 50e-6 from (0:inf);
-    parameter real cdrv = 4.8e-12 from (0:inf);
-    parameter real rdrv = 80e3 from (0:inf);
+    parameter real cdrv = 4.5e-12 from (0:inf); // coupled gate load on DRV
+    parameter real rdrv = 60e3 from (0:inf);
+    parameter real cz = 1.2e-12 from (0:inf);   // compensation, in series with rz
+    parameter real rz = 5e3 from (0:inf);
+    parameter real cff = 0.12e-12 from [0:inf); // DRV to X through the pair's gate-drain capacitance
     parameter real ddrv = 1.0;               // VDD less DRV at rest
     parameter real dhigh = 0.02;             // DRV's closest approach to VDD
     parameter real vlow = 0.9;               // DRV's lowest level, above VSS
@@ -43,6 +48,7 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
     parameter real taurest = 2.8e-6 from (0:inf);  // DRVL's low-pass
     parameter real hrest = 0.03 from [0:1);        // rest gates' share of DRV at high frequency
     parameter real dcterm = 0.0;             // DC term left in SUM, against 2 Ib
+    parameter real taugate = 8e-6 from (0:inf);    // gates' restore to the reference diodes
 
     // MIRRORS AND AVERAGER
     parameter real nfb = 4.5 from (0:inf);   // feedback ratio
@@ -67,7 +73,7 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
     parameter real tauclamp = 4e-6 from (0:inf);
 
     real ut, bias, vdd;
-    real iav, ifb, ib, law, g, u, ur, range;
+    real iav, ifb, ib, ibg, law, g, u, ur;
     real ipair, isum, irest, isq, inp, ipp;
     real vdrv, ir, want;
 
@@ -135,21 +141,28 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
         ifb = mf * iav + bias * itrickle + 1e-6 * V(C);
         ib = max(nfb * ifb, 1e-12);
 
+        // GATE BIAS
+        // The reference diodes follow Ib at once, the signal and rest gates through their tees,
+        // so after a step the pair squares with the bias it had.
+        I(B) <+ V(B) - 1e6 * ib;
+        I(B) <+ ddt(taugate * V(B));
+        ibg = max(1e-6 * V(B), 1e-12);
+
         // LAW FACTOR
-        if (ib <= ib2)
-            law = law1 + (law2 - law1) * ln(ib / ib1) / ln(ib2 / ib1);
+        if (ibg <= ib2)
+            law = law1 + (law2 - law1) * ln(ibg / ib1) / ln(ib2 / ib1);
         else
-            law = law2 + (law3 - law2) * ln(ib / ib2) / ln(ib3 / ib2);
+            law = law2 + (law3 - law2) * ln(ibg / ib2) / ln(ib3 / ib2);
         law = min(max(law, 0.5), 2.0);
 
         // SQUARER
         // u is the signal gates' swing against the one that brings one side to cut-off.
-        g = gpair * pow(ib / ibref, pexp);
-        u = g * V(D) / (4 * ib);
-        ur = g * (hrest * V(D) + (1 - hrest) * V(L)) / (4 * ib);
-        ipair = 4 * ib * pairlaw(u, law);
-        isum = ib * sumlaw(u, law);
-        irest = ib * sumlaw(ur, law);
+        g = gpair * pow(ibg / ibref, pexp);
+        u = g * V(D) / (4 * ibg);
+        ur = g * (hrest * V(D) + (1 - hrest) * V(L)) / (4 * ibg);
+        ipair = 4 * ibg * pairlaw(u, law);
+        isum = ibg * sumlaw(u, law);
+        irest = ibg * sumlaw(ur, law);
         isq = isum - irest + 2 * dcterm * ib;
         inp = (isum + ipair) / 2;
         ipp = (isum - ipair) / 2;
@@ -160,6 +173,9 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
         I(VDD, X) <+ ipp;
         I(D) <+ -bias * itail * tanh(gota * V(X, VCM) / (bias * itail + 1e-12));
         I(D) <+ V(D) / rdrv + ddt(cdrv * V(D));
+        I(D, Z) <+ V(D, Z) / rz;
+        I(Z) <+ ddt(cz * V(Z));
+        I(X, VSS) <+ -ddt(cff * V(D));
 
         // DRV SWING
         vdrv = vdd - ddrv + V(D);

@@ -26,11 +26,12 @@ COUT out 0 2p
 VPV pv 0 {vrms}
 VPF pf 0 {freq}
 VPT pt 0 {tmeas}
+VPR pr 0 {tramp}
 
 .tran 5n {tstop}
 
 .control
-save v(out) i(vsup) v(pv) v(pf) v(pt)
+save v(out) i(vsup) v(pv) v(pf) v(pt) v(pr)
 run
 set wr_singlescale
 set wr_vecnames
@@ -39,6 +40,7 @@ let idd = -i(vsup)
 let vrms = v(pv)
 let freq = v(pf)
 let tmeas = v(pt)
-wrdata startup.dat out idd vrms freq tmeas
+let tramp = v(pr)
+wrdata startup.dat out idd vrms freq tmeas tramp
 .endc
 .end

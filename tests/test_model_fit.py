@@ -51,17 +51,19 @@ def test_power_law_recovers_exponent_and_value():
     assert exponent == pytest.approx(0.55, rel=1e-9)
 
 
-def test_load_fit_recovers_conductance_and_capacitance():
-    freq = np.logspace(4, 7, 31)
-    gain = 4.6e-4 / (1.7e-5 + 2j * np.pi * freq * 5.4e-12)
-    conductance, capacitance = fit.fit_load(freq, gain, 4.6e-4)
-    assert conductance == pytest.approx(1.7e-5, rel=1e-6)
-    assert capacitance == pytest.approx(5.4e-12, rel=1e-6)
+def test_load_fit_recovers_its_branches():
+    freq = np.logspace(4, 7.3, 67)
+    gain = 4.6e-4 / fit.load(freq, 1.6e-5, 4.5e-12, 1.2e-12, 5e3)
+    conductance, gate, series, resistor = fit.fit_load(freq, gain, 4.6e-4)
+    assert conductance == pytest.approx(1.6e-5, rel=1e-3)
+    assert gate == pytest.approx(4.5e-12, rel=1e-3)
+    assert series == pytest.approx(1.2e-12, rel=1e-3)
+    assert resistor == pytest.approx(5e3, rel=1e-3)
 
 
-def test_load_fit_refuses_a_negative_conductance():
-    freq = np.logspace(4, 7, 31)
-    gain = 4.6e-4 / (-1.7e-5 + 2j * np.pi * freq * 5.4e-12)
+def test_load_fit_refuses_an_inductive_load():
+    freq = np.logspace(4, 7.3, 67)
+    gain = 4.6e-4 / (1.7e-5 - 2j * np.pi * freq * 5.4e-12)
     with pytest.raises(DataError, match="DRV load"):
         fit.fit_load(freq, gain, 4.6e-4)
 
@@ -143,3 +145,15 @@ def test_fit_without_its_environment_fails():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_pole_fit_finds_the_corner():
+    freq = np.logspace(3, 7, 81)
+    ratio = 0.9 / (1 + 2j * np.pi * freq * 7e-6)
+    assert fit.fit_pole(freq, ratio) == pytest.approx(7e-6, rel=0.01)
+
+
+def test_pole_fit_refuses_a_flat_ratio():
+    freq = np.logspace(3, 7, 81)
+    with pytest.raises(DataError, match="never falls"):
+        fit.fit_pole(freq, np.ones_like(freq))

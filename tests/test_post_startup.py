@@ -14,12 +14,15 @@ import supply_cases  # noqa: E402
 import waves  # noqa: E402
 
 END = supply_cases.STARTUP_END
+RAMP = supply_cases.SUPPLY_RAMP
+SETTLE = supply_cases.STARTUP_SETTLE
+BAND = 10 ** (1 / 20)
 
 
 @pytest.fixture(scope="module")
 def good(tmp_path_factory):
     folder = tmp_path_factory.mktemp("startup")
-    supply_cases.startup(folder / "startup.dat", gain=1.12)
+    supply_cases.startup(folder / "startup.dat", gain=1.05)
     return folder
 
 
@@ -32,8 +35,38 @@ def copy(good, tmp_path):
 
 def test_known_answer(good):
     figures = harness.figures(harness.run("startup", signoff_dir=good))
-    assert [name for name, _ in figures] == ["error_db"]
-    assert figures[0][1] == pytest.approx(20 * math.log10(1.12), abs=2e-4)
+    assert [name for name, _ in figures] == ["error_db", "powerup_us"]
+    assert figures[0][1] == pytest.approx(20 * math.log10(1.05), abs=2e-4)
+    assert figures[1][1] == pytest.approx(supply_cases.startup_expected(1.05), abs=5e-3)
+
+
+@pytest.mark.parametrize("gain, rise, tramp", [
+    (1.05, False, 8e-6),
+    (0.95, False, RAMP),
+    (0.95, True, RAMP),
+    (1.0, True, 8e-6),
+])
+def test_powerup_known_answer(tmp_path, gain, rise, tramp):
+    supply_cases.startup(tmp_path / "startup.dat", gain=gain, rise=rise, tramp=tramp)
+    values = dict(harness.figures(harness.call("startup", tmp_path)))
+    assert values["powerup_us"] == pytest.approx(
+        supply_cases.startup_expected(gain, rise, tramp), abs=5e-3)
+
+
+def test_powerup_closed_form():
+    # The output leaves the band for the last time within a ripple period of where its ripple
+    # peak (kick) or trough (rise) meets the band's edge.
+    ripple = supply_cases.STARTUP_RIPPLE
+    vrms = supply_cases.STARTUP_VRMS
+    kick = supply_cases.STARTUP_KICK
+
+    fall = (BAND - 1.05 * (1 + ripple)) * vrms / kick
+    expected = SETTLE - (SETTLE - RAMP) * fall - RAMP
+    assert supply_cases.startup_expected(1.05) == pytest.approx(1e6 * expected, abs=0.5)
+
+    fall = 1 - 1 / (BAND * 0.95 * (1 - ripple))
+    expected = SETTLE - (SETTLE - RAMP) * fall - RAMP
+    assert supply_cases.startup_expected(0.95, rise=True) == pytest.approx(1e6 * expected, abs=0.5)
 
 
 def test_argument_names_the_folder(good):
@@ -48,9 +81,9 @@ def test_same_figure_as_convert(good):
 
 
 def test_gain_below_one(tmp_path):
-    supply_cases.startup(tmp_path / "startup.dat", gain=0.9)
+    supply_cases.startup(tmp_path / "startup.dat", gain=0.95)
     values = dict(harness.figures(harness.run("startup", tmp_path)))
-    assert values["error_db"] == pytest.approx(20 * math.log10(0.9), abs=2e-4)
+    assert values["error_db"] == pytest.approx(20 * math.log10(0.95), abs=2e-4)
 
 
 def test_early_tmeas_takes_in_the_kick(tmp_path):
@@ -84,6 +117,23 @@ def test_tmeas_outside_run_fails(tmp_path, tmeas):
     assert "outside the run" in result.stderr
 
 
+@pytest.mark.parametrize("gain, rise", [(1.12, False), (0.85, True)])
+def test_output_outside_band_at_end_fails(tmp_path, gain, rise):
+    # With 5 % of ripple a gain of 1.12 peaks above the band and one of 0.85 dips below it.
+    supply_cases.startup(tmp_path / "startup.dat", gain=gain, rise=rise)
+    result = harness.call("startup", tmp_path)
+    assert harness.failed(result)
+    assert "still outside 1 dB" in result.stderr
+
+
+@pytest.mark.parametrize("tramp, message", [(-1e-6, "not positive"), (END + 10e-6, "outside the run")])
+def test_tramp_outside_run_fails(tmp_path, tramp, message):
+    supply_cases.startup(tmp_path / "startup.dat", gain=1.0, tramp=tramp)
+    result = harness.call("startup", tmp_path)
+    assert harness.failed(result)
+    assert "tramp" in result.stderr and message in result.stderr
+
+
 def test_missing_file_fails(tmp_path):
     result = harness.run("startup", tmp_path)
     assert harness.failed(result)
@@ -94,7 +144,7 @@ def test_no_folder_fails():
     assert harness.failed(harness.run("startup"))
 
 
-@pytest.mark.parametrize("column", ["time", "out", "idd", "vrms", "freq", "tmeas"])
+@pytest.mark.parametrize("column", ["time", "out", "idd", "vrms", "freq", "tmeas", "tramp"])
 def test_missing_column_fails(good, tmp_path, column):
     harness.drop_column(copy(good, tmp_path), column)
     result = harness.call("startup", tmp_path)

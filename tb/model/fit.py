@@ -119,19 +119,27 @@ def fit_power(x, y, reference):
     return math.exp(intercept), float(slope)
 
 
-def fit_load(freq, gain, gm, low=1e5, high=2e6):
-    """Output conductance and capacitance of an integrator gm / (G + j w C) from its gain."""
+def load(freq, conductance, gate, series, resistor):
+    omega = 2j * np.pi * np.asarray(freq)
+    return conductance + omega * gate + omega * series / (1 + omega * resistor * series)
+
+
+def fit_load(freq, gain, gm, low=1e5, high=1e7):
+    """DRV's load from the OTA's gain gm / Y: a conductance, the gate load, and Cz behind Rz."""
     freq = np.asarray(freq)
     inside = (freq >= low) & (freq <= high)
-    if inside.sum() < 3:
-        raise DataError(f"fewer than 3 points between {low:g} and {high:g} Hz")
-    inverse = gm / np.asarray(gain)[inside]
-    omega = 2 * np.pi * freq[inside]
-    conductance = float(np.mean(inverse.real))
-    capacitance = float(np.sum(inverse.imag * omega) / np.sum(omega ** 2))
-    if conductance <= 0 or capacitance <= 0:
-        raise DataError(f"DRV load fit gives G = {conductance:g} S and C = {capacitance:g} F")
-    return conductance, capacitance
+    if inside.sum() < 5:
+        raise DataError(f"fewer than 5 points between {low:g} and {high:g} Hz")
+    admittance = gm / np.asarray(gain)[inside]
+
+    def residual(x):
+        error = (load(freq[inside], *np.exp(x)) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    result = optimize.least_squares(residual, np.log([2e-5, 4e-12, 1e-12, 5e3]))
+    if not result.success or np.max(np.abs(result.fun)) > 0.15:
+        raise DataError(f"DRV load fit misses by {np.max(np.abs(result.fun)):.3g}")
+    return tuple(float(value) for value in np.exp(result.x))
 
 
 def rest_share(freq, share, tau):
@@ -155,6 +163,20 @@ def fit_rest(freq, ratio, low=8e4, high=5e6):
     if not result.success or np.max(np.abs(result.fun)) > 0.03:
         raise DataError(f"rest gate fit misses by {np.max(np.abs(result.fun)):.3g}")
     return float(result.x[0]), math.exp(result.x[1])
+
+
+def fit_pole(freq, ratio):
+    """Time constant of a single pole from where the ratio falls to 1 / sqrt(2)."""
+    freq = np.asarray(freq)
+    magnitude = np.abs(np.asarray(ratio)) / abs(np.asarray(ratio)[0])
+    below = np.flatnonzero(magnitude < math.sqrt(0.5))
+    if below.size == 0 or below[0] == 0:
+        raise DataError("the ratio never falls to 1 / sqrt(2) inside the sweep")
+    k = below[0]
+    level = np.log(magnitude[k - 1:k + 1])
+    fraction = (math.log(math.sqrt(0.5)) - level[0]) / (level[1] - level[0])
+    corner = math.exp(math.log(freq[k - 1]) + fraction * math.log(freq[k] / freq[k - 1]))
+    return 1 / (2 * math.pi * corner)
 
 
 def law_factor(time, current, total, ib, dc_term, period, tmeas):
@@ -285,18 +307,28 @@ def main():
     terms = [rest.constant(f"isum{k}", positive=False) / (2 * biases[k - 1]) for k in (1, 2, 3)]
     p["dcterm"] = terms[1]
 
-    pair = [abs(np.interp(LAW_FREQ, freq, small.complex(f"g{k}").real)
-                + 1j * np.interp(LAW_FREQ, freq, small.complex(f"g{k}").imag)) for k in (1, 2, 3)]
+    # The pair's transconductance from DRV, less what the gate-drain capacitance carries
+    # straight into X, which leads it by 90 deg.
+    pair = [small.complex(f"g{k}") for k in (1, 2, 3)]
+    conduct = [at(freq, g.real, LAW_FREQ) for g in pair]
     p["ibref"] = biases[1]
-    p["gpair"], p["pexp"] = fit_power(biases, pair, biases[1])
+    p["gpair"], p["pexp"] = fit_power(biases, conduct, biases[1])
+    band = (freq >= LAW_FREQ) & (freq <= 5 * LAW_FREQ)
+    p["cff"] = float(np.mean([np.mean(-g.imag[band] / (2 * np.pi * freq[band])) for g in pair]))
+    if not p["cff"] > 0:
+        raise DataError(f"DRV to X feed-through of {p['cff']:g} F is not positive")
 
-    conductance, capacitance = fit_load(freq, small.complex("a2"), p["gota"])
+    conductance, gate, series, resistor = fit_load(freq, small.complex("a2"), p["gota"])
     p["rdrv"] = 1 / conductance
-    p["cdrv"] = capacitance
+    p["cdrv"], p["cz"], p["rz"] = gate, series, resistor
 
     ratio_rest = (np.abs(small.complex("hn2")) ** 2 + np.abs(small.complex("hp2")) ** 2) / 2
     p["hrest"], p["taurest"] = fit_rest(freq, np.sqrt(ratio_rest))
     leak = rest_share(LAW_FREQ, p["hrest"], p["taurest"]) ** 2
+
+    restore = waves.read(folder / "law_restore.dat")
+    lag = [fit_pole(restore.real("frequency"), restore.complex(name)) for name in ("rn", "rp")]
+    p["taugate"] = float(np.mean(lag))
 
     time = tran.real("time")
     period = 1 / tran.constant("freq")
@@ -304,8 +336,9 @@ def main():
     for k in (1, 2, 3):
         law = law_factor(time, tran.real(f"i{k}"), tran.real(f"isum{k}"), biases[k - 1],
                          terms[k - 1], period, tmeas)
+        feed = 2 * np.pi * LAW_FREQ * p["cff"] / conduct[k - 1]
         p[f"ib{k}"] = biases[k - 1]
-        p[f"law{k}"] = law / (1 - leak)
+        p[f"law{k}"] = law * (1 + feed ** 2) / (1 - leak)
 
     # MODEL AND TRANSISTORS AT 100 MV RMS
     card = ["* dulrms model, fitted by tb/model/fit.py at " + os.environ.get("SIGNOFF_CORNER", "?"),

@@ -20,7 +20,7 @@ RS src in 1k
 XCONV vdd 0 in vcm xc drv iref ncas pcas nbias conveyor
 VX xc x 0
 XCORE vdd 0 x drv iavf sq ncas pcas core
-IFB iavf 0 {ifb}
+IFB iavf 0 dc {ifb} ac 0
 VSUM sq sum 0
 XAVG vdd 0 sum iaf iao ncas averager
 VAF iaf 0 {vdd - 0.9}
@@ -48,6 +48,7 @@ save v(xl1.xcore.xsq_gn) v(xl2.xcore.xsq_gn) v(xl3.xcore.xsq_gn)
 save v(xl1.xcore.xsq_gn3) v(xl2.xcore.xsq_gn3) v(xl3.xcore.xsq_gn3)
 save v(xl1.xcore.xsq_gp) v(xl2.xcore.xsq_gp) v(xl3.xcore.xsq_gp)
 save v(xl1.xcore.xsq_gp3) v(xl2.xcore.xsq_gp3) v(xl3.xcore.xsq_gp3)
+save v(xl2.xcore.ibn) v(xl2.xcore.ibp)
 
 * REST
 op
@@ -76,6 +77,18 @@ let hp1 = v(xl1.xcore.xsq_gp3) / v(xl1.xcore.xsq_gp)
 let hp2 = v(xl2.xcore.xsq_gp3) / v(xl2.xcore.xsq_gp)
 let hp3 = v(xl3.xcore.xsq_gp3) / v(xl3.xcore.xsq_gp)
 wrdata law_ac.dat h1 h2 h3 a1 a2 a3 g1 g2 g3 hn1 hn2 hn3 hp1 hp2 hp3
+
+* GATE RESTORE
+* The middle level's bias alone moves: the signal gates follow the reference diodes through
+* their tees, and that lag sets the squarer's bias after a change of level.
+alter @v.xl1.vsig[acmag] = 0
+alter @v.xl2.vsig[acmag] = 0
+alter @v.xl3.vsig[acmag] = 0
+alter @i.xl2.ifb[acmag] = 1e-9
+ac dec 20 1k 10meg
+let rn = v(xl2.xcore.xsq_gn) / v(xl2.xcore.ibn)
+let rp = v(xl2.xcore.xsq_gp) / v(xl2.xcore.ibp)
+wrdata law_restore.dat rn rp
 
 * LAW AT 1 MHZ
 * The gate restore settles inside the conveyor's DC loop, so the law at the 30 mV bias still

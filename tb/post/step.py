@@ -1,10 +1,12 @@
+import math
+
 import waves
 
 SETTLE_PERIODS = 5
 BAND = 10 ** (1 / 20)  # 1 dB either side of the final value
 
 
-def settle_us(table, time, out, step, end, period):
+def settled(table, time, out, step, end, period):
     span = SETTLE_PERIODS * period
     if end - span < step:
         raise waves.DataError(f"{table.path}: fewer than {SETTLE_PERIODS} periods between "
@@ -12,7 +14,11 @@ def settle_us(table, time, out, step, end, period):
     final = waves.mean(time, out, end - span, end)
     if final <= 0:
         raise waves.DataError(f"{table.path}: settled output {final:g} V is not positive")
+    return final
 
+
+def settle_us(table, time, out, step, end, period):
+    final = settled(table, time, out, step, end, period)
     last = waves.last_outside(time, out, step, end, final / BAND, final * BAND)
     if last is None:
         return 0.0
@@ -20,6 +26,21 @@ def settle_us(table, time, out, step, end, period):
         raise waves.DataError(f"{table.path}: output still outside 1 dB of {final:g} V "
                               f"at {last:g} s, in the last period before {end:g} s")
     return 1e6 * (last - step)
+
+
+def overshoot(table, time, out, tup, tdown, period):
+    final = settled(table, time, out, tup, tdown, period)
+    _, high = waves.extremes(time, out, tup, tdown)
+    return high / final
+
+
+def undershoot_db(table, time, out, tdown, end, period):
+    final = settled(table, time, out, tdown, end, period)
+    low, _ = waves.extremes(time, out, tdown, end)
+    if low <= 0:
+        raise waves.DataError(f"{table.path}: lowest output {low:g} V after the step at "
+                              f"{tdown:g} s is not positive")
+    return 20.0 * math.log10(low / final)
 
 
 def measure(folder):
@@ -31,13 +52,16 @@ def measure(folder):
     period = 1.0 / table.constant("freq")
 
     waves.check_scale(time)
-    if not time[0] <= tup < tdown < time[-1]:
+    end = float(time[-1])
+    if not time[0] <= tup < tdown < end:
         raise waves.DataError(f"{table.path}: steps at {tup:g} s and {tdown:g} s do not fall "
-                              f"inside the run ({time[0]:g} s to {time[-1]:g} s)")
+                              f"inside the run ({time[0]:g} s to {end:g} s)")
 
     return [
         ("settle_up_us", settle_us(table, time, out, tup, tdown, period)),
-        ("settle_down_us", settle_us(table, time, out, tdown, float(time[-1]), period)),
+        ("settle_down_us", settle_us(table, time, out, tdown, end, period)),
+        ("overshoot", overshoot(table, time, out, tup, tdown, period)),
+        ("undershoot_db", undershoot_db(table, time, out, tdown, end, period)),
     ]
 
 

@@ -78,43 +78,55 @@ STEP_DOWN = 22e-6
 STEP_END = 62e-6
 STEP_LOW = 0.03
 STEP_RIPPLE = 5e-4  # relative, at twice the input frequency
+STEP_BUMP = 1.5e-6  # time from the up-step to the top of its overshoot pulse
+STEP_DIP = 3e-6  # time from the down-step to the bottom of its undershoot pulse
 
 
-def step_wave(time, tau_up, tau_down, high, ripple=STEP_RIPPLE):
+def step_wave(time, tau_up, tau_down, high, ripple=STEP_RIPPLE, bump=0.0, dip=0.0):
     rise = high + (STEP_LOW - high) * np.exp(-(time - STEP_UP) / tau_up)
     at_down = high + (STEP_LOW - high) * math.exp(-(STEP_DOWN - STEP_UP) / tau_up)
     fall = STEP_LOW + (at_down - STEP_LOW) * np.exp(-(time - STEP_DOWN) / tau_down)
+
+    # Pulses of x e^(1 - x), of height bump * high and depth dip * STEP_LOW, add an overshoot and an undershoot.
+    up = np.maximum(time - STEP_UP, 0.0) / STEP_BUMP
+    down = np.maximum(time - STEP_DOWN, 0.0) / STEP_DIP
+    rise = rise + bump * high * up * np.exp(1 - up)
+    fall = fall - dip * STEP_LOW * down * np.exp(1 - down)
+
     level = np.where(time < STEP_UP, STEP_LOW, np.where(time < STEP_DOWN, rise, fall))
     return level * (1 + ripple * np.sin(4 * np.pi * STEP_FREQ * time + 0.7))
 
 
-def step(path, tau_up, tau_down, high=0.3, ripple=STEP_RIPPLE):
+def step(path, tau_up, tau_down, high=0.3, ripple=STEP_RIPPLE, bump=0.0, dip=0.0):
     period = 1 / STEP_FREQ
     time = uneven_grid(STEP_END, period / 40, [STEP_UP, STEP_DOWN])
     constant = np.ones_like(time)
     write(path, [
         ("time", time),
-        ("out", step_wave(time, tau_up, tau_down, high, ripple)),
+        ("out", step_wave(time, tau_up, tau_down, high, ripple, bump, dip)),
         ("tup", STEP_UP * constant),
         ("tdown", STEP_DOWN * constant),
         ("freq", STEP_FREQ * constant),
     ])
 
 
-def step_expected(tau_up, tau_down, high=0.3):
-    """Settling times in us of the closed-form wave, found on a 20 ps grid."""
+def step_expected(tau_up, tau_down, high=0.3, bump=0.0, dip=0.0):
+    """Figures of the closed-form wave, found on a 20 ps grid."""
     span = 5 / STEP_FREQ
     band = 10 ** (1 / 20)
-    times = {}
-    for name, start, stop in [("settle_up_us", STEP_UP, STEP_DOWN),
-                              ("settle_down_us", STEP_DOWN, STEP_END)]:
+    figures = {}
+    for name, start, stop in [("up", STEP_UP, STEP_DOWN), ("down", STEP_DOWN, STEP_END)]:
         dense = np.linspace(stop - span, stop, 250001)
-        final = np.mean(step_wave(dense, tau_up, tau_down, high)[:-1])
+        final = np.mean(step_wave(dense, tau_up, tau_down, high, bump=bump, dip=dip)[:-1])
         time = np.arange(start, stop, 20e-12)
-        wave = step_wave(time, tau_up, tau_down, high)
+        wave = step_wave(time, tau_up, tau_down, high, bump=bump, dip=dip)
         outside = np.flatnonzero((wave < final / band) | (wave > final * band))
-        times[name] = 0.0 if outside.size == 0 else 1e6 * (time[outside[-1]] - start)
-    return times
+        figures[f"settle_{name}_us"] = 0.0 if outside.size == 0 else 1e6 * (time[outside[-1]] - start)
+        if name == "up":
+            figures["overshoot"] = wave.max() / final
+        else:
+            figures["undershoot_db"] = 20 * math.log10(wave.min() / final)
+    return figures
 
 
 # LOOP GAIN (loop_*.dat)

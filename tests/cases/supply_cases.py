@@ -55,25 +55,40 @@ STARTUP_RIPPLE = 0.05  # relative, at twice the input frequency
 STARTUP_IDD = 150e-6
 
 
-def startup(path, gain, tmeas=STARTUP_TMEAS, end=STARTUP_END):
+def startup_wave(time, gain, rise=False, tramp=SUPPLY_RAMP):
+    ramp = np.minimum(time / tramp, 1.0)
+    fall = np.clip((STARTUP_SETTLE - time) / (STARTUP_SETTLE - tramp), 0.0, 1.0)
+    level = gain * STARTUP_VRMS * (1 + STARTUP_RIPPLE * np.sin(4 * np.pi * STARTUP_FREQ * time))
+
+    # The output rises towards the rail with the supply and falls back linearly, gone by STARTUP_SETTLE.
+    # With rise it climbs linearly from zero at the end of the ramp instead, and comes into the band from below.
+    if rise:
+        return ramp * (1 - fall) * level
+    return ramp * (STARTUP_KICK * fall + level)
+
+
+def startup(path, gain, tmeas=STARTUP_TMEAS, end=STARTUP_END, rise=False, tramp=SUPPLY_RAMP):
     period = 1 / STARTUP_FREQ
     peaks = np.arange(0.125, end / period, 0.25) * period
     time = make_cases.uneven_grid(end, period / 80, peaks)
-    ramp = np.minimum(time / SUPPLY_RAMP, 1.0)
-
-    # The output rises towards the rail with the supply and falls back linearly, gone by STARTUP_SETTLE.
-    fall = np.clip((STARTUP_SETTLE - time) / (STARTUP_SETTLE - SUPPLY_RAMP), 0.0, 1.0)
-    level = gain * STARTUP_VRMS
-    out = (STARTUP_KICK * ramp * fall
-           + ramp * level * (1 + STARTUP_RIPPLE * np.sin(4 * np.pi * STARTUP_FREQ * time)))
-    idd = np.where(time < STARTUP_SETTLE, 600e-6 * ramp, STARTUP_IDD)
+    idd = np.where(time < STARTUP_SETTLE, 600e-6 * np.minimum(time / tramp, 1.0), STARTUP_IDD)
 
     constant = np.ones_like(time)
     make_cases.write(path, [
         ("time", time),
-        ("out", out),
+        ("out", startup_wave(time, gain, rise, tramp)),
         ("idd", idd),
         ("vrms", STARTUP_VRMS * constant),
         ("freq", STARTUP_FREQ * constant),
         ("tmeas", tmeas * constant),
+        ("tramp", tramp * constant),
     ])
+
+
+def startup_expected(gain, rise=False, tramp=SUPPLY_RAMP, end=STARTUP_END):
+    """powerup_us of the closed-form wave, found on a 20 ps grid from the end of the ramp."""
+    band = 10 ** (1 / 20)
+    time = np.arange(tramp, end, 20e-12)
+    wave = startup_wave(time, gain, rise, tramp)
+    outside = np.flatnonzero((wave < STARTUP_VRMS / band) | (wave > STARTUP_VRMS * band))
+    return 0.0 if outside.size == 0 else 1e6 * (time[outside[-1]] - tramp)
