@@ -250,7 +250,7 @@ def main(argv):
             rows[kind].append([corner, value, other, *result])
         elif kind == "crest":
             error, factor, rms, shape = result
-            rows[kind].append([corner, factor, rms, error, shape])
+            rows[kind].append([corner, factor, value, rms, error, shape])
         elif kind == "crest_bench":
             error, factor, rms = result
             rows[kind].append([corner, factor, rms, error])
@@ -264,7 +264,7 @@ def main(argv):
               rows["level"])
     write_csv(out / "model_frequency.csv",
               ["corner", "vrms", "freq", "error_db", "ripple_pct", "drift_db"], rows["frequency"])
-    write_csv(out / "model_crest.csv", ["corner", "crest", "vrms", "error_db", "wave"], rows["crest"])
+    write_csv(out / "model_crest.csv", ["corner", "crest", "vrms", "rms", "error_db", "wave"], rows["crest"])
     write_csv(out / "model_crest_bench.csv", ["corner", "crest", "vrms", "error_db"],
               rows["crest_bench"])
     step_names = sorted(results[-1][1]) if rows["step"] else []

@@ -1,0 +1,150 @@
+# dulrms true-RMS detector, datasheet (draft)
+
+dulrms is a true-RMS detector for the baseband of a receiver on IHP SG13G2. It turns a 30 to 300 mV rms signal, referred to mid-rail and driven through a 1 kOhm source, into a DC voltage equal to its rms value. It is built from sg13_hv MOS only and runs from a 3.0 to 3.6 V supply over -40 to 85 C. Its output feeds the radio's gain control and signal-strength reading.
+
+The input current is squared by a class AB MOS translinear squarer, which is biased by its own averaged output, so the loop settles on the square root of the mean square without a rectifier. Rest replicas take the squarer's DC term out, a grounded capacitor averages, and a 6:1 mirror drives the rms current into an output resistor matched to the input resistor.
+
+## Block diagram
+
+    IN --Rin--> X ==(class AB pair)== squarer --Isum--> SUM --Isq--> averager --Iav--+--> rootmirror --Irms--> Rout --> OUT (2 pF)
+                ^      ^ DRV (AC)        ^ IBN, IBP       | rest replicas            |
+       VCM -> conveyor OTA          mirrors <--------------+--------------------------+
+                                         ^ trickle
+                                      startup            (IREF biases conveyor, cascodes and startup)
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | supply | ground |
+| IN | input | signal, referred to VCM, through a 1 kOhm source. It sees Rin (20 kOhm of rppd) into the conveyor node X, which the OTA holds at VCM |
+| VCM | input | mid-rail common mode. It drives only the gate of the OTA's reference input, so it draws no DC current |
+| IREF | input | 10 uA reference current sunk into the IP. It feeds the diode-connected nmos of the bias generator |
+| OUT | output | DC output equal to the input rms. It is the root mirror's current into Rout (22 kOhm of rppd to VSS), so it must see no DC load |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply, VDD to VSS | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 85 | C |
+| IREF, sunk into the IP | 9 | 10 | 11 | uA |
+| VCM | | VDD/2 | | V |
+| Input level | 30 | | 300 | mV rms |
+| Source resistance, IN to the signal source | | 1 | | kOhm |
+| Load on OUT | | 2 | | pF |
+
+VCM must come from a source of its own at mid-rail. The benches drive it through 1 kOhm from VDD/2, and the power-up bench from a 100 kOhm divider on VDD. The input is a signal referred to VCM through the 1 kOhm source.
+
+## Electrical characteristics
+
+Every figure comes from ngspice with the kit's models. In every run the core (squarer and mirrors) is simulated from the capacitance extracted from its layout and the other blocks (conveyor, averager, root mirror, start-up) as schematics, which is marked "extracted core" below. No figure in this draft comes from the behavioural model yet.
+
+The corners are tt (3.3 V, 27 C, 10 uA), ss_cold (ss, 3.0 V, -40 C, wcs passives, 9 uA) and ff_hot (ff, 3.6 V, 85 C, bcs passives, 11 uA). Min and max are the lowest and highest of the three corners and typ is tt. Where the mismatch column gives a ± figure, it is three times the standard deviation of 30 samples at tt. Elsewhere it gives the range or bound of the samples that it names. The input is a 1 MHz sine through 1 kOhm unless the conditions say otherwise.
+
+The runs are named as follows:
+
+| Run | Command or source | Netlist |
+|---|---|---|
+| CI | `signoff run signoff/dulrms.toml`, in the CI run recorded in the project overview (dulrms, section Results) | extracted core |
+| overview | the figures recorded outside CI in the project overview (dulrms, section Results), each from one `signoff sim` run | extracted core |
+| mismatch | `signoff sim signoff/dulrms.toml convert --corner tt --at vrms=0.1 --samples 30` | extracted core |
+| step | `signoff sim signoff/dulrms.toml step --corner tt,ss_cold,ff_hot --samples 0` | extracted core |
+| startup | `signoff sim signoff/dulrms.toml startup --corner tt,ss_cold,ff_hot --samples 0` | extracted core |
+| offset | `signoff sim signoff/dulrms.toml offset --corner tt --at far=1 --samples 0` | extracted core |
+| freq | `make freq`, the convert bench at 30, 100 and 300 mV rms and 0.1, 0.3, 1, 2 and 5 MHz at every corner | extracted core |
+
+| Parameter | Conditions | Min | Typ | Max | Mismatch, 3 sigma | Unit | Run |
+|---|---|---|---|---|---|---|---|
+| Conversion error | 30 mV rms | -0.65 | -0.17 | +0.24 | | dB | CI, convert |
+| Conversion error | 100 mV rms | +0.01 | +0.32 | +0.57 | +0.27 and -0.28 | dB | CI, convert, and mismatch |
+| Conversion error | 300 mV rms | +0.03 | +0.27 | +0.50 | | dB | CI, convert |
+| Gain, output over input rms | 100 mV rms | | 1.037 | | ±3.15 % (30-sample mean 1.0405) | V/V | mismatch |
+| Supply current | 100 mV rms | | 102 | | 100.7 to 104.1 (range of 30 samples) | uA | mismatch |
+| Supply current | 300 mV rms | | 170 | | | uA | CI, convert |
+| Output ripple, peak to peak | 500 kHz, 100 mV rms | 3.3 | 3.3 | 4.7 | | % of output | CI, convert |
+| Output ripple, peak to peak | 500 kHz, 300 mV rms | 6.2 | 6.2 | 6.6 | | % of output | overview, convert |
+| Output with the input at VCM | 100 us after power-up | 0.00007 | 0.00009 | 0.0005 | 0.0006 at most (ff_hot, every sample) | mV | CI, floor and floor_mismatch |
+| Settling within 1 dB | step from 30 to 300 mV rms | 17.5 | 18.5 | 20.4 | | us | step |
+| Settling within 1 dB | step from 300 to 30 mV rms | 51.3 | 54.7 | 57.4 | | us | step |
+| Overshoot, peak over settled output | step from 30 to 300 mV rms | 2.38 | 2.58 | 2.58 | | V/V | step |
+| Undershoot, lowest over settled output | step from 300 to 30 mV rms | -7.25 | -5.15 | -3.36 | | dB | step |
+| Power-up time to within 1 dB of the input rms | 30 mV rms, 10 us supply ramp, from the end of the ramp | 66.2 | 71.1 | 91.1 | | us | startup |
+| Conversion error 100 us after the supply ramp | 30 mV rms, 10 us ramp | -0.76 | -0.14 | +0.46 | | dB | CI and startup |
+| Conversion error at a crest factor of 2.8 | 300 mV rms, seeded multitone | -0.43 | -0.21 | 0.00 | -0.22 to +0.15 (ss_cold, range of 30 samples) | dB | CI, crest, and overview |
+| Shift with the input's DC off VCM | -10 and +10 mV, against the centred error | -0.15 | 0.00 and -0.03 | +0.01 | | dB | CI, offset |
+| Shift with the input's DC off VCM | -20 and +20 mV, tt only | | -0.82 and -0.01 | | | dB | offset |
+| IREF pin voltage | at the bench's IREF for the corner | 0.72 | 0.79 | 0.87 | | V | step, operating point |
+
+The 3-sigma spread of the gain is 3.15 % of the mean, from a sigma/mean of 0.0105 (the gain_spread row allows 0.0133). Expressed on the conversion error it is +0.27 and -0.28 dB about the mean. The crest-factor run's 30 mismatch samples at ss_cold were made before the averager, the root mirror and the Rin and Rout units were enlarged for matching, and were not run again. The floor's 30 samples at ff_hot are from CI on the present circuit.
+
+The ripple is the peak-to-peak over the bench's last 20 us, so at 100 mV and 500 kHz it includes 2 to 3 % of settling drift (the overview gives 2.8 to 3.3 % for each of the last ten periods alone). At 300 mV rms and 500 kHz the highest ripple found is 8.3 %, at ss with bcs passives, a crossing outside the three corners (overview).
+
+## Frequency band
+
+**Placeholder: the frequency band goes here, from the note on the frequency sweep.**
+
+The error at 5 MHz less the error at 1 MHz misses its stretch goal of 0.5 dB at every level and corner in CI (-0.94 to -3.15 dB, extracted core). At 100 and 300 mV most of the loss is in the conveyor's current transfer.
+
+![Conversion error against frequency](error_frequency.png)
+
+![Output ripple against frequency](ripple_frequency.png)
+
+The two plots above and the plot of error against level below are drawn from the freq run (extracted core, 100 kHz to 5 MHz at 30, 100 and 300 mV rms at every corner). The model's curves are not in them yet, since the model's sweeps have not been run.
+
+![Conversion error against input level](error_level.png)
+
+## Step response
+
+After a step from 30 to 300 mV rms the output overshoots to 2.4 to 2.6 times its settled value (717 to 797 mV), 6 to 7 us after the step, and is within 1 dB of its final value 17.5 to 20.4 us after the step. After the step back to 30 mV it undershoots by 3.4 to 7.3 dB (lowest 13 to 19 mV, some 36 us after the step) and is within 1 dB after 51 to 57 us. A gain loop that reads OUT must either wait some 20 us after a level change or tolerate a reading up to 8 dB high in that time.
+
+| Corner | Settling up (us) | Settling down (us) | Overshoot | Undershoot (dB) |
+|---|---|---|---|---|
+| tt | 18.5 | 54.7 | 2.58 | -5.15 |
+| ss_cold | 20.4 | 57.4 | 2.40 | -7.25 |
+| ff_hot | 17.5 | 51.3 | 2.38 | -3.36 |
+
+These figures are from the step run (extracted core). The step bench switches the level at 100 and 160 us, at zero crossings of the 1 MHz sine.
+
+![Step response](step.png)
+
+## Power-up
+
+With 30 mV rms present and a 10 us supply ramp, the output stays below 1 mV until 52 to 65 us after the end of the ramp, then rises and settles. It is within 1 dB of the input rms from 66 us at ff_hot, 71 us at tt and 91 us at ss_cold. At ss_cold it first overshoots to 37 mV, 81 us after the ramp, and is still falling through 31 mV when the startup row reads it 100 us after the ramp, so the row's +0.46 dB there is not a settled figure.
+
+| Corner | Within 1 dB, after the ramp (us) | Error 100 us after the ramp (dB) |
+|---|---|---|
+| tt | 71.1 | -0.14 |
+| ss_cold | 91.1 | +0.46 |
+| ff_hot | 66.2 | -0.76 |
+
+These figures are from the startup run (extracted core). The overview also records the error 100 us after a 2 us and a 50 us ramp, which reads +0.69 dB at ss_cold with the 2 us ramp.
+
+![Power-up](powerup.png)
+
+## Input DC offset
+
+DRV has no DC level of its own, so a DC offset of the input against VCM moves the OTA's output and, above VCM, takes the drive towards the rail. The detector holds its conversion within 0.15 dB of the centred figure for an input DC within ±10 mV of VCM at every corner (CI, input_offset row). At tt, 20 mV below VCM costs 0.01 dB and 20 mV above costs 0.82 dB (offset run, extracted core, centred error +0.32 dB). The input must therefore be referred to VCM within ±10 mV.
+
+## Crest factor
+
+At 300 mV rms with a crest factor of 2.8 (a seeded multitone) the error is -0.21, 0.00 and -0.43 dB at tt, ss_cold and ff_hot (CI, crest, extracted core). DRV reaches the rail at the peaks, from 1.84 to 2.99 V at ss_cold (overview), which leaves no margin for a higher crest factor at 300 mV rms. No run covers one. The model's sweep of crest factor is added to the plot once it exists.
+
+![Conversion error against crest factor](error_crest.png)
+
+## Mismatch
+
+The histogram below holds the gains of the 30 samples of the mismatch run at 100 mV rms and tt (extracted core). Their mean is 1.0405 and their sigma/mean 0.0105, the figure that CI's gain_spread row reads.
+
+![Gain over 30 mismatch samples](gain_histogram.png)
+
+## Reference and common-mode inputs
+
+IREF feeds a diode-connected nmos (10/2 um) in the conveyor's bias generator, which sets the OTA's tail, the cascode bias lines and the start-up trickle. The pin therefore sits one gate-source voltage above VSS, 0.79 V at tt, 0.87 V at ss_cold with 9 uA and 0.72 V at ff_hot with 11 uA (initial operating point of the step run, extracted core). The IREF source must deliver its current into the pin at these voltages. The bias currents follow IREF, and the benches hold it at 10 uA ±10 % across the corners.
+
+VCM drives only the gate of the OTA's reference input, so its source carries no DC current (under 6 pA in the benches' operating point). The input is measured against VCM, and the input's DC must stay within ±10 mV of it, as above.
+
+## Plots
+
+The plots in this note are made by `make plots` from the runs under build/. The model's curves are left out with a warning while the model's sweeps are missing.
