@@ -67,7 +67,7 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # MODEL
-.PHONY: model model-sweeps
+.PHONY: model model-sweeps model-cards
 
 # the Verilog-A model, compiled as the model bench compiles it
 model:
@@ -79,3 +79,7 @@ model-sweeps: layout
 	signoff sim signoff/dulrms.toml model --corner tt,ss_cold,ff_hot -j 3 --samples 0 --out build/sweeps/fit
 	signoff sim signoff/dulrms.toml model --corner tt --at temp=-40,0,85 -j 3 --samples 0 --out build/sweeps/fit_temp
 	$(PYTHON) tb/sweeps/model.py build/sweeps build/sweeps/fit build/sweeps/fit_temp
+
+# fitted cards for the three corners, from the last make model-sweeps
+model-cards:
+	for corner in tt ss_cold ff_hot; do cp build/sweeps/fit/spec/model/$$corner/dulrms_fit.spice model/dulrms_$$corner.spice || exit 1; done

@@ -27,7 +27,7 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
     parameter real itail = 50e-6 from (0:inf);
     parameter real cdrv = 4.5e-12 from (0:inf); // coupled gate load on DRV
     parameter real rdrv = 60e3 from (0:inf);
-    parameter real cz = 1.2e-12 from (0:inf);   // compensation, in series with rz
+    parameter real cz = 1.2e-12 from (0:inf);   // series branch on DRV: Cz and what lies behind it
     parameter real rz = 5e3 from (0:inf);
     parameter real cff = 0.12e-12 from [0:inf); // DRV to X through the pair's gate-drain capacitance
     parameter real ddrv = 1.0;               // VDD less DRV at rest

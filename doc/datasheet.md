@@ -1,4 +1,4 @@
-# dulrms true-RMS detector, datasheet (draft)
+# dulrms true-RMS detector, datasheet
 
 dulrms is a true-RMS detector for the baseband of a receiver on IHP SG13G2. It turns a 30 to 300 mV rms signal, referred to mid-rail and driven through a 1 kOhm source, into a DC voltage equal to its rms value. It is built from sg13_hv MOS only and runs from a 3.0 to 3.6 V supply over -40 to 85 C. Its output feeds the radio's gain control and signal-strength reading.
 
@@ -53,7 +53,8 @@ The runs are named as follows:
 | step | `signoff sim signoff/dulrms.toml step --corner tt,ss_cold,ff_hot --samples 0` | extracted core |
 | startup | `signoff sim signoff/dulrms.toml startup --corner tt,ss_cold,ff_hot --samples 0` | extracted core |
 | offset | `signoff sim signoff/dulrms.toml offset --corner tt --at far=1 --samples 0` | extracted core |
-| freq | `make freq`, the convert bench at 30, 100 and 300 mV rms and 0.1, 0.3, 1, 2 and 5 MHz at every corner | extracted core |
+| freq | `make freq`, the convert bench at 30, 100 and 300 mV rms and 0.1, 0.3, 1, 2 and 5 MHz at every corner (record "Conversion against frequency") | extracted core |
+| model | `make model-sweeps`, the Verilog-A model fitted at each corner from block runs (record "Behavioural model") | model |
 
 | Parameter | Conditions | Min | Typ | Max | Mismatch, 3 sigma | Unit | Run |
 |---|---|---|---|---|---|---|---|
@@ -72,18 +73,28 @@ The runs are named as follows:
 | Undershoot, lowest over settled output | step from 300 to 30 mV rms | -7.25 | -5.15 | -3.36 | | dB | step |
 | Power-up time to within 1 dB of the input rms | 30 mV rms, 10 us supply ramp, from the end of the ramp | 66.2 | 71.1 | 91.1 | | us | startup |
 | Conversion error 100 us after the supply ramp | 30 mV rms, 10 us ramp | -0.76 | -0.14 | +0.46 | | dB | CI and startup |
-| Conversion error at a crest factor of 2.8 | 300 mV rms, seeded multitone | -0.43 | -0.21 | 0.00 | -0.22 to +0.15 (ss_cold, range of 30 samples) | dB | CI, crest, and overview |
+| Conversion error at a crest factor of 2.8 | 300 mV rms, seeded multitone | -0.43 | -0.21 | 0.00 | not run | dB | CI, crest |
 | Shift with the input's DC off VCM | -10 and +10 mV, against the centred error | -0.15 | 0.00 and -0.03 | +0.01 | | dB | CI, offset |
 | Shift with the input's DC off VCM | -20 and +20 mV, tt only | | -0.82 and -0.01 | | | dB | offset |
 | IREF pin voltage | at the bench's IREF for the corner | 0.72 | 0.79 | 0.87 | | V | step, operating point |
 
-The 3-sigma spread of the gain is 3.15 % of the mean, from a sigma/mean of 0.0105 (the gain_spread row allows 0.0133). Expressed on the conversion error it is +0.27 and -0.28 dB about the mean. The crest-factor run's 30 mismatch samples at ss_cold were made before the averager, the root mirror and the Rin and Rout units were enlarged for matching, and were not run again. The floor's 30 samples at ff_hot are from CI on the present circuit.
+The 3-sigma spread of the gain is 3.15 % of the mean, from a sigma/mean of 0.0105 (the gain_spread row allows 0.0133). Expressed on the conversion error it is +0.27 and -0.28 dB about the mean. The floor's 30 samples at ff_hot are from CI on the present circuit. No mismatch run of the crest-factor bench was made on the present circuit, so the table gives none.
 
-The ripple is the peak-to-peak over the bench's last 20 us, so at 100 mV and 500 kHz it includes 2 to 3 % of settling drift (the overview gives 2.8 to 3.3 % for each of the last ten periods alone). At 300 mV rms and 500 kHz the highest ripple found is 8.3 %, at ss with bcs passives, a crossing outside the three corners (overview).
+The ripple is the peak-to-peak over the bench's last 20 us, so at 100 mV and 500 kHz it includes some settling drift and can only read high. At 300 mV rms and 500 kHz the highest ripple found is 8.3 %, at ss with bcs passives, a crossing outside the three corners (overview).
 
 ## Frequency band
 
-**Placeholder: the frequency band goes here, from the note on the frequency sweep.**
+The conversion holds within 1 dB at every corner and level from 300 kHz to 1 MHz, of the points run (0.1, 0.3, 1, 2 and 5 MHz, freq run). Below and above that it reads low:
+
+| Frequency | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 100 kHz | -1.38 to -0.92 | -0.71 to -0.42 | -2.27 to -1.56 |
+| 300 kHz | -0.16 to +0.18 | +0.23 to +0.46 | -0.64 to -0.16 |
+| 1 MHz | -0.17 to +0.32 | +0.24 to +0.57 | -0.65 to +0.03 |
+| 2 MHz | -0.68 to +0.21 | -0.15 to +0.47 | -1.31 to -0.06 |
+| 5 MHz | -2.38 to -0.91 | -1.71 to -0.38 | -3.58 to -1.55 |
+
+Each cell gives the range over 30, 100 and 300 mV rms, in dB. At 100 kHz the rest gates carry half of the signal gates' swing through DRVL's low-pass and the rest replicas cancel part of the square, and above 2 MHz the conveyor's current transfer falls (design failure note "Conversion within 1 dB only from 300 kHz to 1 MHz"). The ripple also grows at low frequency: 15 to 79 % at 100 kHz and up to 13.6 % at 300 kHz and 300 mV rms, so below 500 kHz the output needs more filtering than its 2 pF load gives if a 10 % ripple matters.
 
 The error at 5 MHz less the error at 1 MHz misses its stretch goal of 0.5 dB at every level and corner in CI (-0.94 to -3.15 dB, extracted core). At 100 and 300 mV most of the loss is in the conveyor's current transfer.
 
@@ -91,7 +102,7 @@ The error at 5 MHz less the error at 1 MHz misses its stretch goal of 0.5 dB at 
 
 ![Output ripple against frequency](ripple_frequency.png)
 
-The two plots above and the plot of error against level below are drawn from the freq run (extracted core, 100 kHz to 5 MHz at 30, 100 and 300 mV rms at every corner). The model's curves are not in them yet, since the model's sweeps have not been run.
+The points in the two plots above and in the plot of error against level below are from the freq run (extracted core, 100 kHz to 5 MHz at 30, 100 and 300 mV rms at every corner). The lines are the model's sweeps (model run, 100 kHz to 20 MHz and 3 mV to 1 V rms). The model follows the transistors within 0.3 dB from 100 kHz to 1 MHz and reads 0.1 to 0.6 dB low at 2 MHz, but 0.25 to 3.5 dB low at 5 MHz, so it is not used above 2 MHz. Below about 10 mV rms the clamp of the start-up cell holds the squarer's bias, and the output falls with the square of the input (model run).
 
 ![Conversion error against input level](error_level.png)
 
@@ -129,7 +140,7 @@ DRV has no DC level of its own, so a DC offset of the input against VCM moves th
 
 ## Crest factor
 
-At 300 mV rms with a crest factor of 2.8 (a seeded multitone) the error is -0.21, 0.00 and -0.43 dB at tt, ss_cold and ff_hot (CI, crest, extracted core). DRV reaches the rail at the peaks, from 1.84 to 2.99 V at ss_cold (overview), which leaves no margin for a higher crest factor at 300 mV rms. No run covers one. The model's sweep of crest factor is added to the plot once it exists.
+At 300 mV rms with a crest factor of 2.8 (a seeded multitone) the error is -0.21, 0.00 and -0.43 dB at tt, ss_cold and ff_hot (CI, crest, extracted core). DRV reaches the rail at the peaks, from 1.84 to 2.99 V at ss_cold (CI, crest), which leaves no margin for a higher crest factor at 300 mV rms. The model's sweep (model run, an in-phase multitone clipped to each crest factor and a 1 MHz square wave) holds 1 dB up to a crest factor of 5 at 100 mV rms, and at 300 mV rms up to about 3.4 at tt, 4.5 at ss_cold and 2.8 at ff_hot. On the crest bench's own multitone the model reads 0.27 to 0.54 dB higher than the transistors.
 
 ![Conversion error against crest factor](error_crest.png)
 
@@ -145,6 +156,24 @@ IREF feeds a diode-connected nmos (10/2 um) in the conveyor's bias generator, wh
 
 VCM drives only the gate of the OTA's reference input, so its source carries no DC current (under 6 pA in the benches' operating point). The input is measured against VCM, and the input's DC must stay within ±10 mV of it, as above.
 
+## Layout
+
+The squarer and the mirrors are drawn as one common-centroid core, 544 by 233 um, by layout/core.py from the kit's PCells. It has no DRC error in the kit's deck and matches its schematic in LVS (CI, signoff/core.toml), and every conversion figure above simulates it from its extracted capacitance. The conveyor, the averager, the root mirror and the start-up cell are not drawn yet.
+
+![The drawn core](core_layout.png)
+
+## Behavioural model
+
+model/dulrms.va models the detector with the same six ports, for a receiver's simulation. It is written as the loop's equations (conveyor with its finite loop gain against frequency and bias, squarer law and range, DRV's swing, rest gates, DC term, feedback ratio, averager, root mirror and output filter, output constant, start-up trickle and clamp, supply), and its parameters are fitted from block runs at the corner by the model bench. model/dulrms_tt.spice, dulrms_ss_cold.spice and dulrms_ff_hot.spice hold the fitted cards, and the record "Behavioural model" gives the equations, the fit and its sweeps.
+
+| Corner | Transistors | Model | Difference |
+|---|---|---|---|
+| tt | +0.317 dB | +0.279 dB | -0.04 dB |
+| ss_cold | +0.568 dB | +0.580 dB | +0.01 dB |
+| ff_hot | +0.013 dB | -0.040 dB | -0.05 dB |
+
+Conversion error at 100 mV rms and 1 MHz (model run, which runs the transistors and the fitted model in the same bench). The specification allows 0.3 dB. Beyond that point the model follows the transistors within 0.3 dB from 100 kHz to 1 MHz, overshoots 1.7 to 2.0 times after the step from 30 to 300 mV rms against 2.4 to 2.6, and settles 4 to 7 us sooner. It is not used above 2 MHz.
+
 ## Plots
 
-The plots in this note are made by `make plots` from the runs under build/. The model's curves are left out with a warning while the model's sweeps are missing.
+The plots in this note are made by doc/plots.py (`make plots`) from the runs under build/: the freq run, the step, startup and mismatch runs named above, and the model run.
