@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. A reviewer with no part in the design then read the change of the sum mirror to two series units (B1, B2), by hand analysis, small numerical models and waveforms of earlier runs. The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
+The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. A reviewer with no part in the design then read the change of the sum mirror to two series units (B1, B2), by hand analysis, small numerical models and waveforms of earlier runs. The drawn detector was last read whole and run outside CI at other frequencies and at five crossings (D1 to D4). The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,23 @@ The plan of the detector was reviewed before design, and a second review of the 
      - minor
      - The figure is kept as it is, since it can only read high. The README gives the one-period figure beside it (2.8 to 3.3 % in every run).
      - ripple at every corner in CI.
+   * - D1
+     - The 1 dB band is narrow. At tt, 30 mV reads -1.38 dB at 100 kHz and -0.69 dB at 2 MHz, and at ff_hot 100 kHz reads -2.28 dB at 30 mV. At 100 kHz DRVL carries half of DRV's swing, so the rest gates swing half as far as the signal gates and the rest replicas cancel part of the square. Above 2 MHz the conveyor's transfer falls.
+     - serious
+     - None in the circuit, because DRVL's corner is tied to the start-up (A3). The datasheet states the band (300 kHz to 1 MHz of the points run, every corner and level within 1 dB), and the model carries the rest gates' share through DRVL's low-pass (design failure note "Conversion within 1 dB only from 300 kHz to 1 MHz").
+     - make freq (convert at 0.1, 0.3, 1, 2 and 5 MHz, three levels, three corners, extracted core, record "Conversion against frequency"). The model's frequency sweep (make model-sweeps) follows it within 0.3 dB from 100 kHz to 1 MHz and misses at 5 MHz (record "Behavioural model").
+   * - D2
+     - After the step from 30 to 300 mV the output overshoots to 2.4 to 2.6 times its final value, and after the step back it undershoots by 3 to 7 dB.
+     - moderate
+     - None now. The step bench prints overshoot and undershoot_db, and the datasheet gives them with the step plot. The model takes the gates' lag behind the reference diodes and overshoots 1.7 to 2.0 times.
+     - step at every corner in CI (2.58, 2.40 and 2.38 times, -5.2, -7.3 and -3.4 dB at tt, ss_cold and ff_hot in a signoff sim run of the same bench). The model's step in make model-sweeps.
+   * - D3
+     - At power-up with 30 mV present the output stays below 1 mV for 52 to 65 us after the supply ramp and is within 1 dB only from 66 to 91 us.
+     - moderate
+     - None now. The startup bench prints powerup_us, the time after the ramp from which the output stays within 1 dB of the input rms, and fails when the run ends outside that band. The datasheet gives it at every corner.
+     - startup at every corner in CI (71.1, 91.1 and 66.2 us at tt, ss_cold and ff_hot in a signoff sim run of the same bench).
+   * - D4
+     - CI took 154 min of CPU time for 21 min of wall time on 8 cores, and must finish in 120 min on 2 cores.
+     - moderate
+     - The wideband bench steps 50 points a period at 5 MHz in place of 100 (-1.22 against -1.21 dB at tt and 100 mV). The model bench runs its law transient with a 10 ns step (the law moves by 0.002 % points against 5 ns).
+     - CI, with its wall and CPU time in the README.

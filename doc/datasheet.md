@@ -158,7 +158,7 @@ VCM drives only the gate of the OTA's reference input, so its source carries no 
 
 ## Layout
 
-The squarer and the mirrors are drawn as one common-centroid core, 544 by 233 um, by layout/core.py from the kit's PCells. It has no DRC error in the kit's deck and matches its schematic in LVS (CI, signoff/core.toml), and every conversion figure above simulates it from its extracted capacitance. The conveyor, the averager, the root mirror and the start-up cell are not drawn yet.
+The squarer and the mirrors are drawn as one common-centroid core, 544 by 233 um, by layout/core.py from the kit's PCells. It has no DRC error in the kit's deck and matches its schematic in LVS (CI, signoff/core.toml), and every conversion figure above simulates it from its extracted capacitance. The conveyor, the averager, the root mirror and the start-up cell are simulated as schematics.
 
 ![The drawn core](core_layout.png)
 
