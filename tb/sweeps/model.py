@@ -85,10 +85,14 @@ def simulate(folder, deck, name):
 # SINES
 
 def run_length(vrms, freq):
-    """Time to settle and a window of whole periods, longer at low levels and frequencies."""
+    """Run length, start of the measured window and time step.
+
+    The loop settles slower at low levels. Two windows of whole periods follow the settling
+    time, and the first of them shows whether the second still moves.
+    """
     window = max(20e-6, 10 / freq)
-    settle = max(60e-6, 60e-6 * math.sqrt(0.1 / vrms))
-    return settle + window, settle, min(5e-9, 1 / (100 * freq))
+    settle = min(2e-3, max(150e-6, 150e-6 * math.sqrt(0.1 / vrms)))
+    return settle + 2 * window, settle + window, min(5e-9, 1 / (100 * freq))
 
 
 def sine(run, folder, vrms, freq):
