@@ -1,22 +1,11 @@
 import convert
 import waves
 
-BAND = 10 ** (1 / 20)  # 1 dB either side of the input rms
-
-
 def powerup_us(table, time, tramp):
-    out = table.real("out")
-    vrms = table.constant("vrms")
+    # within 1 dB of the input rms, counted from the end of the supply ramp
     period = 1.0 / table.constant("freq")
-    end = float(time[-1])
-
-    last = waves.last_outside(time, out, tramp, end, vrms / BAND, vrms * BAND)
-    if last is None:
-        return 0.0
-    if last > end - period:
-        raise waves.DataError(f"{table.path}: output still outside 1 dB of {vrms:g} V "
-                              f"at {last:g} s, in the last period before {end:g} s")
-    return 1e6 * (last - tramp)
+    return waves.settle_us(table.path, time, table.real("out"), tramp, float(time[-1]),
+                           table.constant("vrms"), period)
 
 
 def measure(folder):

@@ -3,7 +3,6 @@ import math
 import waves
 
 SETTLE_PERIODS = 5
-BAND = 10 ** (1 / 20)  # 1 dB either side of the final value
 
 
 def settled(table, time, out, step, end, period):
@@ -19,13 +18,7 @@ def settled(table, time, out, step, end, period):
 
 def settle_us(table, time, out, step, end, period):
     final = settled(table, time, out, step, end, period)
-    last = waves.last_outside(time, out, step, end, final / BAND, final * BAND)
-    if last is None:
-        return 0.0
-    if last > end - period:
-        raise waves.DataError(f"{table.path}: output still outside 1 dB of {final:g} V "
-                              f"at {last:g} s, in the last period before {end:g} s")
-    return 1e6 * (last - step)
+    return waves.settle_us(table.path, time, out, step, end, final, period)
 
 
 def overshoot(table, time, out, tup, tdown, period):

@@ -138,6 +138,18 @@ def last_outside(time, values, start, stop, low, high):
     return float(t[last] + fraction * (t[last + 1] - t[last]))
 
 
+def settle_us(path, time, values, start, end, target, period):
+    """Time from start after which the wave stays within 1 dB of target, in us."""
+    band = 10 ** (1 / 20)
+    last = last_outside(time, values, start, end, target / band, target * band)
+    if last is None:
+        return 0.0
+    if last > end - period:
+        raise DataError(f"{path}: output still outside 1 dB of {target:g} V "
+                        f"at {last:g} s, in the last period before {end:g} s")
+    return 1e6 * (last - start)
+
+
 # FREQUENCY RESPONSE
 
 def log_interp(freq, magnitude, at):

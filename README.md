@@ -4,6 +4,8 @@ dulrms is a true-RMS detector IP for the baseband of a receiver on IHP SG13G2. I
 
 A class AB MOS translinear squarer is biased by its own averaged output. The loop therefore settles on the square root of the mean square, with no rectifier. Long rest replicas, whose gates are copies of the signal gates without the signal, cancel the squarer's DC term. A grounded cmim capacitor averages, and a 6:1 mirror drives the rms current into an output resistor matched to the input resistor.
 
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the electrical characteristics over the corners with their runs, the frequency band, the step and power-up, and the behavioural model. The model and its sweeps are described in doc/model.md.
+
 ## Block diagram
 
     IN --Rin--> X ==(class AB pair)== squarer --Isum--> SUM --Isq--> averager --Iav--+--> rootmirror --Irms--> Rout --> OUT (2 pF)
@@ -22,6 +24,7 @@ A class AB MOS translinear squarer is biased by its own averaged output. The loo
 | rootmirror | ip/rootmirror.spice | 6:1 pmos mirror into Rout of 22 rppd units, with an output filter on its diode (7.8 pF, of which 0.68 pF cmim and the rest the mirror's own gates) |
 | startup | ip/startup.spice | trickle of about 1.3 nA into the mirrors' input, and a clamp that holds the mirrors' diode near its 50 nA threshold (set by the device ratio, not measured) while the loop is at rest |
 | dulrms | ip/dulrms.spice | top level, wiring only |
+| model | model/dulrms.va | Verilog-A model of the whole detector with the top level's ports, fitted at each corner by tb/model/fit.py (cards in model/dulrms_CORNER.spice) |
 
 | Port | Use |
 |---|---|
@@ -95,16 +98,30 @@ The last run took 24 min of wall time (1433 s) on 8 cores, of which the spec che
 
 ## Use
 
-The project needs the ihp-sg13g2 PDK under $PDK_ROOT, ngspice, KLayout with the kit's PCells, Python 3 with numpy, scipy, pytest, matplotlib and klayout, and the sign-off command `signoff`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off.
+The project needs the ihp-sg13g2 PDK under $PDK_ROOT, ngspice, KLayout with the kit's PCells, OpenVAF, Python 3 with numpy, scipy, pytest, matplotlib and klayout, and the sign-off command `signoff`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off.
 
     make sim BENCH=convert CORNER=tt VRMS=0.1    # one conversion at typical
     make test                                    # the measurement scripts' tests
     make layout                                  # build/gds/core.gds from layout/core.py
     make rules                                   # LU.b and wide-metal spacing on the core
+    make model                                   # build/model/dulrms.osdi from model/dulrms.va
 
-`make signoff` runs every configuration in signoff/, and .ci/run does what CI does. It installs the Python packages into a virtual environment under build/venv, since Debian's own Python refuses pip, and puts that environment first on PATH. It then runs `make test`, draws the core, measures the two kit rules on it, runs `signoff run` on each configuration and prints signoff/pending. Where the system Python lacks the packages, run the tests as `PYTHON=build/venv/bin/python make test`. The GDS is built from the script on every run and is never committed.
+`make signoff` runs every configuration in signoff/, and .ci/run does what CI does. It installs the Python packages into a virtual environment under build/venv, since Debian's own Python refuses pip, and puts that environment first on PATH. It then runs `make test`, draws the core, measures the two kit rules on it, compiles the model, runs `signoff run` on each configuration and prints signoff/pending. Where the system Python lacks the packages, run the tests as `PYTHON=build/venv/bin/python make test`. The GDS and the compiled model are built on every run and never committed.
 
-`make mismatch` runs the gain spread by device group (30 samples each at tt, on the schematics), `make core-mismatch` the core's DC term by group, `make squarer` the squarer block bench, and `make budget` the error-budget decks (doc/error_budget.md).
+Longer runs are make targets outside CI, each recorded in doc/:
+
+| Target | Runs | Record |
+|---|---|---|
+| make freq | convert at 0.1, 0.3, 1, 2 and 5 MHz, 30, 100 and 300 mV rms, three corners (45 runs, 23 min on 3 cores) | doc/frequency.md |
+| make model-sweeps | the model bench at three corners and three more temperatures, then about 200 model runs (dynamic range, frequency, crest factor, temperature, step) | doc/model.md |
+| make model-cards | copies the fitted cards of the last model-sweeps into model/ | |
+| make plots | the datasheet's plots from the runs under build/ | doc/datasheet.md |
+| make mismatch | the gain spread by device group, 30 samples each at tt, on the schematics | doc/error_budget.md |
+| make core-mismatch | the core's DC term by group | doc/error_budget.md |
+| make squarer | the squarer block bench | |
+| make budget | the error-budget decks | doc/error_budget.md |
+
+The plots read the step, startup and mismatch runs of the datasheet from build/datasheet/, made with `signoff sim` as the datasheet names them.
 
 ## Layout of the repository
 
@@ -112,7 +129,8 @@ The project needs the ihp-sg13g2 PDK under $PDK_ROOT, ngspice, KLayout with the 
 |---|---|
 | ip/ | the six blocks, the core and the top level, hand-written SPICE |
 | layout/ | the core's layout script, its plot script, and the kit-rule checker |
-| tb/ | ngspice testbenches, tb/post/ the Python measurement scripts, tb/stimulus/ the crest-factor signal and its generator, tb/budget/ the error-budget decks and the mismatch breakdown |
+| model/ | the Verilog-A model and its fitted cards for the three corners |
+| tb/ | ngspice testbenches, tb/post/ the Python measurement scripts, tb/model/ the model's fit and its block decks, tb/sweeps/ the frequency sweep and the model's sweeps, tb/stimulus/ the crest-factor signal and its generator, tb/budget/ the error-budget decks and the mismatch breakdown |
 | tests/ | pytest tests of the scripts, generated cases in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations (dulrms of kind models, core of kind analog), the locked limits copied from the shared lock, and the pending list |
-| doc/ | error budget, design review, the core's layout plot, and design failures in doc/failures/ |
+| doc/ | datasheet and its plots (doc/plots.py), the model and frequency records, error budget, design review, the core's layout plot, and design failures in doc/failures/ |

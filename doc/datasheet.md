@@ -39,7 +39,7 @@ VCM must come from a source of its own at mid-rail. The benches drive it through
 
 ## Electrical characteristics
 
-Every figure comes from ngspice with the kit's models. In every run the core (squarer and mirrors) is simulated from the capacitance extracted from its layout and the other blocks (conveyor, averager, root mirror, start-up) as schematics, which is marked "extracted core" below. No figure in this draft comes from the behavioural model yet.
+Every figure comes from ngspice with the kit's models. In every run the core (squarer and mirrors) is simulated from the capacitance extracted from its layout and the other blocks (conveyor, averager, root mirror, start-up) as schematics, which is marked "extracted core" below. Figures of the behavioural model are marked with the model run.
 
 The corners are tt (3.3 V, 27 C, 10 uA), ss_cold (ss, 3.0 V, -40 C, wcs passives, 9 uA) and ff_hot (ff, 3.6 V, 85 C, bcs passives, 11 uA). Min and max are the lowest and highest of the three corners and typ is tt. Where the mismatch column gives a ± figure, it is three times the standard deviation of 30 samples at tt. Elsewhere it gives the range or bound of the samples that it names. The input is a 1 MHz sine through 1 kOhm unless the conditions say otherwise.
 
@@ -75,7 +75,7 @@ The runs are named as follows:
 | Conversion error 100 us after the supply ramp | 30 mV rms, 10 us ramp | -0.76 | -0.14 | +0.46 | | dB | CI and startup |
 | Conversion error at a crest factor of 2.8 | 300 mV rms, seeded multitone | -0.43 | -0.21 | 0.00 | not run | dB | CI, crest |
 | Shift with the input's DC off VCM | -10 and +10 mV, against the centred error | -0.15 | 0.00 and -0.03 | +0.01 | | dB | CI, offset |
-| Shift with the input's DC off VCM | -20 and +20 mV, tt only | | -0.82 and -0.01 | | | dB | offset |
+| Shift with the input's DC off VCM | -20 and +20 mV, tt only | | -0.01 and -0.82 | | | dB | offset |
 | IREF pin voltage | at the bench's IREF for the corner | 0.72 | 0.79 | 0.87 | | V | step, operating point |
 
 The 3-sigma spread of the gain is 3.15 % of the mean, from a sigma/mean of 0.0105 (the gain_spread row allows 0.0133). Expressed on the conversion error it is +0.27 and -0.28 dB about the mean. The floor's 30 samples at ff_hot are from CI on the present circuit. No mismatch run of the crest-factor bench was made on the present circuit, so the table gives none.
