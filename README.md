@@ -36,7 +36,7 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the e
 
 ## Results
 
-Every figure below comes from ngspice, from one run of .ci/run on a clean clone of this revision of the circuit, which runs `signoff run` on signoff/dulrms.toml and signoff/core.toml. The core (squarer and mirrors) is simulated from the capacitance extracted from its layout. The conveyor, averager, root mirror and start-up cell are simulated as schematics. Inputs are sines through 1 kOhm. The typical corner is tt, 3.3 V, 27 C; ss_cold is ss, 3.0 V, -40 C with wcs passives; ff_hot is ff, 3.6 V, 85 C with bcs passives.
+Every figure in the first table comes from ngspice, from one run of .ci/run on a clean clone of this revision of the circuit and the model, with ../shared beside it and an empty HOME. It runs `signoff run` on signoff/dulrms.toml and signoff/core.toml. The core (squarer and mirrors) is simulated from the capacitance extracted from its layout. The conveyor, averager, root mirror and start-up cell are simulated as schematics. Inputs are sines through 1 kOhm. The typical corner is tt, 3.3 V, 27 C; ss_cold is ss, 3.0 V, -40 C with wcs passives; ff_hot is ff, 3.6 V, 85 C with bcs passives.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
@@ -50,51 +50,60 @@ Every figure below comes from ngspice, from one run of .ci/run on a clean clone 
 | The same, every one of 30 mismatch samples | | | 0.0006 mV at most | at most 3 mV | floor |
 | Settling, 30 to 300 mV rms | 18.5 us | 20.4 us | 17.5 us | at most 25 us | step |
 | Settling, 300 to 30 mV rms | 55 us | 57 us | 51 us | goal 100 us | step |
+| Overshoot after the step up, and undershoot after the step down | 2.58 times, -5.1 dB | 2.40 times, -7.3 dB | 2.38 times, -3.4 dB | none, datasheet figure | step |
 | Phase margin, conveyor at the 30 and 300 mV bias | 83.8 and 66.3 deg | 77.4 and 57.6 deg | 90.0 and 72.4 deg | at least 45 deg | loop |
 | Phase margin, start-up clamp at rest | 82.3 deg | 83.1 deg | 81.3 deg | at least 45 deg | loop |
 | Error 100 us after the supply ramp, 30 mV rms | -0.14 dB | +0.46 dB | -0.76 dB | within 1 dB | startup |
+| Time after the supply ramp from which the output stays within 1 dB, 30 mV rms | 71.1 us | 91.1 us | 66.2 us | none, datasheet figure | startup |
 | Error at 300 mV rms with a crest factor of 2.8 | -0.21 dB | +0.00 dB | -0.43 dB | within 1 dB (own row) | crest |
 | Shift with the input's DC at VCM -10 and +10 mV | 0.00 and -0.03 dB | +0.01 and +0.01 dB | 0.00 and -0.15 dB | within 0.25 dB (own row) | offset |
+| Model against transistors, conversion error at 100 mV rms | -0.04 dB | +0.01 dB | -0.05 dB | within 0.3 dB | model |
+| Model's own conversion error at 100 mV rms | +0.28 dB | +0.58 dB | -0.04 dB | within 1 dB (own row) | model |
 | DC term left by the rest replicas, extracted core alone, 30 to 300 mV bias | 0.040 to 0.047 % | 0.010 to 0.028 % | 0.051 to 0.075 % | within 0.15 % (own row, signoff/core.toml) | core |
-| Error at 5 MHz less the error at 1 MHz, 30, 100 and 300 mV rms | -2.10, -1.21, -2.68 dB | -1.46, -0.94, -2.24 dB | -2.89, -1.54, -3.15 dB | stretch, within 0.5 dB, missed | wideband |
+| Error at 5 MHz less the error at 1 MHz, 30, 100 and 300 mV rms | -2.11, -1.22, -2.67 dB | -1.47, -0.95, -2.23 dB | -2.91, -1.55, -3.13 dB | stretch, within 0.5 dB, missed | wideband |
 
-The core's layout (doc/core_layout.png) is 544 by 233 um (126,738 um2), most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). signoff/core.toml ends SIGNOFF PASS. signoff/dulrms.toml ends SIGNOFF OPEN, with only model_agreement failing, which is pending because the model is not built yet. Its planted fault (the DRV compensation capacitor at a tenth of its size) is caught by the stability row at ss_cold (38.4 deg), and the core's (a rest replica unit wired to the signal gate) by LVS. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics.
+Both configurations end SIGNOFF PASS. The core's layout (doc/core_layout.png) is 544 by 233 um (126,738 um2), most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). The planted faults are caught: the DRV compensation capacitor at a tenth of its size by the stability row, a rest replica unit wired to the signal gate by the core's LVS, and one unit short in the root mirror's output by model_conversion, since the fit reads the root mirror's ratio and the model then reads some 1.6 dB low. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics. The wideband bench now steps 50 points a period at 5 MHz, and its figures moved by at most 0.02 dB from the earlier run at 100.
 
-Figures recorded outside CI, each from one `signoff sim` run of the same netlists:
+The model bench (tb/model/fit.py) fits the Verilog-A model at each corner from block runs of the conveyor, the extracted core, the mirrors, the averager, the root mirror and the start-up cell, then runs the convert bench on the transistors and on the fitted model. The model, its fit and its long sweeps are in doc/model.md, and the datasheet (doc/datasheet.md) gives the detector's characteristics over the corners with the run behind each figure.
+
+Figures recorded outside CI, each from one `signoff sim` run or make target on the same netlists:
 
 | Figure | Value | Run |
 |---|---|---|
+| Conversion error from 100 kHz to 5 MHz at three levels and three corners | within 1 dB everywhere from 300 kHz to 1 MHz, -0.42 to -2.27 dB at 100 kHz, -0.38 to -3.58 dB at 5 MHz | make freq, doc/frequency.md |
+| The model's sweeps of level, frequency, crest factor, temperature and step | doc/model.md | make model-sweeps |
 | Ripple at 500 kHz, 300 mV rms | 6.2, 6.3 and 6.6 % at tt, ss_cold and ff_hot, 8.3 % at ss with bcs passives (the worst crossing) | convert, --at vrms=0.3 --at freq=5e5 |
-| Floor with 30 mismatch samples at tt | 0.00005 mV at most | floor, --corner tt --samples 30 |
-| Shift with the input's DC at VCM -20 and +20 mV, tt | -0.01 and -0.83 dB | offset, --at far=1 (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM") |
-| Error at 300 mV rms with a crest factor of 2.8, ss_cold, 30 mismatch samples | -0.22 to +0.15 dB, DRV at 2.99 V (the rail) at the peaks in every sample | crest, --corner ss_cold --samples 30 |
+| Shift with the input's DC at VCM -20 and +20 mV, tt | -0.01 and -0.82 dB | offset, --at far=1 (design failure note "Conversion 0.81 dB low with the input's DC 20 mV above VCM") |
+| Gain at 100 mV rms over 30 mismatch samples, tt | mean 1.0405, sigma/mean 0.0105, 3 sigma 3.15 % | convert, --corner tt --at vrms=0.1 --samples 30 |
 | Error 100 us after a 2 us and a 50 us supply ramp, 30 mV rms | -0.02, +0.69 and -0.74 dB (2 us), -0.31, +0.07 and -0.71 dB (50 us) at tt, ss_cold and ff_hot | startup, --at tramp=2u and 50u (design failure note "Start-up at ss_cold misses with a 2 us supply ramp") |
 | DRV at the crest-factor peaks, 300 mV rms | 1.89 to 3.28 V (tt), 1.84 to 2.99 V (ss_cold), 1.91 to 3.58 V (ff_hot), so DRV reaches the rail at the peaks | crest, in the CI run above |
-| Crossings (ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives) | every row held | doc/crossings.md |
 | Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +24.7, +15.3, +5.8 % and +0.05 % at tt (schematic) | make squarer |
 | Fundamental that reaches SUM at 500 kHz, 100 mV bias, against the i/2 of one replica | 56 % at tt (schematic) | make squarer |
-| Gain spread of the core's DC term by device group | n replicas 0.39 %, sum mirror 0.37 %, p replicas 0.34 %, cancellation 0.31 %, whole core 0.64 % | make core-mismatch, 40 seeds at tt |
-| Ripple at 500 kHz, 100 mV rms, ss_cold, 10 mismatch samples | 5.0 % without mismatch, 6.2 % at most. The figure is the peak-to-peak over the 20 us window, so it includes 2 to 3 % of settling drift. Each of the last ten periods alone reads 2.8 to 3.3 % in every run | convert, --corner ss_cold --at freq=5e5 (stopped after 10 samples) |
 | Gain spread of the whole detector by device group outside the core's DC term, 100 mV rms | feedback mirrors 0.39 %, pair and reference diodes 0.22 %, averager 0.16 %, root mirror 0.13 %, resistors and capacitors 0.12 % (Rin and Rout alone 0.14 %) (schematic) | make mismatch, 30 samples at tt |
+| Floor with 30 mismatch samples at tt | 0.00005 mV at most | floor, --corner tt --samples 30 |
+| Error at 300 mV rms with a crest factor of 2.8, ss_cold, 30 mismatch samples | -0.22 to +0.15 dB, DRV at 2.99 V (the rail) at the peaks in every sample | crest, --corner ss_cold --samples 30 |
+| Crossings (ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives) | every row held | doc/crossings.md |
+| Gain spread of the core's DC term by device group | n replicas 0.39 %, sum mirror 0.37 %, p replicas 0.34 %, cancellation 0.31 %, whole core 0.64 % | make core-mismatch, 40 seeds at tt |
 
-The ripple at 300 mV, the supply ramps and the groups outside the core were run on the present circuit. The floor, offset, crest-factor, 10-sample ripple and core-group rows were run before the averager, the root mirror and the unit resistors of Rin and Rout were enlarged for matching, and were not run again.
+The last four rows were run before the averager, the root mirror and the unit resistors of Rin and Rout were enlarged for matching, and were not run again, so the datasheet does not quote them. Every other row was run on the present circuit.
 
-The open items are in signoff/pending, which CI prints. The gain spread meets its row. The averager, the root mirror and the unit resistors of Rin and Rout were enlarged for matching, and the root sum of the groups' shares is now 0.87 % against the 1.0 % that we size for, while single 30-sample runs of the whole detector read anywhere from 0.95 to 1.19 % for one circuit (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"). DRV has no DC level of its own, so +20 mV of input DC costs 0.83 dB at tt. Three attempts at a level (two servos, and the OTA's reference input on X's own DC) fixed that but each made the start-up miss its row, and were taken out. The squarer's law is well above its budget line, and three attempts at a higher inversion level brought it at best to +17.5, +7.9 and -3.3 % while costing loop gain or the replicas' headroom at the 300 mV crest (design failure note "Squarer law far above the square law at 30 and 100 mV"). The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
+The open items are in signoff/pending, which CI prints. The gain spread meets its row. The averager, the root mirror and the unit resistors of Rin and Rout were enlarged for matching, and the root sum of the groups' shares is now 0.87 % against the 1.0 % that we size for, while single 30-sample runs of the whole detector read anywhere from 0.95 to 1.19 % for one circuit (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"). DRV has no DC level of its own, so +20 mV of input DC costs 0.82 dB at tt. Three attempts at a level (two servos, and the OTA's reference input on X's own DC) fixed that but each made the start-up miss its row, and were taken out. The squarer's law is well above its budget line, and three attempts at a higher inversion level brought it at best to +17.5, +7.9 and -3.3 % while costing loop gain or the replicas' headroom at the 300 mV crest (design failure note "Squarer law far above the square law at 30 and 100 mV"). The wideband row misses at every level on the extracted core. Most of the loss at 100 and 300 mV is the conveyor, whose current transfer falls to some 81 to 83 % at 5 MHz (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz"). The model is not used above 2 MHz, where it reads up to 3.5 dB below the transistors (design failure note "Model 0.25 to 3.5 dB below the transistors at 5 MHz").
 
 ### CI time
 
-The last run took 24 min of wall time (1433 s) on 8 cores, of which the spec check of signoff/dulrms.toml took 1331 s and signoff/core.toml under a minute. Runs are sized in accepted time points, set by each bench's step and stop time. The extracted core makes each transient some four times slower than the schematic did. The run times below are the sums over each bench's runs, from the run folders' file times.
+The last run of .ci/run took 20 min 54 s of wall time (1254 s) and 145 min of CPU time (8680 s user, 46 s system, from /usr/bin/time) on 8 cores. The spec check of signoff/dulrms.toml took 1037 s, its two faults 133 s, and signoff/core.toml under a minute. On 2 cores the same CPU time needs some 73 min. Runs are sized in accepted time points, set by each bench's step and stop time. The run times below are the sums over each bench's runs, from the run folders' file times.
 
-| Bench | Runs | Accepted time points, largest run | Run time, all runs |
+| Bench | Runs | Time points, largest run | Run time, all runs |
 |---|---|---|---|
-| convert (with 30 mismatch samples) | 42 | 30008 | 3471 s |
-| wideband | 9 | 75008 | 3231 s |
-| floor (with 30 mismatch samples at ff_hot) | 33 | 12015 | 1248 s |
-| step | 3 | 56034 | 840 s |
-| offset | 3 (3 transients each) | 16008 | 725 s |
-| crest | 3 | 20008 | 589 s |
-| startup | 3 | 22038 | 312 s |
-| loop (AC) | 3 | 281 frequencies | 33 s |
+| convert (with 30 mismatch samples) | 42 | 30008 | 3008 s |
+| wideband | 9 | 37508 | 1834 s |
+| floor (with 30 mismatch samples at ff_hot) | 33 | 12019 | 1067 s |
+| step | 3 | 56035 | 606 s |
+| offset | 3 (3 transients each) | 16009 | 542 s |
+| crest | 3 | 50055 | 499 s |
+| model (fit and two transients each) | 3 | 16009 | 369 s |
+| startup | 3 | 22012 | 236 s |
+| loop (AC) | 3 | 281 frequencies | 25 s |
 
 ## Use
 
