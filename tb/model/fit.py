@@ -248,10 +248,10 @@ def fit_blocks(op, ac, dc, iref, temp):
     if not iout[0] < 0:
         raise DataError(f"root mirror output at rest is {iout[0]:g} A, expected the current of Rout alone")
     p["rout"] = -0.1 / iout[0]
-    ratio = {"nfb": (dc.real("ibn") + dc.real("ibp")) / (2 * np.where(use, itest, 1)),
-             "mf": dc.real("iaf") / np.where(use, itest, 1),
-             "mo": dc.real("iao") / np.where(use, itest, 1),
-             "kroot": (iout + 0.1 / p["rout"]) / np.where(use, itest, 1)}
+    ratio = {"nfb": (dc.real("ibn") + dc.real("ibp"))[use] / (2 * itest[use]),
+             "mf": dc.real("iaf")[use] / itest[use],
+             "mo": dc.real("iao")[use] / itest[use],
+             "kroot": (iout + 0.1 / p["rout"])[use] / itest[use]}
     istart = dc.real("istart")
     p["ipd"] = float(istart[0])
     p["itrickle"] = float(istart[-1])
@@ -282,11 +282,11 @@ def main():
 
     # BLOCKS AT DC AND SMALL SIGNAL
     # The averaged current at 100 mV rms, were the detector exact, sets the AC runs' level.
-    op, ac, dc, = blocks(folder, env, 0.1 / (6 * 22e3))
+    op, ac, dc = blocks(folder, env, 0.1 / (6 * 22e3))
     p, ratio, itest, use, supply = fit_blocks(op, ac, dc, iref, temp)
     iav = {vrms: vrms / (6 * p["rout"]) for vrms in LEVELS}
     for name in ("nfb", "mf", "mo", "kroot"):
-        p[name] = at(itest[use], ratio[name][use], iav[0.1])
+        p[name] = at(itest[use], ratio[name], iav[0.1])
     ib = {vrms: p["nfb"] * p["mf"] * iav[vrms] for vrms in LEVELS}
     slope = np.polyfit(itest[use] * p["nfb"], supply[use], 1)[0]
     p["kib"] = slope - 1 + (1 + p["mo"]) / (p["nfb"] * p["mf"])
