@@ -15,6 +15,9 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
     electrical C;       // clamp current, in uA
     electrical B;       // bias that the signal gates hold, in uA
 
+    // The defaults are round figures. A fitted card (model/dulrms_tt.spice and the other corners)
+    // sets every parameter.
+
     // REFERENCE
     parameter real iref0 = 10e-6;            // IREF at which the bias was fitted
     parameter real rref = 80e3 from (0:inf); // IREF pin voltage over its current
