@@ -96,7 +96,7 @@ The conversion holds within 1 dB at every corner and level from 300 kHz to 1 MHz
 
 Each cell gives the range over 30, 100 and 300 mV rms, in dB. At 100 kHz the rest gates carry half of the signal gates' swing through DRVL's low-pass and the rest replicas cancel part of the square, and above 2 MHz the conveyor's current transfer falls (design failure note "Conversion within 1 dB only from 300 kHz to 1 MHz"). The ripple also grows at low frequency: 15 to 79 % at 100 kHz and up to 13.6 % at 300 kHz and 300 mV rms, so below 500 kHz the output needs more filtering than its 2 pF load gives if a 10 % ripple matters.
 
-The error at 5 MHz less the error at 1 MHz misses its stretch goal of 0.5 dB at every level and corner in CI (-0.94 to -3.15 dB, extracted core). At 100 and 300 mV most of the loss is in the conveyor's current transfer.
+The error at 5 MHz less the error at 1 MHz misses its stretch goal of 0.5 dB at every level and corner in CI (-0.95 to -3.13 dB, extracted core). At 100 and 300 mV most of the loss is in the conveyor's current transfer.
 
 ![Conversion error against frequency](error_frequency.png)
 
