@@ -115,7 +115,7 @@ The project needs the ihp-sg13g2 PDK under $PDK_ROOT, ngspice, KLayout with the 
     make rules                                   # LU.b and wide-metal spacing on the core
     make model                                   # build/model/dulrms.osdi from model/dulrms.va
 
-`make signoff` runs every configuration in signoff/, and .ci/run does what CI does. It installs the Python packages into a virtual environment under build/venv, since Debian's own Python refuses pip, and puts that environment first on PATH. It then runs `make test`, draws the core, measures the two kit rules on it, compiles the model, runs `signoff run` on each configuration and prints signoff/pending. Where the system Python lacks the packages, run the tests as `PYTHON=build/venv/bin/python make test`. The GDS and the compiled model are built on every run and never committed.
+`make signoff` runs every configuration in signoff/, and .ci/run does what CI does. It installs the Python packages into a virtual environment under build/venv, since Debian's own Python refuses pip, and puts that environment first on PATH. It then runs `make test`, draws the core, measures the two kit rules on it, compiles the model, runs `signoff run` on each configuration and prints signoff/pending. Where the system Python lacks the packages, run the tests as `PYTHON=build/venv/bin/python make test`. The benches' scripts and the model bench run `python3` from PATH, so put build/venv/bin first on PATH for `signoff sim` and the targets below. The GDS and the compiled model are built on every run and never committed.
 
 Longer runs are make targets outside CI, each recorded in doc/:
 
