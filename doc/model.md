@@ -34,7 +34,7 @@ It then runs tb/convert.sp at 100 mV rms once on the transistors and once on the
     .include model/dulrms_tt.spice
     XDUT vdd 0 in vcm iref out dulrms
 
-Three values are typed in rather than fitted: the OTA's tail as 5 times IREF (XMT against XMB0), DRV's closest approach to VDD (0.02 V, from the crest runs), and the clamp loop's time constant (4 us, for its 40 kHz crossover in the loop bench).
+Four values are typed in rather than fitted: the OTA's tail as 5 times IREF (XMT against XMB0), DRV's closest approach to VDD (0.02 V, from the crest runs), DRV's lowest level as 0.1 V above the OTA's tail node, and the clamp loop's time constant (4 us, for its 40 kHz crossover in the loop bench).
 
 ## Agreement
 
