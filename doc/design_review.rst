@@ -171,4 +171,4 @@ The plan of the detector was reviewed before design, and a second review of the 
      - CI took 154 min of CPU time for 21 min of wall time on 8 cores, and must finish in 120 min on 2 cores.
      - moderate
      - The wideband bench steps 50 points a period at 5 MHz in place of 100 (-1.22 against -1.21 dB at tt and 100 mV). The model bench runs its law transient with a 10 ns step (the law moves by 0.002 % points against 5 ns).
-     - CI: 20 min 54 s of wall time and 145 min of CPU time on 8 cores with the model bench and its fault in (README, CI time).
+     - CI: 21 min 9 s of wall time and 145 min of CPU time on 8 cores with the model bench and its fault in (README, CI time).

@@ -91,7 +91,7 @@ The open items are in signoff/pending, which CI prints. The gain spread meets it
 
 ### CI time
 
-The last run of .ci/run took 20 min 54 s of wall time (1254 s) and 145 min of CPU time (8680 s user, 46 s system, from /usr/bin/time) on 8 cores. The spec check of signoff/dulrms.toml took 1037 s, its two faults 133 s, and signoff/core.toml under a minute. On 2 cores the same CPU time needs some 73 min. Runs are sized in accepted time points, set by each bench's step and stop time. The run times below are the sums over each bench's runs, from the run folders' file times.
+The last run of .ci/run took 21 min 9 s of wall time (1269 s) and 145 min of CPU time (8725 s user, 47 s system, from /usr/bin/time) on 8 cores. The spec check of signoff/dulrms.toml took 1042 s, its two faults 150 s, and signoff/core.toml under a minute. On 2 cores the same CPU time needs some 73 min. Runs are sized in accepted time points, set by each bench's step and stop time. The run times below are the sums over each bench's runs, from the run folders' file times.
 
 | Bench | Runs | Time points, largest run | Run time, all runs |
 |---|---|---|---|
