@@ -1,21 +1,37 @@
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BENCH ?= convert
 CORNER ?= tt
-VRMS ?=
+VRMS ?= 0.1
+SAMPLES ?= 0
 AT := $(if $(VRMS),--at vrms=$(VRMS))
 
+# PYTHON
+# Debian's python3 refuses pip, so the packages go into a venv of our own. It comes first on PATH
+# because the benches' post scripts run python3 from PATH.
+VENV := build/venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+GDS := build/gds/core.gds
+OSDI := build/model/dulrms.osdi
+
+.DELETE_ON_ERROR:
 .PHONY: sim test signoff budget squarer layout rules mismatch core-mismatch
 
-# one bench at one corner, while designing
-sim:
-	signoff sim signoff/dulrms.toml $(BENCH) --corner $(CORNER) $(AT)
+$(VENV)/.done: Makefile
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib klayout
+	touch $@
 
-test:
+# one bench at one corner, while designing
+sim: $(VENV)/.done $(GDS) $(OSDI)
+	signoff sim signoff/dulrms.toml $(BENCH) --corner $(CORNER) $(AT) --samples $(SAMPLES)
+
+test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/.done $(GDS) $(OSDI)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # error-budget decks of doc/error_budget.md, typical libraries only
@@ -28,7 +44,7 @@ budget:
 	  if grep -E '^Error' ../../build/budget/$$deck.log; then echo "$$deck: ngspice reported an error"; exit 1; fi; done
 
 # squarer block bench, outside signoff since no row holds it
-squarer:
+squarer: $(VENV)/.done
 	mkdir -p build/squarer
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/squarer/
 	sed 's#\.\./ip/#$(CURDIR)/ip/#' tb/squarer.sp > build/squarer/squarer.sp
@@ -36,25 +52,27 @@ squarer:
 	$(PYTHON) tb/post/squarer.py build/squarer
 
 # core layout, drawn from the kit's PCells by its script
-layout:
+layout: $(GDS)
+
+$(GDS): layout/core.py $(wildcard ip/*.spice)
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/gds/core.gds -r layout/core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/core.py
 
 # the kit's LU.b and wide-metal spacing rules, measured by our own script
-rules:
-	$(PYTHON) layout/rules.py build/gds/core.gds
+rules: $(VENV)/.done $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
 
 # mismatch breakdown by device group, 30 samples each at tt (long)
-mismatch:
+mismatch: $(VENV)/.done
 	$(PYTHON) tb/budget/mismatch.py 4
 
 # DC-term spread of the extracted core by device group, 40 seeds each at tt
-core-mismatch: layout
+core-mismatch: $(VENV)/.done $(GDS)
 	$(PYTHON) tb/budget/core_mismatch.py 2
 
 # conversion error and ripple against frequency, extracted core, 45 runs (long)
 .PHONY: freq
-freq: layout
+freq: $(VENV)/.done $(GDS)
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/dulrms.toml convert --corner $$corner --at vrms=0.03,0.1,0.3 --at freq=1e5,3e5,1e6,2e6,5e6 \
 	    --samples 0 -j 3 --out build/freq/$$corner || echo "freq: $$corner has a row outside its limits or a run that failed"; \
@@ -63,19 +81,21 @@ freq: layout
 
 # datasheet figures in doc/, from the runs under build/
 .PHONY: plots
-plots:
+plots: $(VENV)/.done
 	$(PYTHON) doc/plots.py
 
 # MODEL
 .PHONY: model model-sweeps model-cards
 
 # the Verilog-A model, compiled as the model bench compiles it
-model:
+model: $(OSDI)
+
+$(OSDI): model/dulrms.va
 	mkdir -p build/model
-	openvaf model/dulrms.va -o build/model/dulrms.osdi
+	openvaf model/dulrms.va -o $@
 
 # fits at the three corners and at four temperatures, then the long sweeps on each fitted model (outside CI)
-model-sweeps: layout
+model-sweeps: $(VENV)/.done $(GDS)
 	signoff sim signoff/dulrms.toml model --corner tt,ss_cold,ff_hot -j 3 --samples 0 --out build/sweeps/fit
 	signoff sim signoff/dulrms.toml model --corner tt --at temp=-40,0,85 -j 3 --samples 0 --out build/sweeps/fit_temp
 	$(PYTHON) tb/sweeps/model.py build/sweeps build/sweeps/fit build/sweeps/fit_temp

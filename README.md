@@ -107,15 +107,21 @@ The last run of .ci/run took 21 min 9 s of wall time (1269 s) and 145 min of CPU
 
 ## Use
 
-The project needs the ihp-sg13g2 PDK under $PDK_ROOT, ngspice, KLayout with the kit's PCells, OpenVAF, Python 3 with numpy, scipy, pytest, matplotlib and klayout, and the sign-off command `signoff`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off.
+    make test
+    make sim
 
-    make sim BENCH=convert CORNER=tt VRMS=0.1    # one conversion at typical
-    make test                                    # the measurement scripts' tests
-    make layout                                  # build/gds/core.gds from layout/core.py
-    make rules                                   # LU.b and wide-metal spacing on the core
-    make model                                   # build/model/dulrms.osdi from model/dulrms.va
+`make test` creates the Python environment build/venv with numpy, scipy, pytest, matplotlib and klayout if it is missing, and runs the tests in tests/ with that environment's Python. `make sim` draws the core into build/gds/core.gds and compiles the model into build/model/dulrms.osdi if they are missing or older than their sources, and then runs one conversion at tt and 100 mV rms, `signoff sim signoff/dulrms.toml convert --corner tt --at vrms=0.1 --samples 0`. BENCH, CORNER, VRMS and SAMPLES choose another run, for example `make sim CORNER=ss_cold VRMS=0.03` or `make sim SAMPLES=30` for the gain spread over 30 mismatch samples. An empty VRMS leaves the bench's own level.
 
-`make signoff` runs every configuration in signoff/, and .ci/run does what CI does. It installs the Python packages into a virtual environment under build/venv, since Debian's own Python refuses pip, and puts that environment first on PATH. It then runs `make test`, draws the core, measures the two kit rules on it, compiles the model, runs `signoff run` on each configuration and prints signoff/pending. Where the system Python lacks the packages, run the tests as `PYTHON=build/venv/bin/python make test`. The benches' scripts and the model bench run `python3` from PATH, so put build/venv/bin first on PATH for `signoff sim` and the targets below. The GDS and the compiled model are built on every run and never committed.
+The project needs the ihp-sg13g2 PDK under $PDK_ROOT, ngspice, KLayout with the kit's PCells, OpenVAF, Python 3 with its venv module (python3-venv on Debian), and the sign-off command `signoff`. The Python packages are installed from PyPI into build/venv, since Debian's own Python refuses pip. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off.
+
+    make layout      # build/gds/core.gds from layout/core.py
+    make rules       # LU.b and wide-metal spacing on the core
+    make model       # build/model/dulrms.osdi from model/dulrms.va
+    make signoff     # signoff run on every configuration in signoff/
+
+Every target that runs Python or `signoff` builds the environment first and puts build/venv/bin first on PATH, because the benches' scripts and the model bench run `python3` from PATH. Put it first on PATH for `signoff sim` by hand as well. The environment is brought up to date when the Makefile changes, the GDS when layout/core.py or a netlist in ip/ changes, and the compiled model when model/dulrms.va changes. None of them is committed.
+
+.ci/run does what CI does. It installs python3-venv where the system Python lacks it, then runs `make test`, draws the core, measures the two kit rules on it, compiles the model, runs `signoff run` on each configuration with build/venv/bin first on PATH, and prints signoff/pending.
 
 Longer runs are make targets outside CI, each recorded in doc/:
 
