@@ -1,0 +1,121 @@
+# dulrms architecture
+
+dulrms computes the rms value of a 30 to 300 mV rms baseband signal with an implicit loop. A class AB MOS translinear squarer divides the square of the input current by its own bias current, and that bias is the averaged output, so the loop settles on the square root without a rectifier. With input current i = v / (Rs + Rin) and averaged current Iav,
+
+    Ib   = N Iav                    feedback mirror, N = 9/2
+    Isum = 2 Ib + i^2 / (8 Ib)      squarer, while |i| <= 4 Ib
+    Isq  = Isum - 2 Ib              rest replicas through the cancellation mirror
+    Iav  = mean(Isq) = irms / 6
+    Vout = 6 Iav Rout               Rout = 21 units against Rin's 20, plus one unit for the conveyor's loss
+
+The square-law range 4 Ib is 3.0 times the rms current, so a crest factor of 2.8 stays in range. Every ratio is a ratio of whole units.
+
+This note describes the detector as it is built, the limits found in its band and input range, and the revision that gives the OTA a reference on the input's own DC level. Figures are ngspice runs at tt with the schematic core unless a run names another corner or the extracted core.
+
+## Block diagram
+
+    IN --Rin--> X ==(class AB pair)== squarer --Isum--> SUM --Isq--> averager --Iav--+--> rootmirror --Irms--> Rout --> OUT (2 pF)
+     \          ^      ^ DRV (AC)        ^ IBN, IBP       | rest replicas            |
+      `-RY--> Y-+- OTA                mirrors <-----------+--------------------------+
+          CY to VCM                      ^ trickle
+                                      startup            (IREF biases conveyor, cascodes and startup)
+
+| Block | Contents | Ports |
+|---|---|---|
+| conveyor | rppd Rin of 20 units from IN to X, the OTA (n pair, 50 uA tail) whose output DRV drives the squarer's gates, its reference network RY and CY, the 1.2 pF compensation, DRV's DC path to OA, and the bias generator fed by IREF | VDD VSS IN VCM X DRV IREF NCAS PCAS NBIAS |
+| squarer | signal pair on the rails with drains at X, reference diodes, coupling from DRV to each gate, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the gate nodes returned to DRVL, sum mirror | VDD VSS X DRV IBN IBP SUM PREST NCAS PCAS |
+| mirrors | cascoded feedback mirror (Ib = 9/2 Iav) and the cancellation mirror that takes the p rest replica's current out of SUM | VDD VSS IAVF IBN IBP SUM PREST NCAS PCAS |
+| averager | long n diode with 21 pF on its gate, cascoded outputs to the mirrors and the root mirror | VDD VSS ISQ IAVF IAVO NCAS |
+| rootmirror | 6:1 p mirror into Rout, output filter on its diode | VDD VSS IAVO OUT PCAS |
+| startup | trickle of about 1.3 nA into the mirrors' input and the minimum-current clamp | VDD VSS IAVF NBIAS SENSE |
+
+The squarer and the mirrors are drawn as one core. The revision changes the conveyor alone, and no port of any block.
+
+## Gate drive
+
+The pair sits on the rails, so each device has no body effect and keeps half of the supply on its drain side. The translinear condition holds when both gates move by one common voltage, and the OTA's single output DRV drives both through matched cmim couplings (8.0 pF to GN, 4.5 pF to GP, a divider near 0.7). Each gate is restored to its reference diode through an R-C-R tee (500 kOhm, 3 pF, 500 kOhm) that carries no DC current, so at DC the pair rests at exactly Ib and any DC at the input or in the OTA is kept off the squarer. The detector reads the AC rms of its input.
+
+The rest replicas carry the DC term alone. Their gates GN3 and GP3 are copies of the signal gate nodes, with the same tees and a capacitor equal to the coupling plus the signal device's gate, so the DC term and its cancellation lag together when Ib changes. These capacitors return to DRVL, DRV low-passed by 330 kOhm and 3 pF, because DRV drifts after power-up and the rest gates must follow it.
+
+## The conveyor at low frequency
+
+The conveyor's loop (OTA, DRV, coupling, pair, X against Rs + Rin) is a band-pass loop, because the couplings and tees make a high-pass below about 20 kHz. Loop bench, loop cut at X, swept from 10 Hz:
+
+| Frequency | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 5 MHz |
+|---|---|---|---|---|---|
+| abs(T) at the 30 mV bias | 0.67 | 4.5 | 6.8 | 3.3 | 1.0 |
+| abs(T) at the 300 mV bias | 2.1 | 14.9 | 24.5 | 11.3 | 2.7 |
+
+A loop with this much gain around a high-pass has a slow closed-loop mode at its lower crossover, near 1.5 kHz at the 30 mV bias and 0.5 kHz at the 300 mV bias. Any low-frequency disturbance at X settles with it, and DRV moves with the OTA's DC gain of about 39. The disturbance is the pair's own DC imbalance. The reference diodes run at Vds = Vgs (near 0.8 V) while the pair's drains sit at X, near VDD / 2, and at the 30 mV bias the difference puts some 5 mV (0.25 uA through 21 kOhm) on X in steady state. That imbalance grows with Ib during the start-up. In the startup bench at tt, X moves from 1.634 to 1.643 V between 15 and 110 us after the ramp, and DRV from 1.63 to 2.01 V, still rising at 2 mV/us at 110 us. Its settled level is near 2.4 V at 100 mV rms, 0.13 V above OA.
+
+These two facts set the present limits.
+
+- E1, the 100 kHz edge. DRVL must follow DRV's drift closely, since a lag of a few microseconds already puts 3 to 4 mV between the signal and the rest gates during the start-up. DRVL's pole near 3 us then passes half of DRV's swing at 100 kHz, the rest replicas square a quarter of the signal, and 100 kHz reads 0.9 to 2.3 dB low.
+- E2, the input's DC. X carries the input's DC, because the pair takes no DC current, and the OTA compared X with VCM. +20 mV at the input moved DRV by 0.74 V, towards the rail, and cost 0.82 dB.
+
+## Input DC level
+
+The OTA's reference input Y follows the input pin's DC instead of VCM. RY, 5 MOhm of rhigh, runs from IN to Y, and CY, 5 pF of cmim, from Y to VCM. Below about 6 kHz Y sits at the input's DC, and above it at VCM plus a small part of the signal. X and Y then differ only by the pair's own imbalance, as they did with the input centred, so DRV's level no longer depends on the input's DC.
+
+- Shift with the input's DC at VCM -50 and +50 mV, 100 mV rms, 1 MHz: +0.003 and -0.003 dB (offset bench with its offsets at 50 mV, tt, schematic core; the centred error is +0.288 dB).
+- Y's residual signal. Y carries v / (1 + j w RY CY) of the input, and X follows it. At 100 kHz (w RY CY = 16) that lowers the input current by 0.2 % in quadrature, under 0.02 dB, and less at higher frequencies.
+- Loading of IN. RY takes v / 5 MOhm from the input. It lowers the current into Rin by under 0.01 %, since the source sees 20 kOhm in parallel with 5 MOhm.
+- Start-up with the input centred. CY returns to VCM, so Y follows VCM's ramp, and with the input at VCM nothing charges. The startup bench at tt reads 30.6 mV at 100 us after the ramp, as before.
+- Start-up with input DC. Y reaches the input's DC with RY CY = 25 us. Until it does, the OTA sees the remaining DC, and DRV is pushed by up to 39 times it, to the rail at first with 50 mV. By hand we expect this to add 2.5 to 3 time constants, 60 to 75 us, to the power-up time at 50 mV. It is measured, and the datasheet states it.
+- Cost. No supply current. About 3300 um2 of cmim and 3100 squares of rhigh (0.5 by 1543 um), in the conveyor, which stays schematic.
+
+The reference only removes the input's DC. DRV still drifts with the pair's imbalance, and DRVL keeps its fast pole.
+
+## Routes not taken in this revision
+
+**A DC level for DRV (route a).** We probed an active load on DRV: a p device from VDD whose gate is DRV low-passed by 2.8 MOhm and 10 pF, sized so that DRV rests near 2.0 V, with a 30 uA sink and a replica diode as the filter's reference. It cuts the OTA's gain below 10 kHz from 39 to between 4 and 10. The conveyor's lower crossover moves to about 8 and 3 kHz at the two biases, with a phase of 100 to 110 deg there, and 100 kHz to 1 MHz keeps its loop gain (6.5 and 3.6 at the 30 mV bias). With the rest gates returned to the replica's DC node and no DRVL, 30 mV rms read +0.22 dB at 100 kHz and +0.13 dB at 1 MHz, so E1 was met at tt. The start-up was not. The pair's imbalance still moves X by 10 to 20 mV while Ib grows, the reduced gain still turns that into 50 to 450 mV at DRV over the first 60 us, and with the rest gates on a fixed node that puts 10 to 50 mV between signal and rest gates. The loop started 15 us earlier, overshot to 40 to 45 mV and was 1.1 dB low 100 us after the ramp at ff_hot, and 0.9 dB low with a 50 us ramp at tt. Switches that held the gates at their references while the start-up clamp was active did not help. A DC level for DRV therefore needs the pair's imbalance removed first, for example with the reference diodes run at the pair's drain voltage, which changes the drawn core. It is not part of this revision, and E1 stays open.
+
+**DC-coupled gate drive (route b).** Gates driven through a translinear level shift would carry the input's DC current into the pair. At 50 mV that is 2.4 uA against a square-law range 4 Ib of 4.3 uA at 30 mV rms, so the crest clips, and the detector would read the DC as signal. The level shifts would also have to match to about 0.2 mV to hold the DC term within 0.15 % at the pair's overdrive near 0.15 V (review finding DR1), against some 2 mV of mismatch in devices of a practical size. We do not take it.
+
+**A faster conveyor (E3).** At 5 MHz the loop gain is 1.0 at the 30 mV bias and 2.7 at the 300 mV bias, so the conveyor passes 75 to 80 % of the current in magnitude against 85 to 92 % at 1 MHz. Holding 5 MHz within 0.5 dB of 1 MHz needs a loop gain near 5 there, five times the OTA's gm and tail (250 uA against the supply row's 240 uA in total). A conveyor with current gain lifts the pair's bias only if the pair carries a multiple of the input current, and the pair at X carries exactly the current that arrives at X, so the gain stage would have to be a second, open-loop current conveyor ahead of X with its own offset and bandwidth. That is a new block and is not taken now. The wideband row stays a printed stretch miss.
+
+## Band
+
+Expected error against frequency on the present circuit, from the record "Conversion against frequency" (extracted core), which the revision does not move beyond the 0.02 dB of Y's residual swing:
+
+| Level | 100 kHz | 300 kHz to 1 MHz | 2 MHz | 5 MHz | Limiting mechanism |
+|---|---|---|---|---|---|
+| 30 mV | -2.27 to -0.71 dB | -0.65 to +0.24 dB | -1.31 to -0.15 dB | -3.58 to -1.23 dB | rest gates at 100 kHz, conveyor transfer above 2 MHz |
+| 100 mV | -1.68 to -0.46 dB | -0.16 to +0.57 dB | -0.22 to +0.43 dB | -1.55 to -0.38 dB | as above |
+| 300 mV | -1.56 to -0.42 dB | -0.19 to +0.50 dB | -0.06 to +0.47 dB | -3.08 to -1.71 dB | as above, and the OTA's slew at the peaks |
+
+The ±1 dB band therefore stays 300 kHz to 1 MHz at every corner. `make freq` is run again on the revised circuit.
+
+## Headroom
+
+The revision moves no node's DC level with the input centred. With input DC, X and the OTA's input pair move with it.
+
+| Path at ss_cold (3.0 V, -40 C) | Budget |
+|---|---|
+| X at VCM ± 50 mV | one device of the pair loses 50 mV of the 0.6 V that it keeps beyond 0.9 V of Vds at the crest |
+| OTA input pair at VCM ± 50 mV | the tail node moves with it, from near 0.75 V to 0.70 V at VCM - 50 mV, against the 0.2 V that the tail device needs (hand estimate) |
+| DRV at 300 mV rms, crest factor 2.8 | 1.84 to 2.99 V at the peaks (CI, crest), the rail, as before |
+| DRV with input DC | unchanged from the centred case, because Y carries the same DC as X |
+
+## Stability
+
+The OTA's reference input adds a pole and a zero far below the conveyor's upper crossover. That crossover stays at 5.0 MHz at the 30 mV bias and 18 MHz at the 300 mV bias, with phase margins of 83.2 and 64.3 deg against 82.6 and 64.0 deg before (loop bench from 10 Hz, tt, schematic core). At the lower crossover the loop gain with Y in place reads 0.64 and 2.0 at 1 kHz and 4.2 and 13.8 at 10 kHz, so the slow mode is the same as before. No new feedback loop is added.
+
+## Start-up
+
+The start-up cell and DRVL are unchanged. The startup bench is run again at the three corners with 2, 10 and 50 us ramps, centred. One run at tt with 50 mV of input DC shows the added power-up time.
+
+## Supply current
+
+Unchanged, 170 uA at 300 mV rms at tt against 240 uA.
+
+## Verification
+
+| Bench | Change | Rows |
+|---|---|---|
+| offset | offsets at ±10 mV (input_offset row) and ±50 mV | input_offset, and a row for ±50 mV within 0.25 dB at every corner |
+| startup | 2 and 50 us ramps, and 50 mV of input DC, outside CI | startup |
+| loop | swept from 10 Hz outside CI for the lower crossover | stability |
+| convert | `make freq` | the band in the datasheet |
+
+The drv-dc-level item leaves signoff/pending once the ±50 mV row is met. E1 and E3 stay there with their figures.
