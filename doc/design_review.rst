@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. A reviewer with no part in the design then read the change of the sum mirror to two series units (B1, B2), by hand analysis, small numerical models and waveforms of earlier runs. The drawn detector was last read whole and run outside CI at other frequencies and at five crossings (D1 to D4). The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
+The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. A reviewer with no part in the design then read the change of the sum mirror to two series units (B1, B2), by hand analysis, small numerical models and waveforms of earlier runs. The drawn detector was read whole and run outside CI at other frequencies and at five crossings (D1 to D4). The detector with its model and datasheet was then read, run on a clean clone and set up as a new user would (E1 to E6). The revised architecture, in which the OTA's reference follows the input's DC (record "dulrms architecture"), was last read by one reviewer with no part in it, given only that note and the specification, by hand analysis and small numerical models of its own (F1 to F8), before the circuit changed. The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,74 @@ The plan of the detector was reviewed before design, and a second review of the 
      - moderate
      - The wideband bench steps 50 points a period at 5 MHz in place of 100 (-1.22 against -1.21 dB at tt and 100 mV). The model bench runs its law transient with a 10 ns step (the law moves by 0.002 % points against 5 ns).
      - CI: 21 min 9 s of wall time and 145 min of CPU time on 8 cores with the model bench and its fault in (README, CI time).
+
+   * - E1
+     - The band within 1 dB at every corner is 300 kHz to 1 MHz. 100 kHz reads -0.92 to -1.38 dB at tt and down to -2.27 dB at ff_hot, because DRVL, kept fast for the start-up, passes half of DRV's swing to the rest gates.
+     - serious
+     - None kept. The architecture traces DRV's drift to the conveyor's slow mode and the pair's DC imbalance. A DC level for DRV (route a) met 100 kHz at tt but missed the start-up, and a slower DRVL (XRLP at 1.5 to 3 times) gains at 100 kHz only what it loses in the start-up at ff_hot (record "dulrms architecture", section Routes not taken).
+     - make freq (100 kHz column, record "Conversion against frequency"). Pending as drv-drift.
+   * - E2
+     - +20 mV of input DC costs 0.82 dB at tt, so the input must sit within ±10 mV of VCM.
+     - serious
+     - The OTA's reference input Y follows the input pin's DC through 5 MOhm of rhigh and 5 pF of cmim to VCM, so DRV's level no longer moves with the input's DC.
+     - offset at every corner in CI: input_offset (±10 mV) and input_offset_50 (±50 mV), within 0.25 dB.
+   * - E3
+     - 5 MHz reads 0.95 to 3.13 dB below 1 MHz, from the conveyor's transfer.
+     - serious
+     - None. Holding 0.5 dB needs about three times the OTA's gm at 30 mV and three times its tail at 300 mV, some 270 uA of supply against 240 uA, and a conveyor with current gain is a new block ahead of X (record "dulrms architecture").
+     - wideband at every corner in CI (stretch, printed). Pending as wideband.
+   * - E4
+     - The step from 30 to 300 mV overshoots 2.4 to 2.6 times, partly because the gate restore follows a new Ib 8 to 11 us late.
+     - moderate
+     - None. The revision leaves the gates' restore as it is, so the overshoot stays, and the goal of 3 dB is missed.
+     - step at every corner in CI, which prints overshoot and undershoot_db.
+   * - E5
+     - The model reads +20 mV of input DC as nothing, where the transistors lost 0.67 to 0.82 dB.
+     - moderate
+     - The model carries the OTA's reference node (RY, CY), and the transistors now read ±50 mV within 0.01 dB too.
+     - model_agreement at every corner in CI. The model's sweeps (make model-sweeps) against the offset bench.
+   * - E6
+     - On a fresh clone, make test stopped without pytest, and make sim found no core GDS and also started 30 mismatch samples at 100 mV.
+     - serious
+     - make test builds the Python environment first, and make sim the environment, the core's GDS and the compiled model, and runs one conversion at tt without mismatch samples. .ci/run calls make test.
+     - The README's two commands on a fresh clone with an empty HOME, outside CI. .ci/run runs make test.
+   * - F1
+     - At the 300 mV crest DRV reaches the rail at ss_cold (1.84 to 2.99 V on 3.0 V), and DRV's level still follows OA and the pair's imbalance, which mismatch and the fast and hot crossing at 3.0 V can only make worse.
+     - moderate
+     - None in this revision, which moves no DC level with the input centred (as A1). A level of its own for DRV is left with route a.
+     - crest_factor at every corner in CI. A crest run with 30 mismatch samples at ss_cold was made once before (-0.22 to +0.15 dB). Pending as drv-drift.
+   * - F2
+     - With input DC at power-up, Y settles with 25 us and then with the conveyor's slow mode, so the estimated 60 to 75 us of added power-up time is short, and DRVL's lag behind a falling DRV could open 75 mV between the signal and the rest gates.
+     - moderate
+     - None needed in the runs made. A common move of both gates costs only second order. The startup bench with the input's DC at VCM ±50 mV reads -0.27 and -0.26 dB at tt with a 10 us ramp, as centred, and +0.63 and -0.85 dB at ss_cold and ff_hot with a 2 us ramp for either sign (schematic core). The note's estimate was replaced by these runs.
+     - startup with ±50 mV of input DC, outside CI (scratch copy of the startup bench): tt with a 10 us ramp, ss_cold and ff_hot with a 2 us ramp.
+   * - F3
+     - Any capacitance from Y to the rails forms a divider with CY, so with the input centred Y does not quite follow VCM's ramp.
+     - moderate
+     - None needed. The kit's rhigh and cmim models carry their parasitics, and the startup bench with Y in place reads as before.
+     - startup at every corner in CI, with 2 and 50 us ramps outside CI.
+   * - F4
+     - A common lag of the rest gates costs only second order, so E1's premise that DRVL must stay fast is overstated, and slowing DRVL two to three times might cut the 100 kHz error to 0.1 to 0.3 dB.
+     - moderate
+     - Swept, not kept. The n and p gates do not move alike, so part of the lag enters in first order, and at ff_hot every XRLP from 1.5 to 3 times either misses 100 kHz or leaves the start-up at the row's edge (-0.98 dB at 660 kOhm, -1.22 dB at 1 MOhm).
+     - XRLP sweep (convert at 100 kHz and startup, tt and ff_hot, schematic core), outside CI, in the record "dulrms architecture".
+   * - F5
+     - The note's conveyor figures did not explain the measured gain, it gave the 22nd unit of Rout the wrong role, and it asked for a loop gain of 5 at 5 MHz where 3 would do.
+     - minor
+     - Note corrected: the 22nd unit sets the conveyor's loss against the pair's law excess, 3 times the gm at 30 mV and the tail at 300 mV are needed, and the supply total is compared.
+     - The error budget (record "Error budget") holds the split of the 1 MHz error.
+   * - F6
+     - 330 kOhm and 3 pF alone give DRVL a 1 us pole, not the 3 us that E1 rests on.
+     - minor
+     - Note corrected: the rest gates' capacitors in series with their tees load DRVL too.
+     - The probe of DRVL's swing in design failure note "Conversion within 1 dB only from 300 kHz to 1 MHz".
+   * - F7
+     - RY's loading of IN is 0.02 %, twice the note's figure.
+     - minor
+     - Note corrected. The effect is 0.002 dB.
+     - convert at every corner in CI.
+   * - F8
+     - The note mixed the stretch row, a band goal of our own and the specification's rows, and closed drv-dc-level while DRV still drifts with the pair's imbalance.
+     - minor
+     - Note corrected. input_offset and input_offset_50 are our own rows, E1 is a goal for the datasheet's band, the wideband stretch row is printed and gates nothing, and DRV's drift stays in signoff/pending as drv-drift.
+     - signoff/pending, printed by CI.

@@ -6,9 +6,9 @@ dulrms computes the rms value of a 30 to 300 mV rms baseband signal with an impl
     Isum = 2 Ib + i^2 / (8 Ib)      squarer, while |i| <= 4 Ib
     Isq  = Isum - 2 Ib              rest replicas through the cancellation mirror
     Iav  = mean(Isq) = irms / 6
-    Vout = 6 Iav Rout               Rout = 21 units against Rin's 20, plus one unit for the conveyor's loss
+    Vout = 6 Iav Rout               Rout = 22 units of 1 kOhm
 
-The square-law range 4 Ib is 3.0 times the rms current, so a crest factor of 2.8 stays in range. Every ratio is a ratio of whole units.
+The square-law range 4 Ib is 3.0 times the rms current, so a crest factor of 2.8 stays in range. Rout holds 21 units against Rin's 20 for Rs + Rin, and a 22nd that sets the conveyor's loss at 1 MHz against the pair's law excess (+25, +15 and +6 % at the 30, 100 and 300 mV bias), which centres the error band. Every ratio is a ratio of whole units.
 
 This note describes the detector as it is built, the limits found in its band and input range, and the revision that gives the OTA a reference on the input's own DC level. Figures are ngspice runs at tt with the schematic core unless a run names another corner or the extracted core.
 
@@ -35,7 +35,7 @@ The squarer and the mirrors are drawn as one core. The revision changes the conv
 
 The pair sits on the rails, so each device has no body effect and keeps half of the supply on its drain side. The translinear condition holds when both gates move by one common voltage, and the OTA's single output DRV drives both through matched cmim couplings (8.0 pF to GN, 4.5 pF to GP, a divider near 0.7). Each gate is restored to its reference diode through an R-C-R tee (500 kOhm, 3 pF, 500 kOhm) that carries no DC current, so at DC the pair rests at exactly Ib and any DC at the input or in the OTA is kept off the squarer. The detector reads the AC rms of its input.
 
-The rest replicas carry the DC term alone. Their gates GN3 and GP3 are copies of the signal gate nodes, with the same tees and a capacitor equal to the coupling plus the signal device's gate, so the DC term and its cancellation lag together when Ib changes. These capacitors return to DRVL, DRV low-passed by 330 kOhm and 3 pF, because DRV drifts after power-up and the rest gates must follow it.
+The rest replicas carry the DC term alone. Their gates GN3 and GP3 are copies of the signal gate nodes, with the same tees and a capacitor equal to the coupling plus the signal device's gate, so the DC term and its cancellation lag together when Ib changes. These capacitors return to DRVL, DRV low-passed by 330 kOhm against 3 pF and the rest gates' own capacitors in series with their tees, because DRV drifts after power-up and the rest gates must follow it. DRVL passes half of DRV's swing at 100 kHz, which puts its effective pole near 3 us rather than the 1 us of 330 kOhm and 3 pF alone.
 
 ## The conveyor at low frequency
 
@@ -50,7 +50,7 @@ A loop with this much gain around a high-pass has a slow closed-loop mode at its
 
 These two facts set the present limits.
 
-- E1, the 100 kHz edge. DRVL must follow DRV's drift closely, since a lag of a few microseconds already puts 3 to 4 mV between the signal and the rest gates during the start-up. DRVL's pole near 3 us then passes half of DRV's swing at 100 kHz, the rest replicas square a quarter of the signal, and 100 kHz reads 0.9 to 2.3 dB low.
+- E1, the 100 kHz edge. DRVL must follow DRV's drift, and its pole near 3 us then passes half of DRV's swing at 100 kHz, the rest replicas square a quarter of the signal, and 100 kHz reads 0.9 to 2.3 dB low. A lag between DRV and DRVL moves both rest gates against both signal gates by one common voltage, which changes In + Ip only in second order, 2 Ib (d / Vov)^2. The n and p gates do not move alike, though, because their couplings and tees differ, and the difference enters in first order. In the startup bench at tt GN3 sits 32 mV above GN and GP3 12 mV above GP at 15 us after the ramp.
 - E2, the input's DC. X carries the input's DC, because the pair takes no DC current, and the OTA compared X with VCM. +20 mV at the input moved DRV by 0.74 V, towards the rail, and cost 0.82 dB.
 
 ## Input DC level
@@ -59,9 +59,9 @@ The OTA's reference input Y follows the input pin's DC instead of VCM. RY, 5 MOh
 
 - Shift with the input's DC at VCM -50 and +50 mV, 100 mV rms, 1 MHz: +0.003 and -0.003 dB (offset bench with its offsets at 50 mV, tt, schematic core; the centred error is +0.288 dB).
 - Y's residual signal. Y carries v / (1 + j w RY CY) of the input, and X follows it. At 100 kHz (w RY CY = 16) that lowers the input current by 0.2 % in quadrature, under 0.02 dB, and less at higher frequencies.
-- Loading of IN. RY takes v / 5 MOhm from the input. It lowers the current into Rin by under 0.01 %, since the source sees 20 kOhm in parallel with 5 MOhm.
-- Start-up with the input centred. CY returns to VCM, so Y follows VCM's ramp, and with the input at VCM nothing charges. The startup bench at tt reads 30.6 mV at 100 us after the ramp, as before.
-- Start-up with input DC. Y reaches the input's DC with RY CY = 25 us. Until it does, the OTA sees the remaining DC, and DRV is pushed by up to 39 times it, to the rail at first with 50 mV. By hand we expect this to add 2.5 to 3 time constants, 60 to 75 us, to the power-up time at 50 mV. It is measured, and the datasheet states it.
+- Loading of IN. RY takes v / 5 MOhm from the input, 0.4 % of the current in Rin, and lowers the current into Rin by 0.02 % (0.002 dB) through the 1 kOhm source.
+- Start-up with the input centred. CY returns to VCM, so Y follows VCM's ramp, and with the input at VCM little charges. The startup bench reads -0.27 dB at tt and -0.86 dB at ff_hot (schematic core), against -0.14 and -0.76 dB in the last CI run (extracted core) before the change.
+- Start-up with input DC. Y reaches the input's DC with RY CY = 25 us, and until it does the OTA sees the remaining DC. Because both gates move together, this costs little. The startup bench with the input's DC 50 mV above and below VCM from the start reads -0.27 and -0.26 dB at tt with a 10 us ramp, as centred (-0.27 dB), and +0.63 and +0.63 dB at ss_cold and -0.85 and -0.84 dB at ff_hot with a 2 us ramp (schematic core). The datasheet states it.
 - Cost. No supply current. About 3300 um2 of cmim and 3100 squares of rhigh (0.5 by 1543 um), in the conveyor, which stays schematic.
 
 The reference only removes the input's DC. DRV still drifts with the pair's imbalance, and DRVL keeps its fast pole.
@@ -70,9 +70,20 @@ The reference only removes the input's DC. DRV still drifts with the pair's imba
 
 **A DC level for DRV (route a).** We probed an active load on DRV: a p device from VDD whose gate is DRV low-passed by 2.8 MOhm and 10 pF, sized so that DRV rests near 2.0 V, with a 30 uA sink and a replica diode as the filter's reference. It cuts the OTA's gain below 10 kHz from 39 to between 4 and 10. The conveyor's lower crossover moves to about 8 and 3 kHz at the two biases, with a phase of 100 to 110 deg there, and 100 kHz to 1 MHz keeps its loop gain (6.5 and 3.6 at the 30 mV bias). With the rest gates returned to the replica's DC node and no DRVL, 30 mV rms read +0.22 dB at 100 kHz and +0.13 dB at 1 MHz, so E1 was met at tt. The start-up was not. The pair's imbalance still moves X by 10 to 20 mV while Ib grows, the reduced gain still turns that into 50 to 450 mV at DRV over the first 60 us, and with the rest gates on a fixed node that puts 10 to 50 mV between signal and rest gates. The loop started 15 us earlier, overshot to 40 to 45 mV and was 1.1 dB low 100 us after the ramp at ff_hot, and 0.9 dB low with a 50 us ramp at tt. Switches that held the gates at their references while the start-up clamp was active did not help. A DC level for DRV therefore needs the pair's imbalance removed first, for example with the reference diodes run at the pair's drain voltage, which changes the drawn core. It is not part of this revision, and E1 stays open.
 
+**A slower DRVL.** Since a common lag costs only second order, we swept XRLP at 1.5, 2 and 3 times its 330 kOhm with the OTA's reference in place (30 mV rms, schematic core). The 100 kHz conversion and the startup bench 100 us after a 10 us ramp read:
+
+| XRLP | 100 kHz, tt | 100 kHz, ff_hot | start-up, tt | start-up, ff_hot |
+|---|---|---|---|---|
+| 330 kOhm | -1.38 dB | -2.27 dB | -0.27 dB | -0.86 dB |
+| 500 kOhm | not run | -1.42 dB | not run | -0.89 dB |
+| 660 kOhm | -0.35 dB | -0.96 dB | -0.47 dB | -0.98 dB |
+| 1 MOhm | -0.06 dB | -0.56 dB | -0.88 dB | -1.22 dB |
+
+The 100 kHz figures at 330 kOhm are those of the record "Conversion against frequency" (extracted core, before the OTA's reference). ff_hot settles at -0.65 dB at 30 mV and 1 MHz, so its start-up has little to give, and no value of XRLP holds both the 100 kHz point and the start-up at ff_hot with margin. XRLP stays at 330 kOhm, and E1 stays open.
+
 **DC-coupled gate drive (route b).** Gates driven through a translinear level shift would carry the input's DC current into the pair. At 50 mV that is 2.4 uA against a square-law range 4 Ib of 4.3 uA at 30 mV rms, so the crest clips, and the detector would read the DC as signal. The level shifts would also have to match to about 0.2 mV to hold the DC term within 0.15 % at the pair's overdrive near 0.15 V (review finding DR1), against some 2 mV of mismatch in devices of a practical size. We do not take it.
 
-**A faster conveyor (E3).** At 5 MHz the loop gain is 1.0 at the 30 mV bias and 2.7 at the 300 mV bias, so the conveyor passes 75 to 80 % of the current in magnitude against 85 to 92 % at 1 MHz. Holding 5 MHz within 0.5 dB of 1 MHz needs a loop gain near 5 there, five times the OTA's gm and tail (250 uA against the supply row's 240 uA in total). A conveyor with current gain lifts the pair's bias only if the pair carries a multiple of the input current, and the pair at X carries exactly the current that arrives at X, so the gain stage would have to be a second, open-loop current conveyor ahead of X with its own offset and bandwidth. That is a new block and is not taken now. The wideband row stays a printed stretch miss.
+**A faster conveyor (E3).** At 5 MHz the loop gain is 1.0 at the 30 mV bias and 2.7 at the 300 mV bias, and the conveyor passes 0.75 and 0.92 of the current in magnitude, against 0.85 and 0.96 at 1 MHz. At 30 mV a loop gain near 3 at 5 MHz would hold the 0.5 dB, three times the OTA's gm at the same phase margin. At 300 mV most of the loss is the OTA's slew, since at 5 MHz it drives DRV at up to 9.9 V/us, 36 uA of its 50 uA tail into the coupled gate load, and its gm compresses at the peaks. The tail would have to grow about three times. Either change takes the supply from 170 uA to some 270 uA against the 240 uA row. A conveyor with current gain lifts the pair's bias only if the pair carries a multiple of the input current, and the pair at X carries exactly the current that arrives at X, so the gain stage would have to be a second, open-loop current conveyor ahead of X with its own offset and bandwidth. That is a new block and is not taken now. The wideband row stays a printed stretch miss.
 
 ## Band
 
@@ -97,6 +108,8 @@ The revision moves no node's DC level with the input centred. With input DC, X a
 | DRV at 300 mV rms, crest factor 2.8 | 1.84 to 2.99 V at the peaks (CI, crest), the rail, as before |
 | DRV with input DC | unchanged from the centred case, because Y carries the same DC as X |
 
+DRV still reaches the rail at the peaks of a 300 mV rms signal with a crest factor of 2.8 at ss_cold, because its level follows OA and the pair's imbalance. The crest_factor row holds it at the three corners, and a 30-sample mismatch run at ss_cold read -0.22 to +0.15 dB. A DC level of its own for DRV would move it to mid-range, and is left with route a.
+
 ## Stability
 
 The OTA's reference input adds a pole and a zero far below the conveyor's upper crossover. That crossover stays at 5.0 MHz at the 30 mV bias and 18 MHz at the 300 mV bias, with phase margins of 83.2 and 64.3 deg against 82.6 and 64.0 deg before (loop bench from 10 Hz, tt, schematic core). At the lower crossover the loop gain with Y in place reads 0.64 and 2.0 at 1 kHz and 4.2 and 13.8 at 10 kHz, so the slow mode is the same as before. No new feedback loop is added.
@@ -113,9 +126,9 @@ Unchanged, 170 uA at 300 mV rms at tt against 240 uA.
 
 | Bench | Change | Rows |
 |---|---|---|
-| offset | offsets at ±10 mV (input_offset row) and ±50 mV | input_offset, and a row for ±50 mV within 0.25 dB at every corner |
-| startup | 2 and 50 us ramps, and 50 mV of input DC, outside CI | startup |
+| offset | offsets at ±10 mV and ±50 mV | input_offset (our own row at ±10 mV), and our own row input_offset_50 at ±50 mV, within 0.25 dB at every corner |
+| startup | 2 and 50 us ramps at the three corners, and ±50 mV of input DC with a 2 us ramp at ss_cold and ff_hot, outside CI | startup |
 | loop | swept from 10 Hz outside CI for the lower crossover | stability |
 | convert | `make freq` | the band in the datasheet |
 
-The drv-dc-level item leaves signoff/pending once the ±50 mV row is met. E1 and E3 stay there with their figures.
+The drv-dc-level item leaves signoff/pending once the ±50 mV row is met. DRV's drift with the pair's imbalance, and with it E1 (a goal of our own for the datasheet's band, not a row of the specification), stays listed there, as does the wideband stretch row (E3), which is printed and gates nothing.
