@@ -40,7 +40,14 @@ XMB7 PCAS PCAS VSS VSS sg13_hv_nmos w=4u l=10u        ; one Vgs, near 0.97 V, ho
 * An n-input pair is used because a p pair at VCM has no headroom at ss and -40 C.
 XMT TAIL IREF VSS VSS sg13_hv_nmos w=50u l=2u ng=5    ; 50 uA tail
 XM1 OA X TAIL VSS sg13_hv_nmos w=40u l=0.5u ng=4      ; gm near 480 uS into the coupled gates, short for a light X node
-XM2 DRV VCM TAIL VSS sg13_hv_nmos w=40u l=0.5u ng=4
+XM2 DRV Y TAIL VSS sg13_hv_nmos w=40u l=0.5u ng=4
+
+* OTA REFERENCE
+* X carries the input's DC, since the pair takes none. Y follows the input pin's DC below about
+* 6 kHz and VCM above it, so the OTA sees only the pair's own offset and DRV keeps its level
+* whatever DC the input carries.
+XRY IN Y VSS rhigh w=0.5u l=1543u                     ; 5 MOhm, 0.02 % of the input current
+XCY Y VCM cap_cmim w=57.7u l=57.7u                    ; 5 pF, 25 us with RY, 0.02 dB at 100 kHz
 XM3 OA OA VDD VDD sg13_hv_pmos w=24u l=2u ng=4        ; short, so the mirror pole stays far above 25 MHz
 XM4 DRV OA VDD VDD sg13_hv_pmos w=24u l=2u ng=4
 

@@ -7,6 +7,7 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
     inout VDD, VSS, IN, VCM, IREF, OUT;
     electrical VDD, VSS, IN, VCM, IREF, OUT;
     electrical X;       // conveyor's X node, the squarer input
+    electrical Y;       // OTA's reference, the input's DC below some 6 kHz
     electrical D;       // DRV less its rest level
     electrical Z;       // DRV's compensation node
     electrical L;       // DRVL's low-passed share of DRV
@@ -26,6 +27,8 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
 
     // CONVEYOR
     parameter real rin = 20e3 from (0:inf);
+    parameter real ry = 5e6 from (0:inf);    // OTA reference from IN, design value
+    parameter real cy = 5e-12 from (0:inf);  // OTA reference to VCM, design value
     parameter real gota = 480e-6 from (0:inf);
     parameter real itail = 50e-6 from (0:inf);
     parameter real cdrv = 4.5e-12 from (0:inf); // coupled gate load on DRV
@@ -174,7 +177,9 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
         I(IN, X) <+ V(IN, X) / rin;
         I(X, VSS) <+ inp;
         I(VDD, X) <+ ipp;
-        I(D) <+ -bias * itail * tanh(gota * V(X, VCM) / (bias * itail + 1e-12));
+        I(IN, Y) <+ V(IN, Y) / ry;
+        I(Y, VCM) <+ ddt(cy * V(Y, VCM));
+        I(D) <+ -bias * itail * tanh(gota * V(X, Y) / (bias * itail + 1e-12));
         I(D) <+ V(D) / rdrv + ddt(cdrv * V(D));
         I(D, Z) <+ V(D, Z) / rz;
         I(Z) <+ ddt(cz * V(Z));

@@ -5,8 +5,6 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 iref=10u vrms=0.1 freq=1meg
 .param offset=0
-* far=1 adds the runs at 20 mV below and above, which are recorded outside CI
-.param far=0
 .param tstop=80u tmeas={tstop - 20u}
 .options method=gear reltol=1e-4
 
@@ -28,12 +26,11 @@ VPV pv 0 {vrms}
 VPF pf 0 {freq}
 VPT pt 0 {tmeas}
 VPO po 0 {offset}
-VPR pr 0 {far}
 
 .tran 5n {tstop}
 
 .control
-save v(out) i(vsup) v(pv) v(pf) v(pt) v(po) v(pr)
+save v(out) i(vsup) v(pv) v(pf) v(pt) v(po)
 set wr_singlescale
 set wr_vecnames
 
@@ -45,11 +42,7 @@ let vrms = v(pv)
 let freq = v(pf)
 let tmeas = v(pt)
 let offset = v(po)
-let far = v(pr)
-wrdata offset_0.dat out idd vrms freq tmeas offset far
-* a variable, because later runs start new plots without this vector
-let farrun = v(pr)[0]
-set farflag = $&farrun
+wrdata offset_0.dat out idd vrms freq tmeas offset
 
 * 10 MV BELOW AND ABOVE
 alterparam offset=-10m
@@ -74,9 +67,8 @@ let tmeas = v(pt)
 let offset = v(po)
 wrdata offset_p10.dat out idd vrms freq tmeas offset
 
-* 20 MV BELOW AND ABOVE
-if $farflag > 0.5
-alterparam offset=-20m
+* 50 MV BELOW AND ABOVE
+alterparam offset=-50m
 reset
 run
 let out = v(out)
@@ -85,9 +77,9 @@ let vrms = v(pv)
 let freq = v(pf)
 let tmeas = v(pt)
 let offset = v(po)
-wrdata offset_m20.dat out idd vrms freq tmeas offset
+wrdata offset_m50.dat out idd vrms freq tmeas offset
 
-alterparam offset=20m
+alterparam offset=50m
 reset
 run
 let out = v(out)
@@ -96,7 +88,6 @@ let vrms = v(pv)
 let freq = v(pf)
 let tmeas = v(pt)
 let offset = v(po)
-wrdata offset_p20.dat out idd vrms freq tmeas offset
-end
+wrdata offset_p50.dat out idd vrms freq tmeas offset
 .endc
 .end

@@ -9,8 +9,8 @@ sys.path[:0] = [str(HERE), str(HERE / "cases"), str(HERE.parent / "tb" / "post")
 import harness  # noqa: E402
 import input_cases  # noqa: E402
 
-GAINS = {"0": 1.02, "m10": 1.05, "p10": 0.99, "m20": 1.09, "p20": 0.93}
-SWAPPED = {"0": 1.02, "m10": 0.99, "p10": 1.05, "m20": 0.93, "p20": 1.09}
+GAINS = {"0": 1.02, "m10": 1.05, "p10": 0.99, "m50": 1.09, "p50": 0.93}
+SWAPPED = {"0": 1.02, "m10": 0.99, "p10": 1.05, "m50": 0.93, "p50": 1.09}
 
 
 @pytest.fixture(scope="module")
@@ -35,7 +35,7 @@ def test_argument_names_the_folder(good):
         harness.figures(harness.run("offset", signoff_dir=good))
 
 
-@pytest.mark.parametrize("stem", ["m10", "p20"])
+@pytest.mark.parametrize("stem", ["m10", "p50"])
 def test_wrong_offset_fails(tmp_path, stem):
     # A file that holds the run of the other sign.
     input_cases.offset(tmp_path, GAINS, held={stem: -input_cases.OFFSETS[stem]})
@@ -63,23 +63,7 @@ def test_missing_offset_column_fails(tmp_path):
 
 def test_garbled_line_fails(tmp_path):
     input_cases.offset(tmp_path, GAINS)
-    harness.garble(tmp_path / "offset_m20.dat")
+    harness.garble(tmp_path / "offset_m50.dat")
     result = harness.run("offset", tmp_path)
     assert harness.failed(result)
-    assert "offset_m20.dat:6: not a number" in result.stderr
-
-
-def test_near_runs_alone(tmp_path):
-    near = {stem: GAINS[stem] for stem in ("0", "m10", "p10")}
-    input_cases.offset(tmp_path, near, far=0)
-    figures = harness.figures(harness.run("offset", signoff_dir=tmp_path))
-    assert [name for name, _ in figures] == ["error_db", "shift_db", "shift_db"]
-    for (name, value), (_, answer) in zip(figures, input_cases.offset_expected(near)):
-        assert value == pytest.approx(answer, abs=1e-3), name
-
-
-def test_far_flag_out_of_range_fails(tmp_path):
-    input_cases.offset(tmp_path, GAINS, far=2)
-    result = harness.call("offset", tmp_path)
-    assert harness.failed(result)
-    assert "far is 2" in result.stderr
+    assert "offset_m50.dat:6: not a number" in result.stderr

@@ -13,14 +13,23 @@ IMASTER 0 master dc {iop} ac 0
 VMASTER master 0 0
 
 * CONVEYOR
-* X held at VCM, IN 100 mV above it: the current gives Rin. DRV is free, so its level,
-* the tail and the bias lines are those of the detector at rest.
+* IN and X held at VCM. DRV is free, so its level, the tail and the bias lines are those of
+* the detector at rest.
 VDDC vddc 0 {vdd}
 IREFC vddc irefc {iref}
 VCMC vcm 0 {vdd/2}
-VINC inc 0 {vdd/2 + 0.1}
+VINC inc 0 {vdd/2}
 VXC xc 0 {vdd/2}
 XCONV vddc 0 inc vcm xc drv irefc ncas pcas nbias conveyor
+
+* INPUT RESISTOR
+* X held at VCM, IN 100 mV above it: the current gives Rin. A copy of its own, because the
+* OTA's reference follows IN's DC and drives this copy's DRV to a rail.
+VDDR vddr 0 {vdd}
+IREFR vddr irefr {iref}
+VINR inr 0 {vdd/2 + 0.1}
+VXR xr 0 {vdd/2}
+XRIN vddr 0 inr vcm xr drvr irefr ncasr pcasr nbiasr conveyor
 
 * OTA TRANSCONDUCTANCE
 * A second conveyor with DRV held at the first one's level, so the AC current in EDRV is the
@@ -81,7 +90,7 @@ set wr_vecnames
 * OPERATING POINT
 op
 let vdd_v = v(vddc)
-let rin = -0.1 / i(vinc)
+let rin = -0.1 / i(vinr)
 let gtail = v(xconv.tail)
 let drv = v(drv)
 let irefv = v(irefc)

@@ -67,12 +67,12 @@ def crest(path, gain, sign=1, tmeas=CREST_TMEAS, amplitude=1.0):
 
 # OFFSET (offset_*.dat)
 
-OFFSETS = {"0": 0.0, "m10": -0.01, "p10": 0.01, "m20": -0.02, "p20": 0.02}
+OFFSETS = {"0": 0.0, "m10": -0.01, "p10": 0.01, "m50": -0.05, "p50": 0.05}
 OFFSET_VRMS = 0.1
 OFFSET_FREQ = 1e6
 
 
-def offset_run(path, gain, offset, far, tmeas_periods=5.1):
+def offset_run(path, gain, offset, tmeas_periods=5.1):
     period = 1 / OFFSET_FREQ
     stop = 12.75 * period
     peaks = np.arange(0.25, 13, 0.5) * period
@@ -89,15 +89,14 @@ def offset_run(path, gain, offset, far, tmeas_periods=5.1):
         ("freq", OFFSET_FREQ * constant),
         ("tmeas", tmeas_periods * period * constant),
         ("offset", offset * constant),
-        ("far", far * constant),
     ])
 
 
-def offset(folder, gains, held=None, far=1):
+def offset(folder, gains, held=None):
     """gains and held map each run's stem (0, m10, ...) to its gain and the offset its file claims."""
     held = {**OFFSETS, **(held or {})}
     for stem, gain in gains.items():
-        offset_run(folder / f"offset_{stem}.dat", gain, held[stem], far)
+        offset_run(folder / f"offset_{stem}.dat", gain, held[stem])
 
 
 def offset_expected(gains):
@@ -106,4 +105,6 @@ def offset_expected(gains):
         ("error_db", error["0"]),
         ("shift_db", error["m10"] - error["0"]),
         ("shift_db", error["p10"] - error["0"]),
-    ] + [("shift20_db", error[stem] - error["0"]) for stem in ("m20", "p20") if stem in gains]
+            ("shift50_db", error["m50"] - error["0"]),
+        ("shift50_db", error["p50"] - error["0"]),
+    ]
