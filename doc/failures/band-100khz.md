@@ -31,6 +31,6 @@ Above 2 MHz the conveyor's current transfer falls (design failure note "Error at
 
 ## Fix
 
-None in this revision. DRVL's pole also sets how fast the rest gates follow DRV after power-up. XRLP was cut from 1 MOhm to 330 kOhm under finding A3 of the design review, which also brought the start-up forward, and the rest gates' lag through DRVL still stalls the start-up after a fast supply ramp, which holds its row with only some 0.3 dB to spare at ss_cold and ff_hot with a 2 us ramp (design failure note "Start-up at ss_cold misses with a 2 us supply ramp"). Keeping 100 kHz off the rest gates needs a lower pole, which lengthens that stall. A DRVL network that follows power-up edges and still rejects 100 kHz would change the drawn core, and was not tried. The upper edge stays for the reason given in design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz", because a flatter conveyor needs about five times the OTA's gm and tail, which the phase margin at 30 mV and the supply current rule out.
+None kept. Two later attempts are recorded in the record "dulrms architecture", section Routes not taken. A DC level for DRV with the rest gates on a node without signal met 100 kHz at tt and missed the start-up (design failure note "A DC level for DRV opened 100 kHz but missed the start-up"). A slower DRVL costs less than first thought, because a common lag of both rest gates enters only in second order, but the n and p gates do not move alike after power-up. With the OTA's reference on the input's DC and the schematic core, XRLP at 500 kOhm, 660 kOhm and 1 MOhm read -1.42, -0.96 and -0.56 dB at 100 kHz and ff_hot, against start-up errors of -0.89, -0.98 and -1.22 dB there (-0.86 dB at 330 kOhm), so no value holds both with margin. At tt 660 kOhm and 1 MOhm read -0.35 and -0.06 dB at 100 kHz.
 
-The datasheet states the band as 300 kHz to 1 MHz of the points run, with the figures at 100 kHz, 2 MHz and 5 MHz.
+The upper edge stays for the reason given in design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz". The datasheet states the band as 300 kHz to 1 MHz of the points run, with the figures at 100 kHz, 2 MHz and 5 MHz.

@@ -8,7 +8,7 @@ The pair is restored to its reference at DC, so X carries the input's DC offset 
 
 ## Fix
 
-None kept yet. The offset bench on the present netlist (signoff sim, extracted core, tt, far=1) still reads 0.00 and -0.03 dB at VCM -10 and +10 mV, and -0.01 and -0.83 dB at VCM -20 and +20 mV. It is tied to review finding A1 and listed with it in signoff/pending.
+The OTA's reference input now follows the input pin's DC rather than X's or VCM. XM2's gate is on Y, which is tied to IN through 5 MOhm of rhigh and to VCM through 5 pF of cmim. X and Y then differ only by the pair's own offset, with or without input DC, so DRV stays where it is with the input centred, and nothing in the start-up changes with the input at VCM. The offset bench, now run at ±10 and ±50 mV, read shifts of +0.003 and -0.003 dB at ±50 mV at tt (scratch copy, schematic core), and holds them in CI as the input_offset_50 row. The startup bench with 50 mV of input DC from the start reads as centred at tt, ss_cold and ff_hot (scratch copies, schematic core). Before the fix the offset bench (signoff sim, extracted core, tt) read 0.00 and -0.03 dB at VCM -10 and +10 mV, and -0.01 and -0.83 dB at VCM -20 and +20 mV.
 
 ## First attempt, a DRV level servo
 
@@ -65,6 +65,6 @@ The third variant took the servo's slow loop away and gave the OTA nothing to am
 
 It was not kept, because the start-up misses its row at ff_hot with the bench's own ramp and at every corner with a 2 us ramp. A probe copy of the startup run at ff_hot (10 us ramp) shows why. X drifts up by some 50 mV between 20 and 100 us while the pair's Ib grows, and Y lags it, so the OTA sees 8 to 9 mV and DRV climbs from 1.89 V at 10 us to 2.96 V at 80 us (on main, from 1.85 V to 2.36 V over 10 to 100 us). While DRV climbs, DRVL lags it, GN3 sits 14 to 16 mV above GN between 60 and 90 us (3 to 4 mV on main), and the output reaches only 6.6 mV at 80 us against 27 mV on main. A faster Y does not help: with 500 and 200 kOhm (poles near 32 and 80 kHz) the 2 us ramp at tt read -2.97 and -3.00 dB and the 10 us ramp at ff_hot -1.32 and -1.04 dB. Returning XCZ to VDD in place of VSS, so that DRV rides up with the supply, moved neither figure by more than 0.01 dB.
 
-## What limits it
+## What limited the first three
 
-Each of the three ways of setting DRV's DC level adds a slow state that settles after power-up and moves DRV while it does. The rest gates follow DRV only through DRVL, which lags it by some 5 us, so a DRV that still moves holds the rest gates above the signal gates, the replicas carry less than the rest replicas, and Isq stays at zero. The start-up row then misses. A level for DRV needs the rest-gate network to follow DRV at low frequencies, which is a change to the drawn core. The present circuit keeps the input_offset row (VCM -10 and +10 mV) at every corner, and +20 mV reads 0.83 dB low at tt. The item stays listed in signoff/pending as drv-dc-level with that figure.
+Each of the three attempts set DRV's DC level with a slow state that settles after power-up and moves DRV while it does. The rest gates follow DRV only through DRVL, which lags it by some 5 us, so a DRV that still moves holds the rest gates above the signal gates, the replicas carry less than the rest replicas, and Isq stays at zero. The fourth, kept, sets no level and adds no state that the input centred would move. DRV's own level against the pair's imbalance stays open as drv-drift in signoff/pending.
