@@ -10,7 +10,7 @@ dulrms computes the rms value of a 30 to 300 mV rms baseband signal with an impl
 
 The square-law range 4 Ib is 3.0 times the rms current, so a crest factor of 2.8 stays in range. Rout holds 21 units against Rin's 20 for Rs + Rin, and a 22nd that sets the conveyor's loss at 1 MHz against the pair's law excess (+25, +15 and +6 % at the 30, 100 and 300 mV bias), which centres the error band. Every ratio is a ratio of whole units.
 
-This note describes the detector as it is built, the limits found in its band and input range, and the revision that gives the OTA a reference on the input's own DC level. Figures are ngspice runs at tt with the schematic core unless a run names another corner or the extracted core.
+This note describes the detector as it is built, the limits found in its band and input range, and the revision that gives the OTA a reference on the input's own DC level and slows the rest gates' copy of DRV. Figures are ngspice runs at tt with the schematic core unless a run names another corner or the extracted core.
 
 ## Block diagram
 
@@ -23,19 +23,19 @@ This note describes the detector as it is built, the limits found in its band an
 | Block | Contents | Ports |
 |---|---|---|
 | conveyor | rppd Rin of 20 units from IN to X, the OTA (n pair, 50 uA tail) whose output DRV drives the squarer's gates, its reference network RY and CY, the 1.2 pF compensation, DRV's DC path to OA, and the bias generator fed by IREF | VDD VSS IN VCM X DRV IREF NCAS PCAS NBIAS |
-| squarer | signal pair on the rails with drains at X, reference diodes, coupling from DRV to each gate, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the gate nodes returned to DRVL, sum mirror | VDD VSS X DRV IBN IBP SUM PREST NCAS PCAS |
+| squarer | signal pair on the rails with drains at X, reference diodes, coupling from DRV to each gate, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the gate nodes returned to DRVL, DRVL's low-pass, sum mirror | VDD VSS X DRV IBN IBP SUM PREST NCAS PCAS |
 | mirrors | cascoded feedback mirror (Ib = 9/2 Iav) and the cancellation mirror that takes the p rest replica's current out of SUM | VDD VSS IAVF IBN IBP SUM PREST NCAS PCAS |
 | averager | long n diode with 21 pF on its gate, cascoded outputs to the mirrors and the root mirror | VDD VSS ISQ IAVF IAVO NCAS |
 | rootmirror | 6:1 p mirror into Rout, output filter on its diode | VDD VSS IAVO OUT PCAS |
 | startup | trickle of about 1.3 nA into the mirrors' input and the minimum-current clamp | VDD VSS IAVF NBIAS SENSE |
 
-The squarer and the mirrors are drawn as one core. The revision changes the conveyor alone, and no port of any block.
+The squarer and the mirrors are drawn as one core. The revision changes the conveyor and the squarer's rest-gate network, and no port of any block.
 
 ## Gate drive
 
 The pair sits on the rails, so each device has no body effect and keeps half of the supply on its drain side. The translinear condition holds when both gates move by one common voltage, and the OTA's single output DRV drives both through matched cmim couplings (8.0 pF to GN, 4.5 pF to GP, a divider near 0.7). Each gate is restored to its reference diode through an R-C-R tee (500 kOhm, 3 pF, 500 kOhm) that carries no DC current, so at DC the pair rests at exactly Ib and any DC at the input or in the OTA is kept off the squarer. The detector reads the AC rms of its input.
 
-The rest replicas carry the DC term alone. Their gates GN3 and GP3 are copies of the signal gate nodes, with the same tees and a capacitor equal to the coupling plus the signal device's gate, so the DC term and its cancellation lag together when Ib changes. These capacitors return to DRVL, DRV low-passed by 330 kOhm against 3 pF and the rest gates' own capacitors in series with their tees, because DRV drifts after power-up and the rest gates must follow it. DRVL passes half of DRV's swing at 100 kHz, which puts its effective pole near 3 us rather than the 1 us of 330 kOhm and 3 pF alone.
+The rest replicas carry the DC term alone. Their gates GN3 and GP3 are copies of the signal gate nodes, with the same tees and a capacitor close to the coupling capacitor, so the DC term and its cancellation lag together when Ib changes. Before the revision that capacitor equalled the coupling plus the signal device's gate. These capacitors return to DRVL, DRV low-passed by 330 kOhm, because DRV drifts after power-up and the rest gates must follow it. Before the revision DRVL's capacitor was 3 pF to VSS, and with the rest gates' own capacitors in series with their tees DRVL passed half of DRV's swing at 100 kHz, an effective pole near 3 us rather than the 1 us of 330 kOhm and 3 pF alone.
 
 ## The conveyor at low frequency
 
@@ -46,11 +46,11 @@ The conveyor's loop (OTA, DRV, coupling, pair, X against Rs + Rin) is a band-pas
 | abs(T) at the 30 mV bias | 0.67 | 4.5 | 6.8 | 3.3 | 1.0 |
 | abs(T) at the 300 mV bias | 2.1 | 14.9 | 24.5 | 11.3 | 2.7 |
 
-A loop with this much gain around a high-pass has a slow closed-loop mode at its lower crossover, near 1.5 kHz at the 30 mV bias and 0.5 kHz at the 300 mV bias. Any low-frequency disturbance at X settles with it, and DRV moves with the OTA's DC gain of about 39. The disturbance is the pair's own DC imbalance. The reference diodes run at Vds = Vgs (near 0.8 V) while the pair's drains sit at X, near VDD / 2, and at the 30 mV bias the difference puts some 5 mV (0.25 uA through 21 kOhm) on X in steady state. That imbalance grows with Ib during the start-up. In the startup bench at tt, X moves from 1.634 to 1.643 V between 15 and 110 us after the ramp, and DRV from 1.63 to 2.01 V, still rising at 2 mV/us at 110 us. Its settled level is near 2.4 V at 100 mV rms, 0.13 V above OA.
+A loop with this much gain around a high-pass has a slow closed-loop mode at its lower crossover, near 1.5 kHz at the 30 mV bias and 0.5 kHz at the 300 mV bias. Any low-frequency disturbance at X settles with it, and DRV moves with the OTA's DC gain of about 39. The disturbance is the pair's own DC imbalance, which at the 30 mV bias puts some 5 mV (0.25 uA through 21 kOhm) on X in steady state and grows with Ib during the start-up. The pair's drain voltage against the reference diodes' does not explain it (about 6 nA in a DC run at tt), and its cause is not traced. In the startup bench at tt, X moves from 1.634 to 1.643 V between 15 and 110 us after the ramp, and DRV from 1.63 to 2.01 V, still rising at 2 mV/us at 110 us. Its settled level is near 2.4 V at 100 mV rms, 0.13 V above OA.
 
 These two facts set the present limits.
 
-- E1, the 100 kHz edge. DRVL must follow DRV's drift, and its pole near 3 us then passes half of DRV's swing at 100 kHz, the rest replicas square a quarter of the signal, and 100 kHz reads 0.9 to 2.3 dB low. A lag between DRV and DRVL moves both rest gates against both signal gates by one common voltage, which changes In + Ip only in second order, 2 Ib (d / Vov)^2. The n and p gates do not move alike, though, because their couplings and tees differ, and the difference enters in first order. In the startup bench at tt GN3 sits 32 mV above GN and GP3 12 mV above GP at 15 us after the ramp.
+- E1, the 100 kHz edge. DRVL must follow DRV's drift, and with its first 3 pF its pole near 3 us passed half of DRV's swing at 100 kHz, the rest replicas squared a quarter of the signal, and 100 kHz read 0.9 to 2.3 dB low. A lag between DRV and DRVL moves both rest gates against both signal gates by one common voltage, which changes In + Ip only in second order, 2 Ib (d / Vov)^2. The n and p gates do not move alike, though, because their couplings and tees differ, and the difference enters in first order. In the startup bench at tt GN3 sits 32 mV above GN and GP3 12 mV above GP at 15 us after the ramp.
 - E2, the input's DC. X carries the input's DC, because the pair takes no DC current, and the OTA compared X with VCM. +20 mV at the input moved DRV by 0.74 V, towards the rail, and cost 0.82 dB.
 
 ## Input DC level
@@ -64,13 +64,29 @@ The OTA's reference input Y follows the input pin's DC instead of VCM. RY, 5 MOh
 - Start-up with input DC. Y reaches the input's DC with RY CY = 25 us, and until it does the OTA sees the remaining DC. Because both gates move together, this costs little. The startup bench with the input's DC 50 mV above and below VCM from the start reads -0.27 and -0.26 dB at tt with a 10 us ramp, as centred (-0.27 dB), and +0.63 and +0.63 dB at ss_cold and -0.85 and -0.84 dB at ff_hot with a 2 us ramp (schematic core). The datasheet states it.
 - Cost. No supply current. About 3300 um2 of cmim and 3100 squares of rhigh (0.5 by 1543 um), in the conveyor, which stays schematic.
 
-The reference only removes the input's DC. DRV still drifts with the pair's imbalance, and DRVL keeps its fast pole.
+The reference only removes the input's DC. DRV still drifts with the pair's imbalance, which the rest-gate network below has to follow.
 
-## Routes not taken in this revision
+## Rest-gate network
 
-**A DC level for DRV (route a).** We probed an active load on DRV: a p device from VDD whose gate is DRV low-passed by 2.8 MOhm and 10 pF, sized so that DRV rests near 2.0 V, with a 30 uA sink and a replica diode as the filter's reference. It cuts the OTA's gain below 10 kHz from 39 to between 4 and 10. The conveyor's lower crossover moves to about 8 and 3 kHz at the two biases, with a phase of 100 to 110 deg there, and 100 kHz to 1 MHz keeps its loop gain (6.5 and 3.6 at the 30 mV bias). With the rest gates returned to the replica's DC node and no DRVL, 30 mV rms read +0.22 dB at 100 kHz and +0.13 dB at 1 MHz, so E1 was met at tt. The start-up was not. The pair's imbalance still moves X by 10 to 20 mV while Ib grows, the reduced gain still turns that into 50 to 450 mV at DRV over the first 60 us, and with the rest gates on a fixed node that puts 10 to 50 mV between signal and rest gates. The loop started 15 us earlier, overshot to 40 to 45 mV and was 1.1 dB low 100 us after the ramp at ff_hot, and 0.9 dB low with a 50 us ramp at tt. Switches that held the gates at their references while the start-up clamp was active did not help. A DC level for DRV therefore needs the pair's imbalance removed first, for example with the reference diodes run at the pair's drain voltage, which changes the drawn core. It is not part of this revision, and E1 stays open.
+DRVL's capacitor becomes 14 pF returned to VDD (two 7 pF cmim units, under the kit's largest MIM device), and the rest gates' capacitors XCGN3 and XCGP3 become 7.3 and 4.1 pF, some 10 % below the coupling capacitors that they copy. Each part has its own reason.
 
-**A slower DRVL.** Since a common lag costs only second order, we swept XRLP at 1.5, 2 and 3 times its 330 kOhm with the OTA's reference in place (30 mV rms, schematic core). The 100 kHz conversion and the startup bench 100 us after a 10 us ramp read:
+- The larger capacitor halves DRVL's share of DRV's swing at 100 kHz, from about 0.5 to 0.25. The rest replicas then square some 5 % of the signal in place of 25 %, about -0.2 dB.
+- Returned to VDD, DRVL rises with the supply during the ramp as DRV does, since DRV sits about 1 V below VDD. Returned to VSS, a slower DRVL lagged the ramp and put 30 to 80 mV between the rest and the signal gates for the first 30 us, which delayed the loop's start.
+- After the ramp DRV approaches its level along the conveyor's slow mode, with a time constant near 100 us, and the gates follow its rate of change through their tees. DRVL repeats that rate some 8 us late, and since the rate is falling, the late copy is the larger one. A lag tau_L on a rate that decays with tau_d raises it by exp(tau_L / tau_d), near 8 %, so the rest capacitors are cut by about 10 % to take it back.
+
+With the OTA's reference in place and the schematic core, the network reads (30 mV rms unless named):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 100 kHz, 30, 100 and 300 mV rms | -0.30, +0.03, +0.06 dB | +0.15, +0.34, +0.31 dB | -0.90, -0.39, -0.29 dB |
+| 1 MHz, 30, 100 and 300 mV rms | -0.19, +0.23, +0.22 dB | +0.22, +0.46, +0.40 dB | -0.67, -0.04, +0.02 dB |
+| startup bench, 2, 10 and 50 us ramps | -0.11, -0.12, -0.14 dB | +0.26, +0.28, +0.28 dB | -0.59, -0.61, -0.67 dB |
+| settle_up and settle_down | 20.9 and 63 us | 21.9 and 66 us | 19.0 and 61 us |
+| overshoot after the step up, undershoot after the step down | 2.48 times, -0.02 dB | 2.36 times, -0.02 dB | 2.23 times, -0.01 dB |
+
+Before the revision the startup bench read -0.14, +0.46 and -0.76 dB and the step 18.5, 20.4 and 17.5 us with undershoots of -5.1, -7.3 and -3.4 dB (CI, extracted core). The 10 % cut has a cost. The rest tees now settle some 10 % faster than the signal tees after a level step, so the DC term's cancellation no longer lags exactly with the DC term, and settle_up grows by 1.5 to 2.4 us against its 25 us row. It holds only for a drift near the slow mode's time constant, which the conveyor sets, and the figures above are the runs that show it at the three corners. The drawn core grows by the 14 pF, to some 164,000 um2.
+
+The sweep that led here kept DRVL's capacitor at 3 pF to VSS and raised XRLP. With the OTA's reference in place (30 mV rms, schematic core), the 100 kHz conversion and the startup bench 100 us after a 10 us ramp read:
 
 | XRLP | 100 kHz, tt | 100 kHz, ff_hot | start-up, tt | start-up, ff_hot |
 |---|---|---|---|---|
@@ -79,7 +95,11 @@ The reference only removes the input's DC. DRV still drifts with the pair's imba
 | 660 kOhm | -0.35 dB | -0.96 dB | -0.47 dB | -0.98 dB |
 | 1 MOhm | -0.06 dB | -0.56 dB | -0.88 dB | -1.22 dB |
 
-The 100 kHz figures at 330 kOhm are those of the record "Conversion against frequency" (extracted core, before the OTA's reference). ff_hot settles at -0.65 dB at 30 mV and 1 MHz, so its start-up has little to give, and no value of XRLP holds both the 100 kHz point and the start-up at ff_hot with margin. XRLP stays at 330 kOhm, and E1 stays open.
+The 100 kHz figures at 330 kOhm are those of the record "Conversion against frequency" (extracted core, before the OTA's reference). No value of XRLP held both the 100 kHz point and the start-up at ff_hot, because the slower DRVL lagged the ramp and then the drift, which the VDD return and the smaller rest capacitors take back.
+
+## Routes not taken in this revision
+
+**A DC level for DRV (route a).** We probed an active load on DRV: a p device from VDD whose gate is DRV low-passed by 2.8 MOhm and 10 pF, sized so that DRV rests near 2.0 V, with a 30 uA sink and a replica diode as the filter's reference. It cuts the OTA's gain below 10 kHz from 39 to between 4 and 10. The conveyor's lower crossover moves to about 8 and 3 kHz at the two biases, with a phase of 100 to 110 deg there, and 100 kHz to 1 MHz keeps its loop gain (6.5 and 3.6 at the 30 mV bias). With the rest gates returned to the replica's DC node and no DRVL, 30 mV rms read +0.22 dB at 100 kHz and +0.13 dB at 1 MHz, so E1 was met at tt. The start-up was not. The pair's imbalance still moves X by 10 to 20 mV while Ib grows, the reduced gain still turns that into 50 to 450 mV at DRV over the first 60 us, and with the rest gates on a fixed node that puts 10 to 50 mV between signal and rest gates. The loop started 15 us earlier, overshot to 40 to 45 mV and was 1.1 dB low 100 us after the ramp at ff_hot, and 0.9 dB low with a 50 us ramp at tt. Switches that held the gates at their references while the start-up clamp was active did not help. A DC level for DRV therefore needs the pair's imbalance removed first. A DC run at tt later showed the pair's current moving by only about 6 nA between the diodes' drain voltage and 1.65 V, some 40 times less than the 0.25 uA, so the reference diodes' drain voltage is not the cause, and the imbalance is not traced further. Route a is not part of this revision.
 
 **DC-coupled gate drive (route b).** Gates driven through a translinear level shift would carry the input's DC current into the pair. At 50 mV that is 2.4 uA against a square-law range 4 Ib of 4.3 uA at 30 mV rms, so the crest clips, and the detector would read the DC as signal. The level shifts would also have to match to about 0.2 mV to hold the DC term within 0.15 % at the pair's overdrive near 0.15 V (review finding DR1), against some 2 mV of mismatch in devices of a practical size. We do not take it.
 
@@ -87,19 +107,19 @@ The 100 kHz figures at 330 kOhm are those of the record "Conversion against freq
 
 ## Band
 
-Expected error against frequency on the present circuit, from the record "Conversion against frequency" (extracted core), which the revision does not move beyond the 0.02 dB of Y's residual swing:
+Error against frequency before the revision, from the record "Conversion against frequency" (extracted core), with the 100 kHz column that the rest-gate network moves (schematic core, from the table above):
 
-| Level | 100 kHz | 300 kHz to 1 MHz | 2 MHz | 5 MHz | Limiting mechanism |
-|---|---|---|---|---|---|
-| 30 mV | -2.27 to -0.71 dB | -0.65 to +0.24 dB | -1.31 to -0.15 dB | -3.58 to -1.23 dB | rest gates at 100 kHz, conveyor transfer above 2 MHz |
-| 100 mV | -1.68 to -0.46 dB | -0.16 to +0.57 dB | -0.22 to +0.43 dB | -1.55 to -0.38 dB | as above |
-| 300 mV | -1.56 to -0.42 dB | -0.19 to +0.50 dB | -0.06 to +0.47 dB | -3.08 to -1.71 dB | as above, and the OTA's slew at the peaks |
+| Level | 100 kHz before | 100 kHz revised | 300 kHz to 1 MHz | 2 MHz | 5 MHz | Limiting mechanism |
+|---|---|---|---|---|---|---|
+| 30 mV | -2.27 to -0.71 dB | -0.90 to +0.15 dB | -0.65 to +0.24 dB | -1.31 to -0.15 dB | -3.58 to -1.23 dB | conveyor transfer above 2 MHz |
+| 100 mV | -1.68 to -0.46 dB | -0.39 to +0.34 dB | -0.16 to +0.57 dB | -0.22 to +0.43 dB | -1.55 to -0.38 dB | as above |
+| 300 mV | -1.56 to -0.42 dB | -0.29 to +0.31 dB | -0.19 to +0.50 dB | -0.06 to +0.47 dB | -3.08 to -1.71 dB | as above, and the OTA's slew at the peaks |
 
-The ±1 dB band therefore stays 300 kHz to 1 MHz at every corner. `make freq` is run again on the revised circuit.
+The ±1 dB band becomes 100 kHz to 1 MHz at every corner, with 0.1 dB to spare at 100 kHz, 30 mV and ff_hot. 2 MHz misses at ff_hot and 30 mV, and 5 MHz everywhere (E3). The 100 kHz point at 30 mV is held in CI by a row of our own at every corner, and `make freq` is run again on the revised circuit with the core extracted.
 
 ## Headroom
 
-The revision moves no node's DC level with the input centred. With input DC, X and the OTA's input pair move with it.
+The revision moves no node's DC level with the input centred, apart from DRVL, which is a filtered copy of DRV. With input DC, X and the OTA's input pair move with it.
 
 | Path at ss_cold (3.0 V, -40 C) | Budget |
 |---|---|
@@ -112,15 +132,15 @@ DRV still reaches the rail at the peaks of a 300 mV rms signal with a crest fact
 
 ## Stability
 
-The OTA's reference input adds a pole and a zero far below the conveyor's upper crossover. That crossover stays at 5.0 MHz at the 30 mV bias and 18 MHz at the 300 mV bias, with phase margins of 83.2 and 64.3 deg against 82.6 and 64.0 deg before (loop bench from 10 Hz, tt, schematic core). At the lower crossover the loop gain with Y in place reads 0.64 and 2.0 at 1 kHz and 4.2 and 13.8 at 10 kHz, so the slow mode is the same as before. No new feedback loop is added.
+The OTA's reference input adds a pole and a zero far below the conveyor's upper crossover. That crossover stays at 5.0 MHz at the 30 mV bias and 18 MHz at the 300 mV bias, with phase margins of 83.2 and 64.3 deg against 82.6 and 64.0 deg before (loop bench from 10 Hz, tt, schematic core). At the lower crossover the loop gain with Y in place reads 0.64 and 2.0 at 1 kHz and 4.2 and 13.8 at 10 kHz, so the slow mode is the same as before. The rest gates are outside the conveyor's loop, so DRVL's larger capacitor does not load it beyond the rest capacitors' series share, which falls by 10 %. No new feedback loop is added.
 
 ## Start-up
 
-The start-up cell and DRVL are unchanged. The startup bench is run again at the three corners with 2, 10 and 50 us ramps, centred. One run at tt with 50 mV of input DC shows the added power-up time.
+The start-up cell is unchanged. The startup bench with 2, 10 and 50 us ramps at the three corners is in the table of the rest-gate network, and the runs with input DC in the section on the input's DC level were made before the rest-gate network changed. They are run again on the revised circuit at ss_cold and ff_hot with a 2 us ramp.
 
 ## Supply current
 
-Unchanged, 170 uA at 300 mV rms at tt against 240 uA.
+Unchanged, 170 uA at 300 mV rms at tt against 240 uA. Neither change draws current.
 
 ## Verification
 
@@ -129,6 +149,6 @@ Unchanged, 170 uA at 300 mV rms at tt against 240 uA.
 | offset | offsets at ±10 mV and ±50 mV | input_offset (our own row at ±10 mV), and our own row input_offset_50 at ±50 mV, within 0.25 dB at every corner |
 | startup | 2 and 50 us ramps at the three corners, and ±50 mV of input DC with a 2 us ramp at ss_cold and ff_hot, outside CI | startup |
 | loop | swept from 10 Hz outside CI for the lower crossover | stability |
-| convert | `make freq` | the band in the datasheet |
+| convert | 30 mV rms at 100 kHz; `make freq` outside CI | our own row conversion_100k, within 1 dB at every corner; the band in the datasheet |
 
-The drv-dc-level item leaves signoff/pending once the ±50 mV row is met. DRV's drift with the pair's imbalance, and with it E1 (a goal of our own for the datasheet's band, not a row of the specification), stays listed there, as does the wideband stretch row (E3), which is printed and gates nothing.
+The drv-dc-level item leaves signoff/pending once the ±50 mV row is met. DRV's drift with the pair's imbalance stays listed there, since the rest-gate network follows it by a trim that holds for the slow mode's time constant only, as does the wideband stretch row (E3), which is printed and gates nothing. E1 is a goal of our own for the datasheet's band, not a row of the specification.
