@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. A reviewer with no part in the design then read the change of the sum mirror to two series units (B1, B2), by hand analysis, small numerical models and waveforms of earlier runs. The drawn detector was read whole and run outside CI at other frequencies and at five crossings (D1 to D4). The detector with its model and datasheet was then read, run on a clean clone and set up as a new user would (E1 to E6). The revised architecture, in which the OTA's reference follows the input's DC (record "dulrms architecture"), was last read by one reviewer with no part in it, given only that note and the specification, by hand analysis and small numerical models of its own (F1 to F8), before the circuit changed. The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
+The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. A reviewer with no part in the design then read the change of the sum mirror to two series units (B1, B2), by hand analysis, small numerical models and waveforms of earlier runs. The drawn detector was read whole and run outside CI at other frequencies and at five crossings (D1 to D4). The detector with its model and datasheet was then read, run on a clean clone and set up as a new user would (E1 to E6). The revised architecture, in which the OTA's reference follows the input's DC (record "dulrms architecture"), was last read by one reviewer with no part in it, given only that note and the specification, by hand analysis and small numerical models of its own (F1 to F8), before the circuit changed. The note then gained the rest-gate network that opens 100 kHz, and a second reviewer with no part in it read that version in the same way (G1 to G6), again before the circuit changed. The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +243,34 @@ The plan of the detector was reviewed before design, and a second review of the 
      - minor
      - Note corrected. input_offset and input_offset_50 are our own rows, E1 is a goal for the datasheet's band, the wideband stretch row is printed and gates nothing, and DRV's drift stays in signoff/pending as drv-drift.
      - signoff/pending, printed by CI.
+
+   * - G1
+     - Rest coupling capacitors cut by 10 % with nothing in their place make the rest tees about 10 % faster than the signal tees. The cancellation then runs ahead of the DC term after a level step, and a loop model puts settle_up at 25.0 to 25.6 us, with 1 % of the tees' mismatch moving it between 16 and 25 us.
+     - serious
+     - Capacitors from the rest gates to the rails (0.83 pF on GN3, 1.06 pF on GP3) give back the cut's capacitance, so each rest node holds its signal node's capacitance and the tees match, while the coupling from DRVL stays cut. Without them the transistors read settle_up 21.1, 22.0 and 20.0 us, and with them 19.3, 21.4 and 17.6 us (step, extracted core).
+     - step at every corner in CI.
+   * - G2
+     - The 0.1 dB of margin at 100 kHz, 30 mV and ff_hot does not cover the passives' spread, and the crossings of passives against transistors and of fast and hot at 3.0 V were not run.
+     - moderate
+     - The matched tees moved the point to -0.80 dB (extracted core). The crossings are run once for the 100 kHz point.
+     - conversion_100k at every corner in CI. The crossings outside CI (record "Corner crossings").
+   * - G3
+     - The 10 % cut holds near one drift time constant only. It overcorrects by some 5 % at 200 us and beyond and undercorrects by 37 % at 25 us, the time constant with which the OTA's reference takes up a new input DC, and the runs with input DC were made before the change.
+     - moderate
+     - The note states the range. Both errors are common to the two rest gates and enter the DC term in second order. The startup bench with ±50 mV of input DC is run again on the revised circuit.
+     - startup with ±50 mV of input DC and a 2 us ramp at ss_cold and ff_hot, outside CI.
+   * - G4
+     - The note gave the first rest capacitors both as the coupling capacitors and as the coupling plus the gate, so the size of the cut was unclear.
+     - moderate
+     - Note corrected: 8.1 and 5.1 pF before, 7.3 and 4.1 pF now, 10 % below the coupling capacitors, with 0.83 and 1.06 pF to the rails.
+     - LVS of the core in CI against ip/squarer.spice.
+   * - G5
+     - DRV sits 1.67 V below VDD 15 us after the ramp, not 1 V, and with a 2 us ramp DRVL overshoots DRV. After power-up a supply step moves the rest and the signal gates by different shares, 2 mV for 100 mV without the capacitors to the rails.
+     - minor
+     - Note corrected for the ramp. With the capacitors to the rails the two shares match (0.08 mV for 100 mV in the reviewer's model). No row covers supply steps.
+     - startup with 2, 10 and 50 us ramps at every corner.
+   * - G6
+     - The core grows by 9.9 pF of new capacitance, not 14 pF.
+     - minor
+     - Note corrected with the drawn area.
+     - core.area_um2 in signoff/core.toml.

@@ -68,23 +68,23 @@ The reference only removes the input's DC. DRV still drifts with the pair's imba
 
 ## Rest-gate network
 
-DRVL's capacitor becomes 14 pF returned to VDD (two 7 pF cmim units, under the kit's largest MIM device), and the rest gates' capacitors XCGN3 and XCGP3 become 7.3 and 4.1 pF, some 10 % below the coupling capacitors that they copy. Each part has its own reason.
+DRVL's capacitor becomes 14 pF returned to VDD (two 7 pF cmim units, under the kit's largest MIM device). The rest gates' coupling capacitors XCGN3 and XCGP3 become 7.3 and 4.1 pF, 10 % below the coupling capacitors XCCN and XCCP (8.0 and 4.5 pF) that they copy. Before the revision they were 8.1 and 5.1 pF, the coupling plus the pair device's gate, so that each rest gate node held the same capacitance as its signal gate node. Two capacitors from the rest gates to the rails, 0.83 pF on GN3 and 1.06 pF on GP3, give back what the cut removed, so each rest node still holds its signal node's capacitance and its tee still has the signal tee's time constant. Each part has its own reason.
 
 - The larger capacitor halves DRVL's share of DRV's swing at 100 kHz, from about 0.5 to 0.25. The rest replicas then square some 5 % of the signal in place of 25 %, about -0.2 dB.
-- Returned to VDD, DRVL rises with the supply during the ramp as DRV does, since DRV sits about 1 V below VDD. Returned to VSS, a slower DRVL lagged the ramp and put 30 to 80 mV between the rest and the signal gates for the first 30 us, which delayed the loop's start.
-- After the ramp DRV approaches its level along the conveyor's slow mode, with a time constant near 100 us, and the gates follow its rate of change through their tees. DRVL repeats that rate some 8 us late, and since the rate is falling, the late copy is the larger one. A lag tau_L on a rate that decays with tau_d raises it by exp(tau_L / tau_d), near 8 %, so the rest capacitors are cut by about 10 % to take it back.
+- Returned to VDD, DRVL rises with the supply during the ramp as DRV does. Returned to VSS, a slower DRVL lagged the ramp and put 30 to 80 mV between the rest and the signal gates for the first 30 us, which delayed the loop's start. With a 2 us ramp DRVL now overshoots DRV and falls back with its 8 us, which leaves under 1 mV between the gates by 100 us.
+- After the ramp DRV approaches its level along the conveyor's slow mode, and the gates follow its rate of change through their tees. DRVL repeats that rate some 8 us late (330 kOhm against 14 pF and the rest capacitors' series share), and while the rate falls the late copy is the larger one. A lag tau_L on a rate that decays with tau_d raises it by exp(tau_L / tau_d), near 8 % for tau_d near 100 us, so the rest gates' coupling from DRVL is cut by 10 %. The cut is right only near that time constant. At 200 us and beyond it overcorrects by some 5 %, and at 25 us, the time constant with which the OTA's reference takes up a new input DC, it undercorrects by some 37 %, against 14 % for the first network. Both errors are common to the two rest gates and enter the DC term in second order.
+- The capacitors to the rails keep the tees matched. Without them the rest tees settled about 10 % faster than the signal tees after a level step, the cancellation ran ahead of the DC term, and settle_up grew by about 2 us and would move with the tees' mismatch.
 
-With the OTA's reference in place and the schematic core, the network reads (30 mV rms unless named):
+With the OTA's reference in place and the core extracted, the network reads (30 mV rms, 1 MHz for the startup bench, 10 us ramp):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 100 kHz, 30, 100 and 300 mV rms | -0.30, +0.03, +0.06 dB | +0.15, +0.34, +0.31 dB | -0.90, -0.39, -0.29 dB |
-| 1 MHz, 30, 100 and 300 mV rms | -0.19, +0.23, +0.22 dB | +0.22, +0.46, +0.40 dB | -0.67, -0.04, +0.02 dB |
-| startup bench, 2, 10 and 50 us ramps | -0.11, -0.12, -0.14 dB | +0.26, +0.28, +0.28 dB | -0.59, -0.61, -0.67 dB |
-| settle_up and settle_down | 20.9 and 63 us | 21.9 and 66 us | 19.0 and 61 us |
-| overshoot after the step up, undershoot after the step down | 2.48 times, -0.02 dB | 2.36 times, -0.02 dB | 2.23 times, -0.01 dB |
+| 100 kHz | -0.23 dB | +0.21 dB | -0.80 dB |
+| startup bench | -0.41 dB | -0.40 dB | -0.72 dB |
+| settle_up and settle_down | 19.3 and 54 us | 21.4 and 78 us | 17.6 and 51 us |
+| overshoot after the step up, undershoot after the step down | 2.58 times, -5.2 dB | 2.41 times, -7.3 dB | 2.39 times, -3.4 dB |
 
-Before the revision the startup bench read -0.14, +0.46 and -0.76 dB and the step 18.5, 20.4 and 17.5 us with undershoots of -5.1, -7.3 and -3.4 dB (CI, extracted core). The 10 % cut has a cost. The rest tees now settle some 10 % faster than the signal tees after a level step, so the DC term's cancellation no longer lags exactly with the DC term, and settle_up grows by 1.5 to 2.4 us against its 25 us row. It holds only for a drift near the slow mode's time constant, which the conveyor sets, and the figures above are the runs that show it at the three corners. The drawn core grows by the 14 pF, to some 164,000 um2.
+Before the revision 100 kHz read -1.38, -0.71 and -2.27 dB, the startup bench -0.14, +0.46 and -0.76 dB, and the step 18.5, 20.4 and 17.5 us with the same overshoot and undershoot (CI and the record "Conversion against frequency", extracted core). A variant without the capacitors to the rails read -0.31, +0.14 and -0.92 dB at 100 kHz, -0.13, +0.28 and -0.63 dB in the startup bench, settle_up 21.1, 22.0 and 20.0 us and no undershoot (-0.02 dB) after the step down. The matched tees cost the start-up 0.1 to 0.7 dB of its margin and bring the undershoot back, and they keep settle_up independent of the tees' mismatch. The drawn core grows by the new and larger capacitors, from 126,738 to some 168,000 um2.
 
 The sweep that led here kept DRVL's capacitor at 3 pF to VSS and raised XRLP. With the OTA's reference in place (30 mV rms, schematic core), the 100 kHz conversion and the startup bench 100 us after a 10 us ramp read:
 
@@ -107,15 +107,15 @@ The 100 kHz figures at 330 kOhm are those of the record "Conversion against freq
 
 ## Band
 
-Error against frequency before the revision, from the record "Conversion against frequency" (extracted core), with the 100 kHz column that the rest-gate network moves (schematic core, from the table above):
+Error against frequency before the revision, from the record "Conversion against frequency" (extracted core), with the 100 kHz column that the rest-gate network moves (30 mV from the table above, extracted core; the variant without the capacitors to the rails read 100 and 300 mV within -0.39 to +0.34 dB, schematic core):
 
 | Level | 100 kHz before | 100 kHz revised | 300 kHz to 1 MHz | 2 MHz | 5 MHz | Limiting mechanism |
 |---|---|---|---|---|---|---|
-| 30 mV | -2.27 to -0.71 dB | -0.90 to +0.15 dB | -0.65 to +0.24 dB | -1.31 to -0.15 dB | -3.58 to -1.23 dB | conveyor transfer above 2 MHz |
-| 100 mV | -1.68 to -0.46 dB | -0.39 to +0.34 dB | -0.16 to +0.57 dB | -0.22 to +0.43 dB | -1.55 to -0.38 dB | as above |
-| 300 mV | -1.56 to -0.42 dB | -0.29 to +0.31 dB | -0.19 to +0.50 dB | -0.06 to +0.47 dB | -3.08 to -1.71 dB | as above, and the OTA's slew at the peaks |
+| 30 mV | -2.27 to -0.71 dB | -0.80 to +0.21 dB | -0.65 to +0.24 dB | -1.31 to -0.15 dB | -3.58 to -1.23 dB | conveyor transfer above 2 MHz |
+| 100 mV | -1.68 to -0.46 dB | make freq | -0.16 to +0.57 dB | -0.22 to +0.43 dB | -1.55 to -0.38 dB | as above |
+| 300 mV | -1.56 to -0.42 dB | make freq | -0.19 to +0.50 dB | -0.06 to +0.47 dB | -3.08 to -1.71 dB | as above, and the OTA's slew at the peaks |
 
-The ±1 dB band becomes 100 kHz to 1 MHz at every corner, with 0.1 dB to spare at 100 kHz, 30 mV and ff_hot. 2 MHz misses at ff_hot and 30 mV, and 5 MHz everywhere (E3). The 100 kHz point at 30 mV is held in CI by a row of our own at every corner, and `make freq` is run again on the revised circuit with the core extracted.
+The ±1 dB band becomes 100 kHz to 1 MHz at every corner, with 0.2 dB to spare at 100 kHz, 30 mV and ff_hot. 2 MHz misses at ff_hot and 30 mV, and 5 MHz everywhere (E3). The 100 kHz point at 30 mV is held in CI by a row of our own at every corner, and `make freq` is run again on the revised circuit with the core extracted.
 
 ## Headroom
 
@@ -136,7 +136,7 @@ The OTA's reference input adds a pole and a zero far below the conveyor's upper 
 
 ## Start-up
 
-The start-up cell is unchanged. The startup bench with 2, 10 and 50 us ramps at the three corners is in the table of the rest-gate network, and the runs with input DC in the section on the input's DC level were made before the rest-gate network changed. They are run again on the revised circuit at ss_cold and ff_hot with a 2 us ramp.
+The start-up cell is unchanged. The startup bench with its 10 us ramp at the three corners is in the table of the rest-gate network. The 2 and 50 us ramps, and the runs with input DC in the section on the input's DC level, which were made before the rest-gate network changed, are run again on the revised circuit.
 
 ## Supply current
 
@@ -151,4 +151,4 @@ Unchanged, 170 uA at 300 mV rms at tt against 240 uA. Neither change draws curre
 | loop | swept from 10 Hz outside CI for the lower crossover | stability |
 | convert | 30 mV rms at 100 kHz; `make freq` outside CI | our own row conversion_100k, within 1 dB at every corner; the band in the datasheet |
 
-The drv-dc-level item leaves signoff/pending once the ±50 mV row is met. DRV's drift with the pair's imbalance stays listed there, since the rest-gate network follows it by a trim that holds for the slow mode's time constant only, as does the wideband stretch row (E3), which is printed and gates nothing. E1 is a goal of our own for the datasheet's band, not a row of the specification.
+The drv-dc-level item leaves signoff/pending once the ±50 mV row is met. DRV's drift with the pair's imbalance stays listed there, since the rest-gate network follows it by a cut that holds near the slow mode's time constant only, as does the wideband stretch row (E3), which is printed and gates nothing. E1 is a goal of our own for the datasheet's band, not a row of the specification.
