@@ -5,6 +5,8 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 iref=10u vrms=0.03 freq=1meg
 .param tramp=10u tstop={tramp + 100u} tmeas={tstop - 5u}
+* the input's DC against VCM, present from the start; runs with it are made outside CI
+.param offset=0
 .options method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCES
@@ -16,7 +18,7 @@ RCMB cms 0 100k
 RCM cms vcm 1k
 
 * INPUT
-VSIG sig 0 sin(0 {vrms*sqrt(2)} {freq})
+VSIG sig 0 sin({offset} {vrms*sqrt(2)} {freq})
 ESRC src sig cms 0 1
 RS src in 1k
 
