@@ -2,22 +2,22 @@
 
 dulrms is a true-RMS detector IP for the baseband of a receiver on IHP SG13G2. It turns a 30 to 300 mV rms signal, referred to mid-rail and driven through a 1 kOhm source, into a DC voltage equal to its rms value. It is built from sg13_hv MOS for a 3.0 to 3.6 V supply over -40 to 85 C, and it feeds the radio's gain control and signal-strength reading.
 
-A class AB MOS translinear squarer is biased by its own averaged output. The loop therefore settles on the square root of the mean square, with no rectifier. Long rest replicas, whose gates are copies of the signal gates without the signal, cancel the squarer's DC term. A grounded cmim capacitor averages, and a 6:1 mirror drives the rms current into an output resistor matched to the input resistor.
+A class AB MOS translinear squarer is biased by its own averaged output. The loop therefore settles on the square root of the mean square, with no rectifier. Long rest replicas, whose gates are copies of the signal gates without the signal, cancel the squarer's DC term. A grounded cmim capacitor averages, and a 6:1 mirror drives the rms current into an output resistor matched to the input resistor. The conveyor's OTA takes its reference from the input pin's own DC level, so a DC offset of the input does not reach the squarer's drive. The architecture, its limits and the routes not taken are in doc/architecture.md.
 
 The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the electrical characteristics over the corners with their runs, the frequency band, the step and power-up, and the behavioural model. The model and its sweeps are described in doc/model.md.
 
 ## Block diagram
 
     IN --Rin--> X ==(class AB pair)== squarer --Isum--> SUM --Isq--> averager --Iav--+--> rootmirror --Irms--> Rout --> OUT (2 pF)
-                ^      ^ DRV (AC)        ^ IBN, IBP       | rest replicas            |
-       VCM -> conveyor OTA          mirrors <--------------+--------------------------+
-                                         ^ trickle
+     \          ^      ^ DRV (AC)        ^ IBN, IBP       | rest replicas            |
+      `-RY--> Y-+- OTA                mirrors <-----------+--------------------------+
+          CY to VCM                      ^ trickle
                                       startup            (IREF biases conveyor, cascodes and startup)
 
 | Block | File | Contents |
 |---|---|---|
-| conveyor | ip/conveyor.spice | class AB CCII with the 20 kOhm rppd input resistor, the OTA (50 uA tail) driving DRV, and the bias generator fed by IREF |
-| squarer | ip/squarer.spice | signal pair on the rails, reference diodes, 8 and 4.5 pF couplings from DRV, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the restored gates, and the sum mirror |
+| conveyor | ip/conveyor.spice | class AB CCII with the 20 kOhm rppd input resistor, the OTA (50 uA tail) driving DRV with its reference on the input's DC (5 MOhm and 5 pF), and the bias generator fed by IREF |
+| squarer | ip/squarer.spice | signal pair on the rails, reference diodes, 8 and 4.5 pF couplings from DRV, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the restored gates coupled from DRVL (DRV low-passed by 330 kOhm and 14 pF), and the sum mirror |
 | mirrors | ip/mirrors.spice | cascoded feedback mirror (Ib = 9/2 Iav) and the long cancellation mirror that takes the p rest replica's Ib out of SUM |
 | core | ip/core.spice | squarer and mirrors, drawn as one cell by layout/core.py |
 | averager | ip/averager.spice | long nmos diode with 21 pF on its gate (16.3 pF of cmim and the gates of its three stacks), cascoded outputs to the mirrors and the root mirror |
