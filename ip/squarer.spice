@@ -25,24 +25,21 @@ XCMP VDD MP cap_cmim w=44.7u l=44.7u
 XRP2 MP GP VSS rppd w=0.5u l=985u
 
 * REST GATES
-* Each is a copy of its signal gate node: the same tee and the same node capacitance, so the DC
-* term and its cancellation lag together after a level step. The capacitors return to DRVL, DRV
-* low-passed to some 8 us, which follows DRV's drift after power-up and leaves a quarter of its
-* swing at 100 kHz. DRVL lags a drift that slows down, and its late copy is the larger one, so the
-* coupling from DRVL is cut to 10 % below XCCN and XCCP and the rest made up to the rails.
+* Each is a copy of its signal gate node: the same tee, and a capacitor equal to the
+* coupling capacitor plus the signal device's gate, so the DC term and its cancellation lag together.
+* Their capacitors return to DRVL, a copy of DRV low-passed by 330 kOhm against XCLP and the rest
+* gates' own capacitors (a pole between 6 and 19 us), so that DRV's slow drift
+* after power-up moves both gates alike while the 1 MHz signal stays off the rest gates.
 XRLP DRV DRVL VSS rppd w=0.5u l=650u                    ; 330 kOhm
-XCLPA VDD DRVL cap_cmim w=68.3u l=68.3u                 ; 7 pF, to VDD so DRVL rises with the ramp as DRV does
-XCLPB VDD DRVL cap_cmim w=68.3u l=68.3u                 ; second 7 pF, the kit's MIM is at most 75 um square
+XCLP DRVL VSS cap_cmim w=44.7u l=44.7u                  ; 3 pF
 XRN3 IBN MN3 VSS rppd w=0.5u l=985u
 XCMN3 MN3 VSS cap_cmim w=44.7u l=44.7u
 XRN4 MN3 GN3 VSS rppd w=0.5u l=985u
-XCGN3 GN3 DRVL cap_cmim w=69.8u l=69.8u                 ; 7.3 pF
-XCGN3B GN3 VSS cap_cmim w=23.5u l=23.5u                 ; 0.83 pF, with XCGN3 the 8.1 pF of XCCN plus MNS's gate
+XCGN3 GN3 DRVL cap_cmim w=73.6u l=73.6u                  ; 8.0 pF plus MNS's gate
 XRP3 IBP MP3 VSS rppd w=0.5u l=985u
 XCMP3 VDD MP3 cap_cmim w=44.7u l=44.7u
 XRP4 MP3 GP3 VSS rppd w=0.5u l=985u
-XCGP3 DRVL GP3 cap_cmim w=52.0u l=52.0u                 ; 4.1 pF
-XCGP3B VDD GP3 cap_cmim w=26.6u l=26.6u                 ; 1.06 pF, with XCGP3 the 5.1 pF of XCCP plus MPS's gate
+XCGP3 DRVL GP3 cap_cmim w=58.4u l=58.4u                  ; 4.5 pF plus MPS's gate
 
 * N REPLICA AND REST REPLICA
 * Five series units make W/L 0.4 over 1000 um2. The kit draws near 0.3 % of current mismatch for

@@ -26,11 +26,9 @@ SIZES = {
     "coupling_n": 73,
     "coupling_p": 54.8,
     "restore": 44.7,  # CMN, CMP, CMN3, CMP3
-    "rest_n": 69.8,
-    "rest_p": 52.0,
-    "rest_n_ground": 23.5,
-    "rest_p_ground": 26.6,
-    "lowpass": 68.3,  # CLPA, CLPB
+    "rest_n": 73.6,
+    "rest_p": 58.4,
+    "lowpass": 44.7,
     "restore_r": (0.5, 985),  # 500 kOhm
     "lowpass_r": (0.5, 650),  # 330 kOhm
 }
@@ -90,15 +88,12 @@ DEVICES = {
 CAPS = {
     "CMN": ("MN", "VSS", "restore"),
     "CMN3": ("MN3", "VSS", "restore"),
-    "CLPA": ("VDD", "DRVL", "lowpass"),
-    "CLPB": ("VDD", "DRVL", "lowpass"),
+    "CLP": ("DRVL", "VSS", "lowpass"),
     "CCN": ("DRV", "GN", "coupling_n"),
     "CGN3": ("GN3", "DRVL", "rest_n"),
-    "CGN3B": ("GN3", "VSS", "rest_n_ground"),
     "CMP": ("VDD", "MP", "restore"),
     "CCP": ("DRV", "GP", "coupling_p"),
     "CGP3": ("DRVL", "GP3", "rest_p"),
-    "CGP3B": ("VDD", "GP3", "rest_p_ground"),
     "CMP3": ("VDD", "MP3", "restore"),
 }
 

@@ -25,11 +25,11 @@ XCONV vddc 0 inc vcm xc drv irefc ncas pcas nbias conveyor
 * INPUT RESISTOR
 * X held at VCM, IN 100 mV above it: the current gives Rin. A copy of its own, because the
 * OTA's reference follows IN's DC and drives this copy's DRV to a rail.
-VDDR vddr 0 {vdd}
-IREFR vddr irefr {iref}
-VINR inr 0 {vdd/2 + 0.1}
-VXR xr 0 {vdd/2}
-XRIN vddr 0 inr vcm xr drvr irefr ncasr pcasr nbiasr conveyor
+VDDI vddi 0 {vdd}
+IREFI vddi irefi {iref}
+VINI ini 0 {vdd/2 + 0.1}
+VXI xi 0 {vdd/2}
+XRIN vddi 0 ini vcm xi drvi irefi ncasi pcasi nbiasi conveyor
 
 * OTA TRANSCONDUCTANCE
 * A second conveyor with DRV held at the first one's level, so the AC current in EDRV is the
@@ -90,7 +90,7 @@ set wr_vecnames
 * OPERATING POINT
 op
 let vdd_v = v(vddc)
-let rin = -0.1 / i(vinr)
+let rin = -0.1 / i(vini)
 let gtail = v(xconv.tail)
 let drv = v(drv)
 let irefv = v(irefc)
