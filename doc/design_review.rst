@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. A reviewer with no part in the design then read the change of the sum mirror to two series units (B1, B2), by hand analysis, small numerical models and waveforms of earlier runs. The drawn detector was read whole and run outside CI at other frequencies and at five crossings (D1 to D4). The detector with its model and datasheet was then read, run on a clean clone and set up as a new user would (E1 to E6). The revised architecture, in which the OTA's reference follows the input's DC (record "dulrms architecture"), was last read by one reviewer with no part in it, given only that note and the specification, by hand analysis and small numerical models of its own (F1 to F8), before the circuit changed. The note then gained the rest-gate network that opens 100 kHz, and a second reviewer with no part in it read that version in the same way (G1 to G6), again before the circuit changed. The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
+The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. A reviewer with no part in the design then read the change of the sum mirror to two series units (B1, B2), by hand analysis, small numerical models and waveforms of earlier runs. The drawn detector was read whole and run outside CI at other frequencies and at five crossings (D1 to D4). The detector with its model and datasheet was then read, run on a clean clone and set up as a new user would (E1 to E6). The revised architecture, in which the OTA's reference follows the input's DC (record "dulrms architecture"), was last read by one reviewer with no part in it, given only that note and the specification, by hand analysis and small numerical models of its own (F1 to F8), before the circuit changed. The note then gained a rest-gate network that opens 100 kHz, and a second reviewer with no part in it read that version in the same way (G1 to G6), again before the circuit changed. That network was built with the G1 fix, met 100 kHz and the start-up, raised the floor to 5 to 7 mV in CI, and was taken out, so the G rows describe a circuit that is no longer carried. The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - E1
      - The band within 1 dB at every corner is 300 kHz to 1 MHz. 100 kHz reads -0.92 to -1.38 dB at tt and down to -2.27 dB at ff_hot, because DRVL, kept fast for the start-up, passes half of DRV's swing to the rest gates.
      - serious
-     - None kept. The architecture traces DRV's drift to the conveyor's slow mode and the pair's DC imbalance. A DC level for DRV (route a) met 100 kHz at tt but missed the start-up, and a slower DRVL (XRLP at 1.5 to 3 times) gains at 100 kHz only what it loses in the start-up at ff_hot (record "dulrms architecture", section Routes not taken).
+     - None kept. The architecture traces DRV's drift to the conveyor's slow mode and the pair's DC imbalance. A DC level for DRV (route a) met 100 kHz at tt but missed the start-up, a slower DRVL (XRLP at 1.5 to 3 times) gained at 100 kHz only what it lost in the start-up at ff_hot, and a slower DRVL returned to VDD with the rest couplings cut by 10 % met 100 kHz and the start-up but raised the floor to 5 to 7 mV (design failure note "A slower DRVL opened 100 kHz and raised the floor").
      - make freq (100 kHz column, record "Conversion against frequency"). Pending as drv-drift.
    * - E2
      - +20 mV of input DC costs 0.82 dB at tt, so the input must sit within ±10 mV of VCM.
@@ -212,7 +212,7 @@ The plan of the detector was reviewed before design, and a second review of the 
      - With input DC at power-up, Y settles with 25 us and then with the conveyor's slow mode, so the estimated 60 to 75 us of added power-up time is short, and DRVL's lag behind a falling DRV could open 75 mV between the signal and the rest gates.
      - moderate
      - None needed in the runs made. A common move of both gates costs only second order. The startup bench with the input's DC at VCM ±50 mV reads -0.27 and -0.26 dB at tt with a 10 us ramp, as centred, and +0.63 and -0.85 dB at ss_cold and ff_hot with a 2 us ramp for either sign (schematic core). The note's estimate was replaced by these runs.
-     - startup with ±50 mV of input DC, outside CI (scratch copy of the startup bench): tt with a 10 us ramp, ss_cold and ff_hot with a 2 us ramp.
+     - startup with ±50 mV of input DC, outside CI (scratch copy of the startup bench, schematic core, present circuit): tt with a 10 us ramp, ss_cold and ff_hot with a 2 us ramp.
    * - F3
      - Any capacitance from Y to the rails forms a divider with CY, so with the input centred Y does not quite follow VCM's ramp.
      - moderate
@@ -247,18 +247,18 @@ The plan of the detector was reviewed before design, and a second review of the 
    * - G1
      - Rest coupling capacitors cut by 10 % with nothing in their place make the rest tees about 10 % faster than the signal tees. The cancellation then runs ahead of the DC term after a level step, and a loop model puts settle_up at 25.0 to 25.6 us, with 1 % of the tees' mismatch moving it between 16 and 25 us.
      - serious
-     - Capacitors from the rest gates to the rails (0.83 pF on GN3, 1.06 pF on GP3) give back the cut's capacitance, so each rest node holds its signal node's capacitance and the tees match, while the coupling from DRVL stays cut. Without them the transistors read settle_up 21.1, 22.0 and 20.0 us, and with them 19.3, 21.4 and 17.6 us (step, extracted core).
+     - Capacitors from the rest gates to the rails (0.83 pF on GN3, 1.06 pF on GP3) were added to give back the cut's capacitance, so each rest node held its signal node's capacitance. Without them the transistors read settle_up 21.1, 22.0 and 20.0 us, and with them 19.3, 21.4 and 17.6 us (step, extracted core). The network was then taken out for its floor.
      - step at every corner in CI.
    * - G2
      - The 0.1 dB of margin at 100 kHz, 30 mV and ff_hot does not cover the passives' spread, and the crossings of passives against transistors and of fast and hot at 3.0 V were not run.
      - moderate
-     - The matched tees moved the point to -0.80 dB (extracted core). The crossings are run once for the 100 kHz point.
-     - conversion_100k at every corner in CI. The crossings outside CI (record "Corner crossings").
+     - The matched tees moved the point to -0.80 dB (extracted core). The network was taken out before the crossings were run.
+     - None now, since the circuit keeps the first network.
    * - G3
      - The 10 % cut holds near one drift time constant only. It overcorrects by some 5 % at 200 us and beyond and undercorrects by 37 % at 25 us, the time constant with which the OTA's reference takes up a new input DC, and the runs with input DC were made before the change.
      - moderate
-     - The note states the range. Both errors are common to the two rest gates and enter the DC term in second order. The startup bench with ±50 mV of input DC is run again on the revised circuit.
-     - startup with ±50 mV of input DC and a 2 us ramp at ss_cold and ff_hot, outside CI.
+     - The note stated the range. With no signal the cut's error was not second order, and the floor rose to 5 to 7 mV, so the network was taken out.
+     - floor and floor_mismatch in CI.
    * - G4
      - The note gave the first rest capacitors both as the coupling capacitors and as the coupling plus the gate, so the size of the cut was unclear.
      - moderate

@@ -44,6 +44,7 @@ set wr_singlescale
 set wr_vecnames
 save i(v.xl1.vx) i(v.xl2.vx) i(v.xl3.vx) i(v.xl1.vsum) i(v.xl2.vsum) i(v.xl3.vsum) i(vsup) v(pf) v(pt)
 save v(xl1.drv) v(xl2.drv) v(xl3.drv) v(xl1.xc) v(xl2.xc) v(xl3.xc)
+save v(xl1.xconv.y) v(xl2.xconv.y) v(xl3.xconv.y)
 save v(xl1.xcore.xsq_gn) v(xl2.xcore.xsq_gn) v(xl3.xcore.xsq_gn)
 save v(xl1.xcore.xsq_gn3) v(xl2.xcore.xsq_gn3) v(xl3.xcore.xsq_gn3)
 save v(xl1.xcore.xsq_gp) v(xl2.xcore.xsq_gp) v(xl3.xcore.xsq_gp)
@@ -60,13 +61,15 @@ wrdata law_op.dat isum1 isum2 isum3 idd
 
 * SMALL SIGNAL
 * 1 V of AC at each source; X, DRV and the gates are the extracted core's labelled nets.
+* The OTA's gain is taken against its own input, X less its reference Y, which carries some of
+* the source's AC below a few hundred kHz.
 ac dec 20 10k 20meg
 let h1 = i(v.xl1.vx)
 let h2 = i(v.xl2.vx)
 let h3 = i(v.xl3.vx)
-let a1 = v(xl1.drv) / v(xl1.xc)
-let a2 = v(xl2.drv) / v(xl2.xc)
-let a3 = v(xl3.drv) / v(xl3.xc)
+let a1 = v(xl1.drv) / (v(xl1.xc) - v(xl1.xconv.y))
+let a2 = v(xl2.drv) / (v(xl2.xc) - v(xl2.xconv.y))
+let a3 = v(xl3.drv) / (v(xl3.xc) - v(xl3.xconv.y))
 let g1 = i(v.xl1.vx) / v(xl1.drv)
 let g2 = i(v.xl2.vx) / v(xl2.drv)
 let g3 = i(v.xl3.vx) / v(xl3.drv)

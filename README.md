@@ -17,7 +17,7 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the e
 | Block | File | Contents |
 |---|---|---|
 | conveyor | ip/conveyor.spice | class AB CCII with the 20 kOhm rppd input resistor, the OTA (50 uA tail) driving DRV with its reference on the input's DC (5 MOhm and 5 pF), and the bias generator fed by IREF |
-| squarer | ip/squarer.spice | signal pair on the rails, reference diodes, 8 and 4.5 pF couplings from DRV, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the restored gates coupled from DRVL (DRV low-passed by 330 kOhm and 14 pF), and the sum mirror |
+| squarer | ip/squarer.spice | signal pair on the rails, reference diodes, 8 and 4.5 pF couplings from DRV, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the restored gates, and the sum mirror |
 | mirrors | ip/mirrors.spice | cascoded feedback mirror (Ib = 9/2 Iav) and the long cancellation mirror that takes the p rest replica's Ib out of SUM |
 | core | ip/core.spice | squarer and mirrors, drawn as one cell by layout/core.py |
 | averager | ip/averager.spice | long nmos diode with 21 pF on its gate (16.3 pF of cmim and the gates of its three stacks), cascoded outputs to the mirrors and the root mirror |

@@ -10,7 +10,7 @@ dulrms computes the rms value of a 30 to 300 mV rms baseband signal with an impl
 
 The square-law range 4 Ib is 3.0 times the rms current, so a crest factor of 2.8 stays in range. Rout holds 21 units against Rin's 20 for Rs + Rin, and a 22nd that sets the conveyor's loss at 1 MHz against the pair's law excess (+25, +15 and +6 % at the 30, 100 and 300 mV bias), which centres the error band. Every ratio is a ratio of whole units.
 
-This note describes the detector as it is built, the limits found in its band and input range, and the revision that gives the OTA a reference on the input's own DC level and slows the rest gates' copy of DRV. Figures are ngspice runs at tt with the schematic core unless a run names another corner or the extracted core.
+This note describes the detector as it is built, the limits found in its band and input range, and the revision that gives the OTA a reference on the input's own DC level. A second change, a slower copy of DRV for the rest gates, opened the band to 100 kHz but raised the floor, and was taken out again. Figures are ngspice runs at tt with the schematic core unless a run names another corner or the extracted core.
 
 ## Block diagram
 
@@ -23,19 +23,19 @@ This note describes the detector as it is built, the limits found in its band an
 | Block | Contents | Ports |
 |---|---|---|
 | conveyor | rppd Rin of 20 units from IN to X, the OTA (n pair, 50 uA tail) whose output DRV drives the squarer's gates, its reference network RY and CY, the 1.2 pF compensation, DRV's DC path to OA, and the bias generator fed by IREF | VDD VSS IN VCM X DRV IREF NCAS PCAS NBIAS |
-| squarer | signal pair on the rails with drains at X, reference diodes, coupling from DRV to each gate, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the gate nodes returned to DRVL, DRVL's low-pass, sum mirror | VDD VSS X DRV IBN IBP SUM PREST NCAS PCAS |
+| squarer | signal pair on the rails with drains at X, reference diodes, coupling from DRV to each gate, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the gate nodes returned to DRVL, sum mirror | VDD VSS X DRV IBN IBP SUM PREST NCAS PCAS |
 | mirrors | cascoded feedback mirror (Ib = 9/2 Iav) and the cancellation mirror that takes the p rest replica's current out of SUM | VDD VSS IAVF IBN IBP SUM PREST NCAS PCAS |
 | averager | long n diode with 21 pF on its gate, cascoded outputs to the mirrors and the root mirror | VDD VSS ISQ IAVF IAVO NCAS |
 | rootmirror | 6:1 p mirror into Rout, output filter on its diode | VDD VSS IAVO OUT PCAS |
 | startup | trickle of about 1.3 nA into the mirrors' input and the minimum-current clamp | VDD VSS IAVF NBIAS SENSE |
 
-The squarer and the mirrors are drawn as one core. The revision changes the conveyor and the squarer's rest-gate network, and no port of any block.
+The squarer and the mirrors are drawn as one core. The revision changes the conveyor alone, and no port of any block.
 
 ## Gate drive
 
 The pair sits on the rails, so each device has no body effect and keeps half of the supply on its drain side. The translinear condition holds when both gates move by one common voltage, and the OTA's single output DRV drives both through matched cmim couplings (8.0 pF to GN, 4.5 pF to GP, a divider near 0.7). Each gate is restored to its reference diode through an R-C-R tee (500 kOhm, 3 pF, 500 kOhm) that carries no DC current, so at DC the pair rests at exactly Ib and any DC at the input or in the OTA is kept off the squarer. The detector reads the AC rms of its input.
 
-The rest replicas carry the DC term alone. Their gates GN3 and GP3 are copies of the signal gate nodes, with the same tees and a capacitor close to the coupling capacitor, so the DC term and its cancellation lag together when Ib changes. Before the revision that capacitor equalled the coupling plus the signal device's gate. These capacitors return to DRVL, DRV low-passed by 330 kOhm, because DRV drifts after power-up and the rest gates must follow it. Before the revision DRVL's capacitor was 3 pF to VSS, and with the rest gates' own capacitors in series with their tees DRVL passed half of DRV's swing at 100 kHz, an effective pole near 3 us rather than the 1 us of 330 kOhm and 3 pF alone.
+The rest replicas carry the DC term alone. Their gates GN3 and GP3 are copies of the signal gate nodes, with the same tees and a capacitor equal to the coupling plus the signal device's gate (8.1 and 5.1 pF), so the DC term and its cancellation lag together when Ib changes. These capacitors return to DRVL, DRV low-passed by 330 kOhm against 3 pF to VSS, because DRV drifts after power-up and the rest gates must follow it. With the rest gates' own capacitors in series with their tees DRVL passes half of DRV's swing at 100 kHz, an effective pole near 3 us rather than the 1 us of 330 kOhm and 3 pF alone.
 
 ## The conveyor at low frequency
 
@@ -50,7 +50,7 @@ A loop with this much gain around a high-pass has a slow closed-loop mode at its
 
 These two facts set the present limits.
 
-- E1, the 100 kHz edge. DRVL must follow DRV's drift, and with its first 3 pF its pole near 3 us passed half of DRV's swing at 100 kHz, the rest replicas squared a quarter of the signal, and 100 kHz read 0.9 to 2.3 dB low. A lag between DRV and DRVL moves both rest gates against both signal gates by one common voltage, which changes In + Ip only in second order, 2 Ib (d / Vov)^2. The n and p gates do not move alike, though, because their couplings and tees differ, and the difference enters in first order. In the startup bench at tt GN3 sits 32 mV above GN and GP3 12 mV above GP at 15 us after the ramp.
+- E1, the 100 kHz edge. DRVL must follow DRV's drift, and its pole near 3 us passes half of DRV's swing at 100 kHz, the rest replicas square a quarter of the signal, and 100 kHz reads 0.9 to 2.3 dB low. A lag between DRV and DRVL moves both rest gates against both signal gates by one common voltage, which changes In + Ip only in second order, 2 Ib (d / Vov)^2. The n and p gates do not move alike, though, because their couplings and tees differ, and the difference enters in first order. In the startup bench at tt GN3 sits 32 mV above GN and GP3 12 mV above GP at 15 us after the ramp.
 - E2, the input's DC. X carries the input's DC, because the pair takes no DC current, and the OTA compared X with VCM. +20 mV at the input moved DRV by 0.74 V, towards the rail, and cost 0.82 dB.
 
 ## Input DC level
@@ -66,7 +66,9 @@ The OTA's reference input Y follows the input pin's DC instead of VCM. RY, 5 MOh
 
 The reference only removes the input's DC. DRV still drifts with the pair's imbalance, which the rest-gate network below has to follow.
 
-## Rest-gate network
+## Rest-gate network, tried and withdrawn
+
+This section keeps the network as it was reviewed and built. The CI run of the whole configuration then read the floor (output with the input at VCM, 100 us after power-up) at 5.4 to 6.2 mV at the three corners and 4.5 to 6.9 mV in 30 mismatch samples at ff_hot, against 3 mV, because with no signal the 10 % cut leaves the rest replicas short of the DC term while DRV still drifts (design failure note "A slower DRVL opened 100 kHz and raised the floor"). The squarer and the core are back to the first network, and E1 stays open.
 
 DRVL's capacitor becomes 14 pF returned to VDD (two 7 pF cmim units, under the kit's largest MIM device). The rest gates' coupling capacitors XCGN3 and XCGP3 become 7.3 and 4.1 pF, 10 % below the coupling capacitors XCCN and XCCP (8.0 and 4.5 pF) that they copy. Before the revision they were 8.1 and 5.1 pF, the coupling plus the pair device's gate, so that each rest gate node held the same capacitance as its signal gate node. Two capacitors from the rest gates to the rails, 0.83 pF on GN3 and 1.06 pF on GP3, give back what the cut removed, so each rest node still holds its signal node's capacitance and its tee still has the signal tee's time constant. Each part has its own reason.
 
@@ -107,19 +109,19 @@ The 100 kHz figures at 330 kOhm are those of the record "Conversion against freq
 
 ## Band
 
-Error against frequency before the revision, from the record "Conversion against frequency" (extracted core), with the 100 kHz column that the rest-gate network moves (30 mV from the table above, extracted core; the variant without the capacitors to the rails read 100 and 300 mV within -0.39 to +0.34 dB, schematic core):
+Error against frequency, from the record "Conversion against frequency" (extracted core, before the OTA's reference, which moves it by under 0.02 dB):
 
-| Level | 100 kHz before | 100 kHz revised | 300 kHz to 1 MHz | 2 MHz | 5 MHz | Limiting mechanism |
-|---|---|---|---|---|---|---|
-| 30 mV | -2.27 to -0.71 dB | -0.80 to +0.21 dB | -0.65 to +0.24 dB | -1.31 to -0.15 dB | -3.58 to -1.23 dB | conveyor transfer above 2 MHz |
-| 100 mV | -1.68 to -0.46 dB | make freq | -0.16 to +0.57 dB | -0.22 to +0.43 dB | -1.55 to -0.38 dB | as above |
-| 300 mV | -1.56 to -0.42 dB | make freq | -0.19 to +0.50 dB | -0.06 to +0.47 dB | -3.08 to -1.71 dB | as above, and the OTA's slew at the peaks |
+| Level | 100 kHz | 300 kHz to 1 MHz | 2 MHz | 5 MHz | Limiting mechanism |
+|---|---|---|---|---|---|
+| 30 mV | -2.27 to -0.71 dB | -0.65 to +0.24 dB | -1.31 to -0.15 dB | -3.58 to -1.23 dB | rest gates at 100 kHz, conveyor transfer above 2 MHz |
+| 100 mV | -1.68 to -0.46 dB | -0.16 to +0.57 dB | -0.22 to +0.43 dB | -1.55 to -0.38 dB | as above |
+| 300 mV | -1.56 to -0.42 dB | -0.19 to +0.50 dB | -0.06 to +0.47 dB | -3.08 to -1.71 dB | as above, and the OTA's slew at the peaks |
 
-The ±1 dB band becomes 100 kHz to 1 MHz at every corner, with 0.2 dB to spare at 100 kHz, 30 mV and ff_hot. 2 MHz misses at ff_hot and 30 mV, and 5 MHz everywhere (E3). The 100 kHz point at 30 mV is held in CI by a row of our own at every corner, and `make freq` is run again on the revised circuit with the core extracted.
+The ±1 dB band stays 300 kHz to 1 MHz at every corner. The withdrawn rest-gate network held 100 kHz within -0.80 to +0.45 dB (same record, last section).
 
 ## Headroom
 
-The revision moves no node's DC level with the input centred, apart from DRVL, which is a filtered copy of DRV. With input DC, X and the OTA's input pair move with it.
+The revision moves no node's DC level with the input centred. With input DC, X and the OTA's input pair move with it.
 
 | Path at ss_cold (3.0 V, -40 C) | Budget |
 |---|---|
@@ -132,15 +134,15 @@ DRV still reaches the rail at the peaks of a 300 mV rms signal with a crest fact
 
 ## Stability
 
-The OTA's reference input adds a pole and a zero far below the conveyor's upper crossover. That crossover stays at 5.0 MHz at the 30 mV bias and 18 MHz at the 300 mV bias, with phase margins of 83.2 and 64.3 deg against 82.6 and 64.0 deg before (loop bench from 10 Hz, tt, schematic core). At the lower crossover the loop gain with Y in place reads 0.64 and 2.0 at 1 kHz and 4.2 and 13.8 at 10 kHz, so the slow mode is the same as before. The rest gates are outside the conveyor's loop, so DRVL's larger capacitor does not load it beyond the rest capacitors' series share, which falls by 10 %. No new feedback loop is added.
+The OTA's reference input adds a pole and a zero far below the conveyor's upper crossover. That crossover stays at 5.0 MHz at the 30 mV bias and 18 MHz at the 300 mV bias, with phase margins of 83.2 and 64.3 deg against 82.6 and 64.0 deg before (loop bench from 10 Hz, tt, schematic core). At the lower crossover the loop gain with Y in place reads 0.64 and 2.0 at 1 kHz and 4.2 and 13.8 at 10 kHz, so the slow mode is the same as before. No new feedback loop is added.
 
 ## Start-up
 
-The start-up cell is unchanged. The startup bench with its 10 us ramp at the three corners is in the table of the rest-gate network. The 2 and 50 us ramps, and the runs with input DC in the section on the input's DC level, which were made before the rest-gate network changed, are run again on the revised circuit.
+The start-up cell and the rest-gate network are unchanged. The startup bench runs at the three corners in CI, and the runs with input DC in the section on the input's DC level were made on the present circuit (schematic core).
 
 ## Supply current
 
-Unchanged, 170 uA at 300 mV rms at tt against 240 uA. Neither change draws current.
+Unchanged, 170 uA at 300 mV rms at tt against 240 uA. The OTA's reference draws no current.
 
 ## Verification
 
@@ -149,6 +151,6 @@ Unchanged, 170 uA at 300 mV rms at tt against 240 uA. Neither change draws curre
 | offset | offsets at ±10 mV and ±50 mV | input_offset (our own row at ±10 mV), and our own row input_offset_50 at ±50 mV, within 0.25 dB at every corner |
 | startup | 2 and 50 us ramps at the three corners, and ±50 mV of input DC with a 2 us ramp at ss_cold and ff_hot, outside CI | startup |
 | loop | swept from 10 Hz outside CI for the lower crossover | stability |
-| convert | 30 mV rms at 100 kHz; `make freq` outside CI | our own row conversion_100k, within 1 dB at every corner; the band in the datasheet |
+| convert | `make freq` outside CI | the band in the datasheet |
 
-The drv-dc-level item leaves signoff/pending once the ±50 mV row is met. DRV's drift with the pair's imbalance stays listed there, since the rest-gate network follows it by a cut that holds near the slow mode's time constant only, as does the wideband stretch row (E3), which is printed and gates nothing. E1 is a goal of our own for the datasheet's band, not a row of the specification.
+The drv-dc-level item leaves signoff/pending once the ±50 mV row is met. DRV's drift with the pair's imbalance stays listed there, together with E1, as does the wideband stretch row (E3), which is printed and gates nothing. E1 is a goal of our own for the datasheet's band, not a row of the specification.

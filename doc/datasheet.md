@@ -2,14 +2,14 @@
 
 dulrms is a true-RMS detector for the baseband of a receiver on IHP SG13G2. It turns a 30 to 300 mV rms signal, referred to mid-rail and driven through a 1 kOhm source, into a DC voltage equal to its rms value. It is built from sg13_hv MOS only and runs from a 3.0 to 3.6 V supply over -40 to 85 C. Its output feeds the radio's gain control and signal-strength reading.
 
-The input current is squared by a class AB MOS translinear squarer, which is biased by its own averaged output, so the loop settles on the square root of the mean square without a rectifier. Rest replicas take the squarer's DC term out, a grounded capacitor averages, and a 6:1 mirror drives the rms current into an output resistor matched to the input resistor.
+The input current is squared by a class AB MOS translinear squarer, which is biased by its own averaged output, so the loop settles on the square root of the mean square without a rectifier. Rest replicas take the squarer's DC term out, a grounded capacitor averages, and a 6:1 mirror drives the rms current into an output resistor matched to the input resistor. The detector reads the AC rms of its input, and a DC offset of the input against VCM up to ±50 mV leaves the reading unchanged.
 
 ## Block diagram
 
     IN --Rin--> X ==(class AB pair)== squarer --Isum--> SUM --Isq--> averager --Iav--+--> rootmirror --Irms--> Rout --> OUT (2 pF)
-                ^      ^ DRV (AC)        ^ IBN, IBP       | rest replicas            |
-       VCM -> conveyor OTA          mirrors <--------------+--------------------------+
-                                         ^ trickle
+     \          ^      ^ DRV (AC)        ^ IBN, IBP       | rest replicas            |
+      `-RY--> Y-+- OTA                mirrors <-----------+--------------------------+
+          CY to VCM                      ^ trickle
                                       startup            (IREF biases conveyor, cascodes and startup)
 
 ## Pins
@@ -18,8 +18,8 @@ The input current is squared by a class AB MOS translinear squarer, which is bia
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground |
-| IN | input | signal, referred to VCM, through a 1 kOhm source. It sees Rin (20 kOhm of rppd) into the conveyor node X, which the OTA holds at VCM |
-| VCM | input | mid-rail common mode. It drives only the gate of the OTA's reference input, so it draws no DC current |
+| IN | input | signal, referred to VCM, through a 1 kOhm source. It sees Rin (20 kOhm of rppd) into the conveyor node X, which the OTA holds at the input's own DC level, and 5 MOhm of rhigh into the OTA's reference |
+| VCM | input | mid-rail common mode. It carries the 5 pF that holds the OTA's reference at AC, so it draws no DC current |
 | IREF | input | 10 uA reference current sunk into the IP. It feeds the diode-connected nmos of the bias generator |
 | OUT | output | DC output equal to the input rms. It is the root mirror's current into Rout (22 kOhm of rppd to VSS), so it must see no DC load |
 
@@ -154,7 +154,7 @@ The histogram below holds the gains of the 30 samples of the mismatch run at 100
 
 IREF feeds a diode-connected nmos (10/2 um) in the conveyor's bias generator, which sets the OTA's tail, the cascode bias lines and the start-up trickle. The pin therefore sits one gate-source voltage above VSS, 0.79 V at tt, 0.87 V at ss_cold with 9 uA and 0.72 V at ff_hot with 11 uA (initial operating point of the step run, extracted core). The IREF source must deliver its current into the pin at these voltages. The bias currents follow IREF, and the benches hold it at 10 uA ±10 % across the corners.
 
-VCM drives only the gate of the OTA's reference input, so its source carries no DC current (under 6 pA in the benches' operating point). The input is measured against VCM, and the input's DC must stay within ±10 mV of it, as above.
+VCM holds the OTA's reference at AC through 5 pF, so its source carries no DC current, only the charge of that capacitor while the input's DC moves. The input is measured against VCM, and its DC may sit within ±50 mV of VCM, as above.
 
 ## Layout
 

@@ -31,8 +31,6 @@ Above 2 MHz the conveyor's current transfer falls (design failure note "Error at
 
 ## Fix
 
-DRVL's capacitor is now 14 pF returned to VDD, which halves its share of DRV's swing at 100 kHz, and the rest gates' couplings from DRVL are cut to 10 % below XCCN and XCCP, with capacitors to the rails that keep each rest node's capacitance and so its tee's time constant. The VDD return lets DRVL rise with the supply ramp as DRV does, and the cut takes back the lag of DRVL behind DRV's slowing drift after power-up (record "dulrms architecture", section Rest-gate network, and review findings F4 and G1). `make freq` on the revised circuit (extracted core) reads 100 kHz within -0.80 to +0.45 dB at every corner and level, -0.80 dB at ff_hot and 30 mV, and the conversion_100k row holds that point in CI. The startup bench reads -0.41, -0.40 and -0.72 dB at tt, ss_cold and ff_hot.
+None kept. Three later attempts are recorded. A DC level for DRV with the rest gates on a node without signal met 100 kHz at tt and missed the start-up (design failure note "A DC level for DRV opened 100 kHz but missed the start-up"). A slower DRVL with its capacitor on VSS gained at 100 kHz what it lost in the start-up at ff_hot: with the OTA's reference in place and the schematic core, XRLP at 500 kOhm, 660 kOhm and 1 MOhm read -1.42, -0.96 and -0.56 dB at 100 kHz and ff_hot, against start-up errors of -0.89, -0.98 and -1.22 dB there (-0.86 dB at 330 kOhm). A slower DRVL returned to VDD with the rest couplings cut by 10 % held 100 kHz and the start-up, but raised the floor to 5 to 7 mV (design failure note "A slower DRVL opened 100 kHz and raised the floor").
 
-On the way, a DC level for DRV met 100 kHz and missed the start-up (design failure note "A DC level for DRV opened 100 kHz but missed the start-up"), and a slower DRVL with its capacitor on VSS gained at 100 kHz what it lost in the start-up at ff_hot. With the OTA's reference in place and the schematic core, XRLP at 500 kOhm, 660 kOhm and 1 MOhm read -1.42, -0.96 and -0.56 dB at 100 kHz and ff_hot, against start-up errors of -0.89, -0.98 and -1.22 dB there (-0.86 dB at 330 kOhm).
-
-The upper edge stays for the reason given in design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz".
+The upper edge stays for the reason given in design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz". The datasheet states the band as 300 kHz to 1 MHz of the points run, with the figures at 100 kHz, 2 MHz and 5 MHz.
