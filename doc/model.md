@@ -38,22 +38,19 @@ The OTA's reference network, ry and cy, keeps the netlist's design values (5 MOh
 
 ## Agreement
 
-The model bench in `make model-sweeps` (signoff sim, extracted core, no mismatch) reads at 100 mV rms and 1 MHz:
+The model bench on the present circuit (`signoff sim signoff/dulrms.toml model --corner tt,ss_cold,ff_hot --samples 0`, extracted core, no mismatch) reads at 100 mV rms and 1 MHz:
 
 | Corner | Transistors | Model | agreement_db |
 |---|---|---|---|
-| tt | +0.317 dB | +0.279 dB | -0.038 |
-| ss_cold | +0.568 dB | +0.580 dB | +0.011 |
-| ff_hot | +0.013 dB | -0.040 dB | -0.053 |
-| tt at -40 C | +0.532 dB | +0.519 dB | -0.013 |
-| tt at 0 C | +0.410 dB | +0.375 dB | -0.035 |
-| tt at 85 C | +0.104 dB | +0.068 dB | -0.036 |
+| tt | +0.284 dB | +0.276 dB | -0.008 |
+| ss_cold | +0.538 dB | +0.575 dB | +0.037 |
+| ff_hot | -0.035 dB | -0.041 dB | -0.006 |
 
-The model's supply current at 100 mV rms is within 0.8 uA of the transistors' (101.6 against 102.2 uA at tt).
+The model's supply current at 100 mV rms is within 0.7 uA of the transistors' (101.6 against 102.1 uA at tt). The committed cards are the fits of this run. The OTA's gain is fitted against its own input, X less its reference Y, since Y carries part of the source's AC below a few hundred kHz.
 
 ## Long sweeps
 
-`make model-sweeps` fits the model at the three corners and at -40, 0 and 85 C at tt, then runs tb/sweeps/model.py on each fitted model (about 200 runs, 4 min on 2 cores). The results are written to build/sweeps/ and plotted in the datasheet. Every figure below is from that run, on the model. A point counts as settled when its mean moves by under 0.05 dB from the window before.
+`make model-sweeps` fits the model at the three corners and at -40, 0 and 85 C at tt, then runs tb/sweeps/model.py on each fitted model (about 200 runs, 4 min on 2 cores). The results are written to build/sweeps/ and plotted in the datasheet. Every figure below is from that run, on the model. That run was made before the OTA's reference moved onto the input's DC, which the model now carries, and it was not made again on the present circuit. The transistor figures that it is compared with are those of the record "Conversion against frequency", of the same earlier circuit. A point counts as settled when its mean moves by under 0.05 dB from the window before.
 
 ### Dynamic range at 1 MHz
 
