@@ -127,10 +127,10 @@ The revision moves no node's DC level with the input centred. With input DC, X a
 |---|---|
 | X at VCM ± 50 mV | one device of the pair loses 50 mV of the 0.6 V that it keeps beyond 0.9 V of Vds at the crest |
 | OTA input pair at VCM ± 50 mV | the tail node moves with it, from near 0.75 V to 0.70 V at VCM - 50 mV, against the 0.2 V that the tail device needs (hand estimate) |
-| DRV at 300 mV rms, crest factor 2.8 | 1.84 to 2.99 V at the peaks (CI, crest), the rail, as before |
+| DRV at 300 mV rms, crest factor 2.8 | 1.39 to 2.79 V at the peaks (CI, crest, after the revision); 1.76 to 3.57 V at ff_hot, within 30 mV of its rail |
 | DRV with input DC | unchanged from the centred case, because Y carries the same DC as X |
 
-DRV still reaches the rail at the peaks of a 300 mV rms signal with a crest factor of 2.8 at ss_cold, because its level follows OA and the pair's imbalance. The crest_factor row holds it at the three corners, and a 30-sample mismatch run at ss_cold read -0.22 to +0.15 dB. A DC level of its own for DRV would move it to mid-range, and is left with route a.
+Before the revision DRV reached the rail at the peaks of a 300 mV rms signal with a crest factor of 2.8 at ss_cold (1.84 to 2.99 V), and after it DRV comes within 30 mV of the rail at ff_hot (3.57 V), because its level follows OA and the pair's imbalance. The crest_factor row holds it at the three corners, and a 30-sample mismatch run at ss_cold read -0.22 to +0.15 dB. A DC level of its own for DRV would move it to mid-range, and is left with route a.
 
 ## Stability
 

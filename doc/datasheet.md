@@ -52,39 +52,37 @@ The runs are named as follows:
 | mismatch | `signoff sim signoff/dulrms.toml convert --corner tt --at vrms=0.1 --samples 30` | extracted core |
 | step | `signoff sim signoff/dulrms.toml step --corner tt,ss_cold,ff_hot --samples 0` | extracted core |
 | startup | `signoff sim signoff/dulrms.toml startup --corner tt,ss_cold,ff_hot --samples 0` | extracted core |
-| offset | `signoff sim signoff/dulrms.toml offset --corner tt --at far=1 --samples 0` | extracted core |
-| freq | `make freq`, the convert bench at 30, 100 and 300 mV rms and 0.1, 0.3, 1, 2 and 5 MHz at every corner (record "Conversion against frequency") | extracted core |
-| model | `make model-sweeps`, the Verilog-A model fitted at each corner from block runs (record "Behavioural model") | model |
+| freq | `make freq`, the convert bench at 30, 100 and 300 mV rms and 0.1, 0.3, 1, 2 and 5 MHz at every corner (record "Conversion against frequency"), on the circuit before the OTA's reference changed | extracted core |
+| model | `make model-sweeps`, the Verilog-A model fitted at each corner from block runs (record "Behavioural model"), on the circuit before the OTA's reference changed | model |
 
 | Parameter | Conditions | Min | Typ | Max | Mismatch, 3 sigma | Unit | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion error | 30 mV rms | -0.65 | -0.17 | +0.24 | | dB | CI, convert |
-| Conversion error | 100 mV rms | +0.01 | +0.32 | +0.57 | +0.27 and -0.28 | dB | CI, convert, and mismatch |
-| Conversion error | 300 mV rms | +0.03 | +0.27 | +0.50 | | dB | CI, convert |
-| Gain, output over input rms | 100 mV rms | | 1.037 | | ±3.15 % (30-sample mean 1.0405) | V/V | mismatch |
-| Supply current | 100 mV rms | | 102 | | 100.7 to 104.1 (range of 30 samples) | uA | mismatch |
-| Supply current | 300 mV rms | | 170 | | | uA | CI, convert |
-| Output ripple, peak to peak | 500 kHz, 100 mV rms | 3.3 | 3.3 | 4.7 | | % of output | CI, convert |
-| Output ripple, peak to peak | 500 kHz, 300 mV rms | 6.2 | 6.2 | 6.6 | | % of output | overview, convert |
+| Conversion error | 30 mV rms | -0.75 | -0.24 | +0.19 | | dB | CI, convert |
+| Conversion error | 100 mV rms | -0.03 | +0.28 | +0.54 | +0.28 and -0.29 | dB | CI, convert, and gain_spread |
+| Conversion error | 300 mV rms | +0.01 | +0.25 | +0.48 | | dB | CI, convert |
+| Gain, output over input rms | 100 mV rms | | 1.033 | | ±3.32 % (30-sample mean 1.0321) | V/V | CI, gain_spread |
+| Supply current | 100 mV rms | | 102 | | | uA | CI, convert |
+| Supply current | 300 mV rms | | 169 | | | uA | CI, convert |
+| Output ripple, peak to peak | 500 kHz, 100 mV rms | 3.4 | 3.4 | 4.7 | | % of output | CI, convert |
 | Output with the input at VCM | 100 us after power-up | 0.00007 | 0.00009 | 0.0005 | 0.0006 at most (ff_hot, every sample) | mV | CI, floor and floor_mismatch |
-| Settling within 1 dB | step from 30 to 300 mV rms | 17.5 | 18.5 | 20.4 | | us | step |
-| Settling within 1 dB | step from 300 to 30 mV rms | 51.3 | 54.7 | 57.4 | | us | step |
-| Overshoot, peak over settled output | step from 30 to 300 mV rms | 2.38 | 2.58 | 2.58 | | V/V | step |
-| Undershoot, lowest over settled output | step from 300 to 30 mV rms | -7.25 | -5.15 | -3.36 | | dB | step |
-| Power-up time to within 1 dB of the input rms | 30 mV rms, 10 us supply ramp, from the end of the ramp | 66.2 | 71.1 | 91.1 | | us | startup |
-| Conversion error 100 us after the supply ramp | 30 mV rms, 10 us ramp | -0.76 | -0.14 | +0.46 | | dB | CI and startup |
-| Conversion error at a crest factor of 2.8 | 300 mV rms, seeded multitone | -0.43 | -0.21 | 0.00 | not run | dB | CI, crest |
-| Shift with the input's DC off VCM | -10 and +10 mV, against the centred error | -0.15 | 0.00 and -0.03 | +0.01 | | dB | CI, offset |
-| Shift with the input's DC off VCM | -20 and +20 mV, tt only | | -0.01 and -0.82 | | | dB | offset |
+| Settling within 1 dB | step from 30 to 300 mV rms | 17.5 | 18.5 | 20.4 | | us | CI, step |
+| Settling within 1 dB | step from 300 to 30 mV rms | 51.5 | 54.8 | 57.4 | | us | CI, step |
+| Overshoot, peak over settled output | step from 30 to 300 mV rms | 2.38 | 2.58 | 2.58 | | V/V | CI, step |
+| Undershoot, lowest over settled output | step from 300 to 30 mV rms | -7.09 | -4.96 | -3.18 | | dB | CI, step |
+| Power-up time to within 1 dB of the input rms | 30 mV rms, 10 us supply ramp, from the end of the ramp | 69.0 | 74.9 | 93.6 | | us | CI, startup |
+| Conversion error 100 us after the supply ramp | 30 mV rms, 10 us ramp | -0.86 | -0.15 | +0.62 | | dB | CI, startup |
+| Conversion error at a crest factor of 2.8 | 300 mV rms, seeded multitone | -0.08 | +0.34 | +0.61 | not run | dB | CI, crest |
+| Shift with the input's DC off VCM | -10 and +10 mV, against the centred error | -0.001 | -0.001 and +0.001 | +0.001 | | dB | CI, offset |
+| Shift with the input's DC off VCM | -50 and +50 mV, against the centred error | -0.004 | -0.003 and +0.003 | +0.004 | | dB | CI, offset |
 | IREF pin voltage | at the bench's IREF for the corner | 0.72 | 0.79 | 0.87 | | V | step, operating point |
 
-The 3-sigma spread of the gain is 3.15 % of the mean, from a sigma/mean of 0.0105 (the gain_spread row allows 0.0133). Expressed on the conversion error it is +0.27 and -0.28 dB about the mean. The floor's 30 samples at ff_hot are from CI on the present circuit. No mismatch run of the crest-factor bench was made on the present circuit, so the table gives none.
+The 3-sigma spread of the gain is 3.32 % of the mean, from a sigma/mean of 0.0111 (the gain_spread row allows 0.0133). The floor's 30 samples at ff_hot are from CI. No mismatch run of the crest-factor bench was made on the present circuit, so the table gives none.
 
-The ripple is the peak-to-peak over the bench's last 20 us, so at 100 mV and 500 kHz it includes some settling drift and can only read high. At 300 mV rms and 500 kHz the highest ripple found is 8.3 %, at ss with bcs passives, a crossing outside the three corners (overview).
+The ripple is the peak-to-peak over the bench's last 20 us, so at 100 mV and 500 kHz it includes some settling drift and can only read high.
 
 ## Frequency band
 
-The conversion holds within 1 dB at every corner and level from 300 kHz to 1 MHz, of the points run (0.1, 0.3, 1, 2 and 5 MHz, freq run). Below and above that it reads low:
+The conversion holds within 1 dB at every corner and level from 300 kHz to 1 MHz, of the points run (0.1, 0.3, 1, 2 and 5 MHz, freq run, on the circuit before the OTA's reference changed, which moves it by under 0.02 dB with the input centred). Below and above that it reads low:
 
 | Frequency | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -96,7 +94,7 @@ The conversion holds within 1 dB at every corner and level from 300 kHz to 1 MHz
 
 Each cell gives the range over 30, 100 and 300 mV rms, in dB. At 100 kHz the rest gates carry half of the signal gates' swing through DRVL's low-pass and the rest replicas cancel part of the square, and above 2 MHz the conveyor's current transfer falls (design failure note "Conversion within 1 dB only from 300 kHz to 1 MHz"). The ripple also grows at low frequency: 15 to 79 % at 100 kHz and up to 13.6 % at 300 kHz and 300 mV rms, so below 500 kHz the output needs more filtering than its 2 pF load gives if a 10 % ripple matters.
 
-The error at 5 MHz less the error at 1 MHz misses its stretch goal of 0.5 dB at every level and corner in CI (-0.95 to -3.13 dB, extracted core). At 100 and 300 mV most of the loss is in the conveyor's current transfer.
+The error at 5 MHz less the error at 1 MHz misses its stretch goal of 0.5 dB at every level and corner in CI (-0.95 to -3.12 dB, extracted core). At 100 and 300 mV most of the loss is in the conveyor's current transfer.
 
 ![Conversion error against frequency](error_frequency.png)
 
@@ -108,45 +106,45 @@ The points in the two plots above and in the plot of error against level below a
 
 ## Step response
 
-After a step from 30 to 300 mV rms the output overshoots to 2.4 to 2.6 times its settled value (717 to 797 mV), 6 to 7 us after the step, and is within 1 dB of its final value 17.5 to 20.4 us after the step. After the step back to 30 mV it undershoots by 3.4 to 7.3 dB (lowest 13 to 19 mV, some 36 us after the step) and is within 1 dB after 51 to 57 us. A gain loop that reads OUT must either wait some 20 us after a level change or tolerate a reading up to 8 dB high in that time.
+After a step from 30 to 300 mV rms the output overshoots to 2.4 to 2.6 times its settled value (717 to 797 mV), 6 to 7 us after the step, and is within 1 dB of its final value 17.5 to 20.4 us after the step. After the step back to 30 mV it undershoots by 3.2 to 7.1 dB (lowest 13 to 19 mV, some 36 us after the step) and is within 1 dB after 51 to 57 us. A gain loop that reads OUT must either wait some 20 us after a level change or tolerate a reading up to 8 dB high in that time.
 
 | Corner | Settling up (us) | Settling down (us) | Overshoot | Undershoot (dB) |
 |---|---|---|---|---|
-| tt | 18.5 | 54.7 | 2.58 | -5.15 |
-| ss_cold | 20.4 | 57.4 | 2.40 | -7.25 |
-| ff_hot | 17.5 | 51.3 | 2.38 | -3.36 |
+| tt | 18.5 | 54.8 | 2.58 | -4.96 |
+| ss_cold | 20.4 | 57.4 | 2.40 | -7.09 |
+| ff_hot | 17.5 | 51.5 | 2.38 | -3.18 |
 
-These figures are from the step run (extracted core). The step bench switches the level at 100 and 160 us, at zero crossings of the 1 MHz sine.
+These figures are from the CI run (step bench, extracted core). The step bench switches the level at 100 and 160 us, at zero crossings of the 1 MHz sine.
 
 ![Step response](step.png)
 
 ## Power-up
 
-With 30 mV rms present and a 10 us supply ramp, the output stays below 1 mV until 52 to 65 us after the end of the ramp, then rises and settles. It is within 1 dB of the input rms from 66 us at ff_hot, 71 us at tt and 91 us at ss_cold. At ss_cold it first overshoots to 37 mV, 81 us after the ramp, and is still falling through 31 mV when the startup row reads it 100 us after the ramp, so the row's +0.46 dB there is not a settled figure.
+With 30 mV rms present and a 10 us supply ramp, the output stays below 1 mV for some 50 to 65 us after the end of the ramp, then rises and settles. It is within 1 dB of the input rms from the times below, and the error 100 us after the ramp is:
 
-| Corner | Within 1 dB, after the ramp (us) | Error 100 us after the ramp (dB) |
+| Corner | Within 1 dB after a 10 us ramp (us) | Error after a 2, 10 and 50 us ramp (dB) |
 |---|---|---|
-| tt | 71.1 | -0.14 |
-| ss_cold | 91.1 | +0.46 |
-| ff_hot | 66.2 | -0.76 |
+| tt | 74.9 | -0.02, -0.15, -0.46 |
+| ss_cold | 93.6 | +0.89, +0.62, -0.14 |
+| ff_hot | 69.0 | -0.83, -0.86, -0.84 |
 
-These figures are from the startup run (extracted core). The overview also records the error 100 us after a 2 us and a 50 us ramp, which reads +0.69 dB at ss_cold with the 2 us ramp.
+The 10 us figures are from the CI run (startup bench, extracted core), and the 2 and 50 us figures from the same bench with `--at tramp=2u,50u` (signoff sim, extracted core). At ss_cold the output overshoots before it settles, so the figure 100 us after the ramp there is not a settled one, and with a 2 us ramp it reads within 0.11 dB of the row's edge. The plot below is of the circuit before the OTA's reference changed, and was not made again.
 
 ![Power-up](powerup.png)
 
 ## Input DC offset
 
-DRV has no DC level of its own, so a DC offset of the input against VCM moves the OTA's output and, above VCM, takes the drive towards the rail. The detector holds its conversion within 0.15 dB of the centred figure for an input DC within ±10 mV of VCM at every corner (CI, input_offset row). At tt, 20 mV below VCM costs 0.01 dB and 20 mV above costs 0.82 dB (offset run, extracted core, centred error +0.32 dB). The input must therefore be referred to VCM within ±10 mV.
+The OTA's reference follows the input pin's own DC level through 5 MOhm and 5 pF, so a DC offset of the input against VCM reaches neither the squarer's drive nor the reading. The shift against the centred figure at 100 mV rms is within 0.001 dB at ±10 mV and within 0.004 dB at ±50 mV over the three corners (CI, input_offset and input_offset_50 rows). With the input's DC 50 mV above or below VCM from the start, the power-up reads as centred: -0.26 and -0.27 dB at tt with a 10 us ramp, +0.63 dB at ss_cold and -0.84 and -0.85 dB at ff_hot with a 2 us ramp (scratch copy of the startup bench, schematic core). A change of the input's DC is taken up with the reference's 25 us time constant.
 
 ## Crest factor
 
-At 300 mV rms with a crest factor of 2.8 (a seeded multitone) the error is -0.21, 0.00 and -0.43 dB at tt, ss_cold and ff_hot (CI, crest, extracted core). DRV reaches the rail at the peaks, from 1.84 to 2.99 V at ss_cold (CI, crest), which leaves no margin for a higher crest factor at 300 mV rms. The model's sweep (model run, an in-phase multitone clipped to each crest factor and a 1 MHz square wave) holds 1 dB up to a crest factor of 5 at 100 mV rms, and at 300 mV rms up to about 3.4 at tt, 4.5 at ss_cold and 2.8 at ff_hot. On the crest bench's own multitone the model reads 0.27 to 0.54 dB higher than the transistors.
+At 300 mV rms with a crest factor of 2.8 (a seeded multitone) the error is +0.34, +0.61 and -0.08 dB at tt, ss_cold and ff_hot (CI, crest, extracted core). DRV swings from 1.60 to 3.23 V at tt, 1.39 to 2.79 V at ss_cold and 1.76 to 3.57 V at ff_hot at the peaks (CI, crest), so at ff_hot it comes within 30 mV of the rail, which leaves no margin for a higher crest factor at 300 mV rms. The model's sweep (model run, earlier circuit, an in-phase multitone clipped to each crest factor and a 1 MHz square wave) holds 1 dB up to a crest factor of 5 at 100 mV rms, and at 300 mV rms up to about 3.4 at tt, 4.5 at ss_cold and 2.8 at ff_hot.
 
 ![Conversion error against crest factor](error_crest.png)
 
 ## Mismatch
 
-The histogram below holds the gains of the 30 samples of the mismatch run at 100 mV rms and tt (extracted core). Their mean is 1.0405 and their sigma/mean 0.0105, the figure that CI's gain_spread row reads.
+The CI run's gain_spread row reads a sigma/mean of 0.0111 over 30 mismatch samples at 100 mV rms and tt (extracted core). The histogram below is of the 30 samples of the mismatch run on the circuit before the OTA's reference changed (mean 1.0405, sigma/mean 0.0105), and was not made again.
 
 ![Gain over 30 mismatch samples](gain_histogram.png)
 
@@ -168,12 +166,12 @@ model/dulrms.va models the detector with the same six ports, for a receiver's si
 
 | Corner | Transistors | Model | Difference |
 |---|---|---|---|
-| tt | +0.317 dB | +0.279 dB | -0.04 dB |
-| ss_cold | +0.568 dB | +0.580 dB | +0.01 dB |
-| ff_hot | +0.013 dB | -0.040 dB | -0.05 dB |
+| tt | +0.284 dB | +0.276 dB | -0.01 dB |
+| ss_cold | +0.538 dB | +0.575 dB | +0.04 dB |
+| ff_hot | -0.035 dB | -0.041 dB | -0.01 dB |
 
-Conversion error at 100 mV rms and 1 MHz (model run, which runs the transistors and the fitted model in the same bench). The specification allows 0.3 dB. Beyond that point the model follows the transistors within 0.3 dB from 100 kHz to 1 MHz, overshoots 1.7 to 2.0 times after the step from 30 to 300 mV rms against 2.4 to 2.6, and settles 4 to 7 us sooner. It is not used above 2 MHz.
+Conversion error at 100 mV rms and 1 MHz (CI, model bench, which runs the transistors and the fitted model in the same bench). The specification allows 0.3 dB. The model carries the OTA's reference on the input's DC, so it reads an input DC offset as the transistors do. Its long sweeps (record "Behavioural model") were made on the circuit before that change. There it followed the transistors within 0.3 dB from 100 kHz to 1 MHz, overshot 1.7 to 2.0 times after the step from 30 to 300 mV rms against 2.4 to 2.6, and settled 4 to 7 us sooner. It is not used above 2 MHz.
 
 ## Plots
 
-The plots in this note are made by doc/plots.py (`make plots`) from the runs under build/: the freq run, the step, startup and mismatch runs named above, and the model run.
+The plots in this note are made by doc/plots.py (`make plots`) from the runs under build/: the freq run, the step, startup and mismatch runs named above, and the model run. All of them are of the circuit before the OTA's reference changed, and they were not made again.
