@@ -46,7 +46,7 @@ XM2 DRV Y TAIL VSS sg13_hv_nmos w=40u l=0.5u ng=4
 * X carries the input's DC, since the pair takes none. Y follows the input pin's DC below about
 * 6 kHz and VCM above it, so the OTA sees only the pair's own offset and DRV keeps its level
 * whatever DC the input carries.
-XRY IN Y VSS rhigh w=0.5u l=1543u                     ; 5 MOhm, 0.02 % of the input current
+XRY IN Y VSS rhigh w=0.5u l=1543u                     ; 5 MOhm, 0.4 % of the current in Rin, 0.002 dB through Rs
 XCY Y VCM cap_cmim w=57.7u l=57.7u                    ; 5 pF, 25 us with RY, 0.02 dB at 100 kHz
 XM3 OA OA VDD VDD sg13_hv_pmos w=24u l=2u ng=4        ; short, so the mirror pole stays far above 25 MHz
 XM4 DRV OA VDD VDD sg13_hv_pmos w=24u l=2u ng=4

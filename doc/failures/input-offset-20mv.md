@@ -1,6 +1,6 @@
 # Conversion 0.81 dB low with the input's DC 20 mV above VCM
 
-The offset bench at tt with its 20 mV runs (signoff sim, extracted core, far=1) reads shifts of +0.00 and -0.03 dB at VCM -10 and +10 mV, which holds the input_offset row, but -0.01 and -0.81 dB at VCM -20 and +20 mV.
+The offset bench at tt with its 20 mV runs (signoff sim, extracted core, with the far option that the bench had then) reads shifts of +0.00 and -0.03 dB at VCM -10 and +10 mV, which holds the input_offset row, but -0.01 and -0.81 dB at VCM -20 and +20 mV.
 
 ## Cause
 
