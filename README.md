@@ -86,7 +86,7 @@ The open items are in signoff/pending, which CI prints. The input's DC now reach
 
 ### CI time
 
-The last run of .ci/run (commit 709aec8; the commits after it change documents and the model's committed cards only) took 42 min 46 s of wall time (2566 s) and 300 min of CPU time (18003 s user, 89 s system, from /usr/bin/time) on 8 cores, with SIGNOFF PASS on both configurations and 301 tests passed. That is above the 180 min of CPU time that we hold CI to, and on 2 cores it would need some 150 min against CI's 120. Every bench that this revision left unchanged took about twice its earlier run time for the same number of accepted time points (30008 in the largest convert run, as before), so most of the rise is the machine's speed in this run, and the rest is the offset bench's two more transients at each corner. The item is listed in signoff/pending as ci-cpu-time. Runs are sized in accepted time points, and the run times below are the sums over each bench's runs, from the run folders' file times.
+The last run of .ci/run (commit 709aec8; the commits after it change documents, one comment in ip/conveyor.spice and the model's committed cards only) took 42 min 46 s of wall time (2566 s) and 300 min of CPU time (18003 s user, 89 s system, from /usr/bin/time) on 8 cores, with SIGNOFF PASS on both configurations and 301 tests passed. That is above the 180 min of CPU time that we hold CI to, and on 2 cores it would need some 150 min against CI's 120. Every bench that this revision left unchanged took about twice its earlier run time for the same number of accepted time points (30008 in the largest convert run, as before), so most of the rise is the machine's speed in this run, and the rest is the offset bench's two more transients at each corner. The item is listed in signoff/pending as ci-cpu-time. Runs are sized in accepted time points, and the run times below are the sums over each bench's runs, from the run folders' file times.
 
 | Bench | Runs | Run time, all runs |
 |---|---|---|
