@@ -29,7 +29,12 @@ VPV pv 0 {vrms}
 VPF pf 0 {freq}
 VPT pt 0 {tmeas}
 
-.tran 5n {tstop}
+* STEP
+* 100 points a period at 1 MHz, for CI's CPU time; against 200 the conversion
+* at tt read 0.02 dB lower at 30 mV and 0.01 dB lower at 100 mV
+* 50 points a period above 2 MHz
+.param tstep={min(10n, 1 / (50 * freq))}
+.tran {tstep} {tstop}
 
 .control
 save v(out) i(vsup) v(pv) v(pf) v(pt)

@@ -26,7 +26,8 @@ COUT out 0 2p
 VPP pp 0 {crest_period}
 VPT pt 0 {tmeas}
 
-.tran 5n {tstop}
+* The wave's points are 10 ns apart, 50 a period of its highest tone
+.tran 10n {tstop}
 
 .control
 save v(out) v(src) v(cms) v(xdut.drv) v(pp) v(pt)

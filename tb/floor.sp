@@ -22,7 +22,9 @@ COUT out 0 2p
 
 VPT pt 0 {tmeas}
 
-.tran 10n {tstop}
+* No signal: the step is held to 50 ns at most and shortens where the
+* power-up needs it; at tt the floor read the same as with 10 and 20 ns (0.0874 uV)
+.tran 50n {tstop}
 
 .control
 save v(out) v(pt)

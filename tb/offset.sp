@@ -27,7 +27,8 @@ VPF pf 0 {freq}
 VPT pt 0 {tmeas}
 VPO po 0 {offset}
 
-.tran 5n {tstop}
+* 100 points a period at 1 MHz, as in the convert bench
+.tran 10n {tstop}
 
 .control
 save v(out) i(vsup) v(pv) v(pf) v(pt) v(po)

@@ -27,7 +27,8 @@ VPU pu 0 {tup}
 VPD pd 0 {tdown}
 VPF pf 0 {freq}
 
-.tran 5n {tstop}
+* 100 points a period at 1 MHz, as in the convert bench
+.tran 10n {tstop}
 
 .control
 save v(out) v(pu) v(pd) v(pf)

@@ -6,8 +6,8 @@
 .param vdd=3.3 iref=10u vrms=0.1 freq=1meg
 .param tstop={vrms < 0.05 ? 150u : 80u}
 .param tmeas={tstop - 20u}
-* 5 ns at 1 MHz as in the convert bench, and 50 points a period at 5 MHz
-.param tstep={min(5n, 1 / (50 * freq))}
+* 10 ns at 1 MHz as in the convert bench, and 50 points a period at 5 MHz
+.param tstep={min(10n, 1 / (50 * freq))}
 .options method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCES
