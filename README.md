@@ -67,20 +67,19 @@ Both configurations end SIGNOFF PASS. The offset bench now runs the input's DC a
 
 The model bench (tb/model/fit.py) fits the Verilog-A model at each corner from block runs of the conveyor, the extracted core, the mirrors, the averager, the root mirror and the start-up cell, then runs the convert bench on the transistors and on the fitted model. The model, its fit and its long sweeps are in doc/model.md, and the datasheet (doc/datasheet.md) gives the detector's characteristics over the corners with the run behind each figure.
 
-Figures recorded outside CI, each from one `signoff sim` run or make target. The circuit of this revision differs from the one before it only in the OTA's reference (the conveyor's RY and CY), and the rows marked "earlier circuit" were run on the circuit before that change and not run again:
+Figures recorded outside CI, each from one `signoff sim` run or make target on the present circuit:
 
 | Figure | Value | Run |
 |---|---|---|
-| Conversion error from 100 kHz to 5 MHz at three levels and three corners | within 1 dB everywhere from 300 kHz to 1 MHz, -0.42 to -2.27 dB at 100 kHz, -0.38 to -3.58 dB at 5 MHz | make freq, doc/frequency.md (earlier circuit) |
-| The model's sweeps of level, frequency, crest factor, temperature and step | doc/model.md | make model-sweeps (earlier circuit) |
-| Model against transistors at 100 mV rms | -0.008, +0.037 and -0.006 dB at tt, ss_cold and ff_hot | model, the three corners (present circuit, the committed cards) |
+| Conversion error from 100 kHz to 5 MHz at three levels and three corners | within 1 dB everywhere from 300 kHz to 1 MHz, -0.42 to -2.44 dB at 100 kHz, -0.41 to -3.67 dB at 5 MHz | make freq at commit 609e225, doc/frequency.md |
+| The model's sweeps of level, frequency, crest factor, temperature and step | doc/model.md | make model-sweeps at commit 609e225 |
+| Model against transistors at 100 mV rms | -0.012, +0.028 and -0.012 dB at tt, ss_cold and ff_hot | model bench of make model-sweeps at commit 609e225, whose fits equal the committed cards |
 | Error 100 us after a 2 us and a 50 us supply ramp, 30 mV rms | -0.02, +0.89 and -0.83 dB (2 us), -0.46, -0.14 and -0.84 dB (50 us) at tt, ss_cold and ff_hot | startup, --at tramp=2u,50u |
 | Error 100 us after the supply ramp with the input's DC 50 mV below and above VCM, 30 mV rms | -0.26 and -0.27 dB at tt (10 us ramp), +0.63 and +0.63 dB at ss_cold and -0.84 and -0.85 dB at ff_hot (2 us ramp), as centred (schematic core) | scratch copy of the startup bench |
-| Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +24.7, +15.3, +5.8 % and +0.05 % at tt (schematic) | make squarer (earlier circuit, same squarer) |
-| Fundamental that reaches SUM at 500 kHz, 100 mV bias, against the i/2 of one replica | 56 % at tt (schematic) | make squarer (earlier circuit, same squarer) |
-| Gain spread of the whole detector by device group outside the core's DC term, 100 mV rms | feedback mirrors 0.39 %, pair and reference diodes 0.22 %, averager 0.16 %, root mirror 0.13 %, resistors and capacitors 0.12 % (Rin and Rout alone 0.14 %) (schematic) | make mismatch, 30 samples at tt (earlier circuit) |
+| Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +24.9, +15.5, +6.1 % and +0.05 % at tt (schematic; the bench drives the squarer from the conveyor) | make squarer at commit 609e225 |
+| Fundamental that reaches SUM at 500 kHz, 100 mV bias, against the i/2 of one replica | 56 % at tt (schematic) | make squarer at commit 609e225 |
 
-The rows that the previous revision of this table listed as run before the averager, the root mirror and the unit resistors of Rin and Rout were enlarged (floor and crest with mismatch at one corner, the crossings, the core's groups) are no longer quoted here. Their records stay in doc/ with the circuit that they were run on.
+Rows that earlier revisions of this table quoted from runs on an earlier circuit (floor and crest with mismatch at one corner, the crossings, the core's groups, and the gain spread by device group of `make mismatch`, run before the OTA's reference moved onto the input's DC) are no longer quoted here. Their records stay in doc/ with the circuit that they were run on.
 
 The open items are in signoff/pending, which CI prints. The input's DC now reaches neither DRV nor the reading within ±50 mV, a row of our own holds that at every corner, and drv-dc-level has left the list. DRV still has no DC level of its own against the pair's own imbalance, so it drifts for some 100 to 300 us after power-up and DRVL, which the rest gates follow, must stay fast. That keeps 100 kHz 0.7 to 2.3 dB low (drv-drift). Three attempts at the 100 kHz edge are recorded: a DC level for DRV, a slower DRVL, and a slower DRVL returned to VDD with the rest couplings cut, which held 100 kHz and the start-up but raised the floor to 5 to 7 mV in CI and was taken out (design failure note "A slower DRVL opened 100 kHz and raised the floor"). The squarer's law is well above its budget line (squarer-law), the gain spread meets its row with less margin than we size for (gain-spread-margin), the step from 30 to 300 mV overshoots 2.4 to 2.6 times against our goal of 3 dB (step-overshoot), and the wideband stretch row misses at every level, mostly from the conveyor's transfer (wideband, design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz"). The model is not used above 2 MHz.
 

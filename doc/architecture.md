@@ -86,7 +86,7 @@ With the OTA's reference in place and the core extracted, the network reads (30 
 | settle_up and settle_down | 19.3 and 54 us | 21.4 and 78 us | 17.6 and 51 us |
 | overshoot after the step up, undershoot after the step down | 2.58 times, -5.2 dB | 2.41 times, -7.3 dB | 2.39 times, -3.4 dB |
 
-Before the revision 100 kHz read -1.38, -0.71 and -2.27 dB, the startup bench -0.14, +0.46 and -0.76 dB, and the step 18.5, 20.4 and 17.5 us with the same overshoot and undershoot (CI and the record "Conversion against frequency", extracted core). A variant without the capacitors to the rails read -0.31, +0.14 and -0.92 dB at 100 kHz, -0.13, +0.28 and -0.63 dB in the startup bench, settle_up 21.1, 22.0 and 20.0 us and no undershoot (-0.02 dB) after the step down. The matched tees cost the start-up 0.1 to 0.7 dB of its margin and bring the undershoot back, and they keep settle_up independent of the tees' mismatch. The drawn core grows by the new and larger capacitors, from 126,738 to some 168,000 um2.
+Before the revision 100 kHz read -1.38, -0.71 and -2.27 dB, the startup bench -0.14, +0.46 and -0.76 dB, and the step 18.5, 20.4 and 17.5 us with the same overshoot and undershoot (CI and the earlier run of the record "Conversion against frequency", extracted core, 5 ns step). A variant without the capacitors to the rails read -0.31, +0.14 and -0.92 dB at 100 kHz, -0.13, +0.28 and -0.63 dB in the startup bench, settle_up 21.1, 22.0 and 20.0 us and no undershoot (-0.02 dB) after the step down. The matched tees cost the start-up 0.1 to 0.7 dB of its margin and bring the undershoot back, and they keep settle_up independent of the tees' mismatch. The drawn core grows by the new and larger capacitors, from 126,738 to some 168,000 um2.
 
 The sweep that led here kept DRVL's capacitor at 3 pF to VSS and raised XRLP. With the OTA's reference in place (30 mV rms, schematic core), the 100 kHz conversion and the startup bench 100 us after a 10 us ramp read:
 
@@ -97,7 +97,7 @@ The sweep that led here kept DRVL's capacitor at 3 pF to VSS and raised XRLP. Wi
 | 660 kOhm | -0.35 dB | -0.96 dB | -0.47 dB | -0.98 dB |
 | 1 MOhm | -0.06 dB | -0.56 dB | -0.88 dB | -1.22 dB |
 
-The 100 kHz figures at 330 kOhm are those of the record "Conversion against frequency" (extracted core, before the OTA's reference). No value of XRLP held both the 100 kHz point and the start-up at ff_hot, because the slower DRVL lagged the ramp and then the drift, which the VDD return and the smaller rest capacitors take back.
+The 100 kHz figures at 330 kOhm are those of the earlier run of the record "Conversion against frequency" (extracted core, before the OTA's reference, 5 ns step); its present run reads -1.48 and -2.44 dB there. No value of XRLP held both the 100 kHz point and the start-up at ff_hot, because the slower DRVL lagged the ramp and then the drift, which the VDD return and the smaller rest capacitors take back.
 
 ## Routes not taken in this revision
 
@@ -109,13 +109,15 @@ The 100 kHz figures at 330 kOhm are those of the record "Conversion against freq
 
 ## Band
 
-Error against frequency, from the record "Conversion against frequency" (extracted core, before the OTA's reference, which moves it by under 0.02 dB):
+Error against frequency, from the record "Conversion against frequency" (make freq on the present circuit at commit 609e225, extracted core, 10 ns step):
 
 | Level | 100 kHz | 300 kHz to 1 MHz | 2 MHz | 5 MHz | Limiting mechanism |
 |---|---|---|---|---|---|
-| 30 mV | -2.27 to -0.71 dB | -0.65 to +0.24 dB | -1.31 to -0.15 dB | -3.58 to -1.23 dB | rest gates at 100 kHz, conveyor transfer above 2 MHz |
-| 100 mV | -1.68 to -0.46 dB | -0.16 to +0.57 dB | -0.22 to +0.43 dB | -1.55 to -0.38 dB | as above |
-| 300 mV | -1.56 to -0.42 dB | -0.19 to +0.50 dB | -0.06 to +0.47 dB | -3.08 to -1.71 dB | as above, and the OTA's slew at the peaks |
+| 30 mV | -2.44 to -0.77 dB | -0.77 to +0.19 dB | -1.42 to -0.21 dB | -3.67 to -1.29 dB | rest gates at 100 kHz, conveyor transfer above 2 MHz |
+| 100 mV | -1.78 to -0.49 dB | -0.21 to +0.53 dB | -0.28 to +0.39 dB | -1.59 to -0.41 dB | as above |
+| 300 mV | -1.59 to -0.42 dB | -0.20 to +0.48 dB | -0.09 to +0.45 dB | -3.11 to -1.73 dB | as above, and the OTA's slew at the peaks |
+
+The record's run before this one, on the circuit before the OTA's reference and with a 5 ns step, read 0.06 to 0.17 dB higher at 100 kHz and 30 mV (-2.27 to -0.71 dB) and 0.02 to 0.12 dB higher at 1 MHz; the step alone accounts for 0.02 dB at 1 MHz, 30 mV and tt.
 
 The ±1 dB band stays 300 kHz to 1 MHz at every corner. The withdrawn rest-gate network held 100 kHz within -0.80 to +0.45 dB (same record, last section).
 

@@ -55,7 +55,7 @@ All figures are in percent of the output. "Hand" marks figures that are arithmet
 
 The sums take the mirror total in place of its device lines, and count the 22nd unit of Rout as a line of its own. The sum mirror was then changed from one 40/10 device (ng=4) to two series 28/7 units. `make budget` was rerun on the new mirror, and the table gives those figures. The rerun moved the sum mirror's line from +0.21, +0.12 and -0.02 % to the figures above and every other line by under 0.06 % points. The rows from "Lines through the loop equation" down, and the reconciliation below, were worked out again on the present circuit. The averager, the root mirror and the unit resistors of Rin and Rout were then enlarged for matching (design failure note "Gain spread of 1.55 % in the first CI run of the drawn core"), `make budget` was rerun, and every figure of the table is from that run.
 
-The squarer deck holds X at VCM and feeds Ib from ideal sources, then drives DRV so that the pair's channel current has the level's rms. It runs once with the capacitors as drawn and once with every capacitor of the squarer scaled by 100, so that the signal gates follow DRV exactly and DRVL keeps the signal off the rest gates. The stiff run gives the square-law line, and the difference gives the gate-restore line. The square-law line includes the replicas' copy gain. The rest replicas carry 6.6 to 7.4 % more than XSQ.XMNR (n) and 1.9 to 2.3 % more than XSQ.XMPR (p) at equal W/L (copy lines of mirrors.sp), and the replicas copy the pair in the same way, so about 2 % points of the line at 30 mV come from the series units rather than from the pair's law (hand, a quarter of the two copy gains). The squarer block bench (`make squarer`) reads the law factor as +24.7, +15.3 and +5.8 %, which is +11.7, +7.4 and +2.9 % at the output, close to this line.
+The squarer deck holds X at VCM and feeds Ib from ideal sources, then drives DRV so that the pair's channel current has the level's rms. It runs once with the capacitors as drawn and once with every capacitor of the squarer scaled by 100, so that the signal gates follow DRV exactly and DRVL keeps the signal off the rest gates. The stiff run gives the square-law line, and the difference gives the gate-restore line. The square-law line includes the replicas' copy gain. The rest replicas carry 6.6 to 7.4 % more than XSQ.XMNR (n) and 1.9 to 2.3 % more than XSQ.XMPR (p) at equal W/L (copy lines of mirrors.sp), and the replicas copy the pair in the same way, so about 2 % points of the line at 30 mV come from the series units rather than from the pair's law (hand, a quarter of the two copy gains). The squarer block bench (`make squarer`) read the law factor as +24.7, +15.3 and +5.8 % on this circuit, which is +11.7, +7.4 and +2.9 % at the output, close to this line. On the present circuit, with the OTA's reference on the input's DC, it reads +24.9, +15.5 and +6.1 % (make squarer at commit 609e225); the budget's tables were not run again on it.
 
 The conveyor deck drives the real conveyor and squarer through Rs at the Ib of each level and compares the pair's channel current with Vrms / 21 kOhm. The residual on X is 25.6, 14.5 and 8.6 % of the input. The loop bench on the schematics gives T = 3.32 at -59.9 deg at the 30 mV bias and 11.3 at -61.4 deg at the 300 mV bias, which implies -15.2 and -4.3 %, so the deck and the bench agree within 0.3 % points. The loop gain at 1 MHz and the 30 mV bias was 5.64 on the first cut and is now 3.32, near the 3.5 that the architecture expected once the replicas' gate area loads GN and GP.
 

@@ -38,26 +38,26 @@ The OTA's reference network, ry and cy, keeps the netlist's design values (5 MOh
 
 ## Agreement
 
-The model bench on the present circuit (`signoff sim signoff/dulrms.toml model --corner tt,ss_cold,ff_hot --samples 0`, extracted core, no mismatch) reads at 100 mV rms and 1 MHz:
+The model bench on the present circuit, run by `make model-sweeps` at commit 609e225 (`signoff sim signoff/dulrms.toml model --corner tt,ss_cold,ff_hot --samples 0`, extracted core, no mismatch, the convert bench's 10 ns step), reads at 100 mV rms and 1 MHz:
 
 | Corner | Transistors | Model | agreement_db |
 |---|---|---|---|
-| tt | +0.284 dB | +0.276 dB | -0.008 |
-| ss_cold | +0.538 dB | +0.575 dB | +0.037 |
-| ff_hot | -0.035 dB | -0.041 dB | -0.006 |
+| tt | +0.274 dB | +0.262 dB | -0.012 |
+| ss_cold | +0.534 dB | +0.561 dB | +0.028 |
+| ff_hot | -0.042 dB | -0.055 dB | -0.012 |
 
-The model's supply current at 100 mV rms is within 0.7 uA of the transistors' (101.6 against 102.1 uA at tt). The committed cards are the fits of this run. The OTA's gain is fitted against its own input, X less its reference Y, since Y carries part of the source's AC below a few hundred kHz.
+The model's supply current at 100 mV rms is within 0.7 uA of the transistors' (101.5 against 102.0 uA at tt). The fit does not use the convert bench, and its cards equal the committed ones line for line, so the committed cards are the fits of this run. The OTA's gain is fitted against its own input, X less its reference Y, since Y carries part of the source's AC below a few hundred kHz.
 
 ## Long sweeps
 
-`make model-sweeps` fits the model at the three corners and at -40, 0 and 85 C at tt, then runs tb/sweeps/model.py on each fitted model (about 200 runs, 4 min on 2 cores). The results are written to build/sweeps/ and plotted in the datasheet. Every figure below is from that run, on the model. That run was made before the OTA's reference moved onto the input's DC, which the model now carries, and it was not made again on the present circuit. The transistor figures that it is compared with are those of the record "Conversion against frequency", of the same earlier circuit. A point counts as settled when its mean moves by under 0.05 dB from the window before.
+`make model-sweeps` fits the model at the three corners and at -40, 0 and 85 C at tt, then runs tb/sweeps/model.py on each fitted model (204 runs). The results are written to build/sweeps/ and plotted in the datasheet. Every figure below is from its run at commit 609e225, on the present circuit and the model that carries the OTA's reference. The transistor figures that it is compared with are those of the record "Conversion against frequency", from `make freq` at the same commit. A point counts as settled when its mean moves by under 0.05 dB from the window before.
 
 ### Dynamic range at 1 MHz
 
 | Level | 3 mV | 5 mV | 10 mV | 20 mV | 30 mV | 100 mV | 300 mV | 500 mV | 1 V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -10.1 | -6.0 | -1.48 | -0.53 | -0.19 | +0.28 | +0.25 | +0.17 | +0.00 |
-| ss_cold | -9.2 | -4.6 | -0.76 | -0.03 | +0.23 | +0.58 | +0.53 | +0.45 | +0.31 |
+| tt | -10.2 | -6.1 | -1.48 | -0.54 | -0.19 | +0.27 | +0.25 | +0.17 | +0.00 |
+| ss_cold | -9.2 | -4.6 | -0.77 | -0.04 | +0.22 | +0.57 | +0.53 | +0.45 | +0.30 |
 | ff_hot | -10.5 | -7.3 | -2.35 | -1.13 | -0.68 | -0.04 | -0.09 | -0.21 | -0.49 |
 
 Below about 10 mV rms the averaged current falls under the clamp's 46 to 60 nA, so the clamp holds Ib and the output follows the square of the input. The 3 mV points at tt and ss_cold still move by 0.06 and 0.08 dB between their last two windows (2 ms runs). The model reads within 1 dB up to 1 V from 20 mV at tt, 10 mV at ss_cold and 30 mV at ff_hot.
@@ -68,18 +68,18 @@ Error in dB, transistors of the frequency record ("Conversion against frequency"
 
 | Corner | Level | 100 kHz | 300 kHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|
-| tt | 30 mV | -1.38 / -1.23 | -0.16 / +0.02 | -0.17 / -0.19 | -0.68 / -1.20 | -2.29 / -5.36 |
-| tt | 100 mV | -0.99 / -0.95 | +0.18 / +0.26 | +0.32 / +0.28 | +0.13 / -0.12 | -0.91 / -2.12 |
-| tt | 300 mV | -0.92 / -1.00 | +0.10 / +0.17 | +0.27 / +0.25 | +0.21 / +0.03 | -2.38 / -2.89 |
-| ss_cold | 30 mV | -0.71 / -0.62 | +0.23 / +0.36 | +0.24 / +0.23 | -0.15 / -0.52 | -1.23 / -3.81 |
-| ss_cold | 100 mV | -0.46 / -0.39 | +0.46 / +0.56 | +0.57 / +0.58 | +0.43 / +0.28 | -0.38 / -1.28 |
-| ss_cold | 300 mV | -0.42 / -0.45 | +0.37 / +0.46 | +0.50 / +0.53 | +0.47 / +0.37 | -1.71 / -1.96 |
-| ff_hot | 30 mV | -2.27 / -1.99 | -0.64 / -0.36 | -0.65 / -0.68 | -1.31 / -1.94 | -3.58 / -7.07 |
-| ff_hot | 100 mV | -1.68 / -1.62 | -0.16 / -0.04 | +0.01 / -0.04 | -0.22 / -0.54 | -1.55 / -3.07 |
-| ff_hot | 300 mV | -1.56 / -1.69 | -0.19 / -0.19 | +0.03 / -0.09 | -0.06 / -0.37 | -3.08 / -3.95 |
+| tt | 30 mV | -1.48 / -1.25 | -0.23 / +0.02 | -0.26 / -0.19 | -0.76 / -1.20 | -2.36 / -5.36 |
+| tt | 100 mV | -1.03 / -0.97 | +0.15 / +0.26 | +0.27 / +0.27 | +0.09 / -0.13 | -0.95 / -2.12 |
+| tt | 300 mV | -0.93 / -1.01 | +0.09 / +0.17 | +0.25 / +0.25 | +0.19 / +0.03 | -2.41 / -2.86 |
+| ss_cold | 30 mV | -0.77 / -0.64 | +0.19 / +0.35 | +0.18 / +0.22 | -0.21 / -0.53 | -1.29 / -3.82 |
+| ss_cold | 100 mV | -0.49 / -0.41 | +0.44 / +0.55 | +0.53 / +0.57 | +0.39 / +0.27 | -0.41 / -1.28 |
+| ss_cold | 300 mV | -0.42 / -0.47 | +0.35 / +0.46 | +0.48 / +0.53 | +0.45 / +0.36 | -1.73 / -1.93 |
+| ff_hot | 30 mV | -2.44 / -2.01 | -0.74 / -0.36 | -0.77 / -0.68 | -1.42 / -1.94 | -3.67 / -7.07 |
+| ff_hot | 100 mV | -1.78 / -1.63 | -0.21 / -0.04 | -0.04 / -0.04 | -0.28 / -0.54 | -1.59 / -3.06 |
+| ff_hot | 300 mV | -1.59 / -1.71 | -0.20 / -0.19 | +0.01 / -0.09 | -0.09 / -0.37 | -3.11 / -3.91 |
 
-- From 100 kHz to 1 MHz the model follows the transistors within 0.3 dB. It reads low at 100 kHz for the same reason, the rest gates squaring DRVL's share of the signal (design failure note "Conversion within 1 dB only from 300 kHz to 1 MHz").
-- At 2 MHz it reads 0.10 to 0.63 dB low.
+- At 1 MHz the model follows the transistors within 0.1 dB. At 100 and 300 kHz it reads up to 0.43 dB high (ff_hot, 30 mV, 100 kHz) and 0.38 dB high (ff_hot, 30 mV, 300 kHz), and within 0.17 dB at 100 and 300 mV. Against the record before this one, on the circuit before the OTA's reference and with the bench's 5 ns step, it followed within 0.3 dB; the transistors of this record read 0.06 to 0.17 dB lower at 100 kHz and 30 mV while the model moved by 0.02 dB or less, which leaves the model high at the low edge. It reads low at 100 kHz for the same reason as the transistors, the rest gates squaring DRVL's share of the signal (design failure note "Conversion within 1 dB only from 300 kHz to 1 MHz").
+- At 2 MHz it reads 0.08 to 0.52 dB low.
 - At 5 MHz it misses: 0.25 to 3.5 dB low, most at 30 mV. The model's conveyor is fitted to the small-signal transfer at the three fixed biases. At the 30 mV bias and 5 MHz the transistors' pair transconductance rises by 8 % and lags by 19 deg, which the model's feed-through takes only in part, so the model's current transfer there is lower than the transistors'. The loop then settles at a lower bias, where the conveyor's gain is lower still, which widens the gap. The model is therefore not used above 2 MHz.
 
 At 20 MHz the model reads -18 to -32 dB. Seven points at 10 and 20 MHz do not settle in their runs (they move by 0.09 to 1.6 dB between windows), and none of them has a transistor run to compare with.
@@ -90,12 +90,12 @@ The in-phase multitone of 16 tones from 0.5 to 2 MHz, clipped to the crest facto
 
 | Corner | Level | 1.0 | 1.5 | 2.0 | 2.5 | 2.8 | 3.0 | 3.5 | 4.0 | 5.0 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 100 mV | -0.04 | +0.07 | +0.13 | +0.17 | +0.18 | +0.17 | +0.09 | 0.00 | -0.26 |
-| tt | 300 mV | -0.12 | +0.06 | +0.08 | 0.00 | -0.12 | -0.30 | -1.05 | -1.56 | -2.33 |
-| ss_cold | 100 mV | +0.29 | +0.41 | +0.46 | +0.50 | +0.52 | +0.51 | +0.43 | +0.34 | +0.08 |
-| ss_cold | 300 mV | +0.18 | +0.37 | +0.39 | +0.33 | +0.22 | +0.11 | -0.24 | -0.51 | -1.25 |
-| ff_hot | 100 mV | -0.40 | -0.28 | -0.22 | -0.18 | -0.17 | -0.18 | -0.27 | -0.37 | -0.99 |
-| ff_hot | 300 mV | -0.49 | -0.31 | -0.29 | -0.48 | -0.82 | -1.12 | -2.03 | -2.59 | -3.39 |
+| tt | 100 mV | -0.05 | +0.06 | +0.12 | +0.16 | +0.17 | +0.17 | +0.09 | +0.02 | -0.18 |
+| tt | 300 mV | -0.13 | +0.06 | +0.08 | +0.00 | -0.12 | -0.27 | -0.98 | -1.47 | -2.22 |
+| ss_cold | 100 mV | +0.29 | +0.40 | +0.46 | +0.49 | +0.51 | +0.51 | +0.44 | +0.38 | +0.19 |
+| ss_cold | 300 mV | +0.17 | +0.37 | +0.38 | +0.32 | +0.23 | +0.12 | -0.23 | -0.44 | -1.12 |
+| ff_hot | 100 mV | -0.40 | -0.29 | -0.22 | -0.18 | -0.17 | -0.18 | -0.27 | -0.34 | -0.81 |
+| ff_hot | 300 mV | -0.50 | -0.31 | -0.29 | -0.44 | -0.77 | -1.07 | -2.00 | -2.55 | -3.30 |
 
 At 300 mV rms the error falls beyond a crest factor of about 2.8 to 3, where the peaks leave the square-law range and DRV reaches the rail. At 100 mV it holds within 1 dB up to a crest factor of 5.
 
@@ -105,10 +105,10 @@ The crest bench's own seeded multitone (crest factor 2.8, 300 mV rms) reads +0.2
 
 | Temperature | 30 mV | 100 mV | 300 mV |
 |---|---|---|---|
-| -40 C | +0.16 | +0.52 | +0.49 |
-| 0 C | -0.04 | +0.37 | +0.35 |
-| 27 C | -0.19 | +0.28 | +0.25 |
-| 85 C | -0.57 | +0.07 | +0.03 |
+| -40 C | +0.15 | +0.51 | +0.49 |
+| 0 C | -0.04 | +0.37 | +0.34 |
+| 27 C | -0.19 | +0.27 | +0.25 |
+| 85 C | -0.57 | +0.06 | +0.03 |
 
 Each row is a model fitted at that temperature. The model's agreement with the transistors at 100 mV at each temperature is in the table under Agreement.
 

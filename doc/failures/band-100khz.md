@@ -8,7 +8,7 @@ The convert bench run over frequency (`make freq`, ngspice, extracted core with 
 | 100 mV | -0.99 dB | -0.46 dB | -1.68 dB |
 | 300 mV | -0.92 dB | -0.42 dB | -1.56 dB |
 
-The same run reads -0.17, +0.32 and +0.27 dB at 1 MHz at tt. At 2 MHz ff_hot misses at 30 mV (-1.31 dB), and at 5 MHz seven of the nine points miss (-1.23 to -3.58 dB). Every point is in the record "Conversion against frequency", section "Conversion error".
+The same run reads -0.17, +0.32 and +0.27 dB at 1 MHz at tt. At 2 MHz ff_hot misses at 30 mV (-1.31 dB), and at 5 MHz seven of the nine points miss (-1.23 to -3.58 dB). These are the figures of the record "Conversion against frequency" as first run, on the circuit before the OTA's reference moved onto the input's DC and with a 5 ns step. Its run on the present circuit at commit 609e225, with a 10 ns step, reads up to 0.17 dB lower at 100 kHz (-1.48, -0.77 and -2.44 dB at 30 mV) and keeps the same band (section "Conversion error" of that record).
 
 ## Cause
 

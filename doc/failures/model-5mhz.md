@@ -1,6 +1,6 @@
 # Model 0.25 to 3.5 dB below the transistors at 5 MHz
 
-The model's frequency sweep (make model-sweeps) follows the transistors of the frequency record within 0.3 dB from 100 kHz to 1 MHz, but reads 0.25 to 3.5 dB low at 5 MHz, most at 30 mV rms (-5.36 against -2.29 dB at tt, -7.07 against -3.58 dB at ff_hot). The model_agreement row at 1 MHz is not affected.
+The model's frequency sweep (make model-sweeps) follows the transistors of the frequency record within 0.3 dB from 100 kHz to 1 MHz, but reads 0.25 to 3.5 dB low at 5 MHz, most at 30 mV rms (-5.36 against -2.29 dB at tt, -7.07 against -3.58 dB at ff_hot). The model_agreement row at 1 MHz is not affected. These figures are from the first run of both sweeps; on the present circuit (make freq and make model-sweeps at commit 609e225) the model reads 0.20 to 3.41 dB low at 5 MHz (-5.36 against -2.36 dB at tt, -7.07 against -3.67 dB at ff_hot, 30 mV) and up to 0.43 dB high at 100 kHz (record "Behavioural model").
 
 ## Cause
 
