@@ -29,13 +29,12 @@ MODEL_LEVEL = BUILD / "sweeps" / "model_level.csv"
 MODEL_FREQUENCY = BUILD / "sweeps" / "model_frequency.csv"
 MODEL_STEP = BUILD / "sweeps" / "model_step_tt.dat"
 MODEL_CREST = BUILD / "sweeps" / "model_crest.csv"
+# Each bench's run folders, as `signoff sim signoff/dulrms.toml BENCH ... --out build/datasheet/BENCH`
+# leaves them, or copied from spec/BENCH of a CI run's build/signoff/dulrms.
 STEP_RUNS = BUILD / "datasheet" / "step" / "spec" / "step"
 STARTUP_RUNS = BUILD / "datasheet" / "startup" / "spec" / "startup"
 MISMATCH_RUNS = BUILD / "datasheet" / "mismatch" / "spec" / "convert"
-
-# crest_factor row of the recorded CI run, 300 mV rms at a crest factor of 2.8
-CREST_CI = {"tt": -0.21, "ss_cold": 0.00, "ff_hot": -0.43}
-CREST_CI_FACTOR = 2.8
+CREST_RUNS = BUILD / "datasheet" / "crest" / "spec" / "crest"
 
 
 class Missing(Exception):
@@ -93,6 +92,18 @@ def select(table, **where):
 def column(rows, key, order):
     rows = sorted(rows, key=lambda row: row[order])
     return np.array([row[order] for row in rows]), np.array([row[key] for row in rows])
+
+
+def post_figure(log, key):
+    """One figure that a bench's measurement script printed as 'key = value' into post.log."""
+    found = [line.split("=", 1)[1] for line in need(log, "the run's measurement").read_text().splitlines()
+             if line.split("=", 1)[0].strip() == key]
+    if len(found) != 1:
+        raise Missing(f"{name(log)} has {len(found)} lines of {key}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise Missing(f"{name(log)}: {key} = {found[0].strip()!r} is not a number") from None
 
 
 def frequency_table():
@@ -253,8 +264,9 @@ def error_crest():
                 crest, error = column(select(sweep, corner=corner, vrms=vrms), "error_db", "crest")
                 axis.plot(crest, error, style, color=COLOURS[corner],
                           label=f"{corner}, {1e3 * vrms:g} mV rms, model")
-        axis.plot([CREST_CI_FACTOR], [CREST_CI[corner]], "o", color=COLOURS[corner],
-                  label=f"{corner}, 300 mV rms, {TRANSISTORS}")
+        log = CREST_RUNS / corner / "post.log"
+        axis.plot([post_figure(log, "crest")], [post_figure(log, "error_db")], "o", color=COLOURS[corner],
+                  label=f"{corner}, {1e3 * post_figure(log, 'vrms'):g} mV rms, {TRANSISTORS}")
 
     axis.axhspan(-1, 1, color="0.92", zorder=0)
     axis.set_xlabel("crest factor")
@@ -270,14 +282,7 @@ def mismatch_gains():
     if not folders:
         raise Missing(f"{name(MISMATCH_RUNS)} holds no sample runs (signoff sim signoff/dulrms.toml "
                       f"convert --corner tt --at vrms=0.1 --samples 30 -j 3 --out build/datasheet/mismatch)")
-    gains = []
-    for folder in folders:
-        log = need(folder / "post.log", "the sample's measurement")
-        found = [line.split("=")[1] for line in log.read_text().splitlines() if line.startswith("gain =")]
-        if len(found) != 1:
-            raise Missing(f"{name(log)} has no gain line")
-        gains.append(float(found[0]))
-    return np.array(gains)
+    return np.array([post_figure(folder / "post.log", "gain") for folder in folders])
 
 
 def gain_histogram():

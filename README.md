@@ -121,8 +121,8 @@ Longer runs are make targets outside CI, each recorded in doc/:
 
 | Target | Runs | Record |
 |---|---|---|
-| make freq | convert at 0.1, 0.3, 1, 2 and 5 MHz, 30, 100 and 300 mV rms, three corners (45 runs, 23 min on 3 cores) | doc/frequency.md |
-| make model-sweeps | the model bench at three corners and three more temperatures, then about 200 model runs (dynamic range, frequency, crest factor, temperature, step) | doc/model.md |
+| make freq | convert at 0.1, 0.3, 1, 2 and 5 MHz, 30, 100 and 300 mV rms, three corners (45 runs, 20 min with the three corners at once on 6 cores) | doc/frequency.md |
+| make model-sweeps | the model bench at three corners and three more temperatures, then 204 model runs (dynamic range, frequency, crest factor, temperature, step) | doc/model.md |
 | make model-cards | copies the fitted cards of the last model-sweeps into model/ | |
 | make plots | the datasheet's plots from the runs under build/ | doc/datasheet.md |
 | make mismatch | the gain spread by device group, 30 samples each at tt, on the schematics | doc/error_budget.md |
@@ -130,7 +130,7 @@ Longer runs are make targets outside CI, each recorded in doc/:
 | make squarer | the squarer block bench | |
 | make budget | the error-budget decks | doc/error_budget.md |
 
-The plots read the step, startup and mismatch runs of the datasheet from build/datasheet/, made with `signoff sim` as the datasheet names them.
+The plots read the step, startup, crest and mismatch runs of the datasheet from build/datasheet/BENCH/spec/BENCH, either made with `signoff sim ... --out build/datasheet/BENCH` or copied from spec/BENCH of a CI run's build/signoff/dulrms, as the datasheet names them.
 
 ## Layout of the repository
 
