@@ -27,8 +27,9 @@ VPF pf 0 {freq}
 VPT pt 0 {tmeas}
 VPO po 0 {offset}
 
-* 100 points a period at 1 MHz, as in the convert bench
-.tran 10n {tstop}
+* 50 points a period at 1 MHz, for CI's CPU time. The rows take differences of runs
+* at the same step, whose own error is common to them
+.tran 20n {tstop}
 
 .control
 save v(out) i(vsup) v(pv) v(pf) v(pt) v(po)

@@ -27,8 +27,9 @@ VPU pu 0 {tup}
 VPD pd 0 {tdown}
 VPF pf 0 {freq}
 
-* 100 points a period at 1 MHz, as in the convert bench
-.tran 10n {tstop}
+* 50 points a period at 1 MHz, for CI's CPU time. Settling, overshoot and undershoot
+* are read against the run's own settled levels, so the step's error is common to them
+.tran 20n {tstop}
 
 .control
 save v(out) v(pu) v(pd) v(pf)

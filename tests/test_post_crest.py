@@ -102,9 +102,11 @@ def test_short_file_fails(good, tmp_path):
 # STIMULUS
 
 def stimulus_points(text):
-    body = text[text.index("pwl(") + 4:text.index(")")].replace("+", " ").split()
-    times = np.array([float(word.rstrip("n")) * 1e-9 for word in body[0::2]])
-    return times, np.array([float(word) for word in body[1::2]])
+    # pwl(phase, t0, v0, t1, v1, ...): the first argument is the time modulo the period.
+    body = text[text.index("pwl(") + 4:text.rindex(")")].replace("\n+", " ")
+    words = [word.strip() for word in body.split(",")][1:]
+    times = np.array([float(word.rstrip("n")) * 1e-9 for word in words[0::2]])
+    return times, np.array([float(word) for word in words[1::2]])
 
 
 def test_stimulus_is_current(tmp_path):

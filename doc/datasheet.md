@@ -52,8 +52,8 @@ The runs are named as follows:
 | mismatch | `signoff sim signoff/dulrms.toml convert --corner tt --at vrms=0.1 --samples 30` | extracted core |
 | step | `signoff sim signoff/dulrms.toml step --corner tt,ss_cold,ff_hot --samples 0` | extracted core |
 | startup | `signoff sim signoff/dulrms.toml startup --corner tt,ss_cold,ff_hot --samples 0` | extracted core |
-| freq | `make freq`, the convert bench at 30, 100 and 300 mV rms and 0.1, 0.3, 1, 2 and 5 MHz at every corner (record "Conversion against frequency"), on the circuit before the OTA's reference changed | extracted core |
-| model | `make model-sweeps`, the Verilog-A model fitted at each corner from block runs (record "Behavioural model"), on the circuit before the OTA's reference changed | model |
+| freq | `make freq` at commit 609e225, the convert bench at 30, 100 and 300 mV rms and 0.1, 0.3, 1, 2 and 5 MHz at every corner (record "Conversion against frequency") | extracted core |
+| model | `make model-sweeps` at commit 609e225, the Verilog-A model fitted at each corner from block runs (record "Behavioural model") | model |
 
 | Parameter | Conditions | Min | Typ | Max | Mismatch, 3 sigma | Unit | Run |
 |---|---|---|---|---|---|---|---|
@@ -82,17 +82,17 @@ The ripple is the peak-to-peak over the bench's last 20 us, so at 100 mV and 500
 
 ## Frequency band
 
-The conversion holds within 1 dB at every corner and level from 300 kHz to 1 MHz, of the points run (0.1, 0.3, 1, 2 and 5 MHz, freq run, on the circuit before the OTA's reference changed, which moves it by under 0.02 dB with the input centred). Below and above that it reads low:
+The conversion holds within 1 dB at every corner and level from 300 kHz to 1 MHz, of the points run (0.1, 0.3, 1, 2 and 5 MHz, freq run). Below and above that it reads low:
 
 | Frequency | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 100 kHz | -1.38 to -0.92 | -0.71 to -0.42 | -2.27 to -1.56 |
-| 300 kHz | -0.16 to +0.18 | +0.23 to +0.46 | -0.64 to -0.16 |
-| 1 MHz | -0.17 to +0.32 | +0.24 to +0.57 | -0.65 to +0.03 |
-| 2 MHz | -0.68 to +0.21 | -0.15 to +0.47 | -1.31 to -0.06 |
-| 5 MHz | -2.38 to -0.91 | -1.71 to -0.38 | -3.58 to -1.55 |
+| 100 kHz | -1.48 to -0.93 | -0.77 to -0.42 | -2.44 to -1.59 |
+| 300 kHz | -0.23 to +0.15 | +0.19 to +0.44 | -0.74 to -0.20 |
+| 1 MHz | -0.26 to +0.27 | +0.18 to +0.53 | -0.77 to +0.01 |
+| 2 MHz | -0.76 to +0.19 | -0.21 to +0.45 | -1.42 to -0.09 |
+| 5 MHz | -2.41 to -0.95 | -1.73 to -0.41 | -3.67 to -1.59 |
 
-Each cell gives the range over 30, 100 and 300 mV rms, in dB. At 100 kHz the rest gates carry half of the signal gates' swing through DRVL's low-pass and the rest replicas cancel part of the square, and above 2 MHz the conveyor's current transfer falls (design failure note "Conversion within 1 dB only from 300 kHz to 1 MHz"). The ripple also grows at low frequency: 15 to 79 % at 100 kHz and up to 13.6 % at 300 kHz and 300 mV rms, so below 500 kHz the output needs more filtering than its 2 pF load gives if a 10 % ripple matters.
+Each cell gives the range over 30, 100 and 300 mV rms, in dB. At 100 kHz the rest gates carry half of the signal gates' swing through DRVL's low-pass and the rest replicas cancel part of the square, and above 2 MHz the conveyor's current transfer falls (design failure note "Conversion within 1 dB only from 300 kHz to 1 MHz"). The ripple also grows at low frequency: 14 to 78 % at 100 kHz and up to 13.5 % at 300 kHz and 300 mV rms, so below 500 kHz the output needs more filtering than its 2 pF load gives if a 10 % ripple matters.
 
 The error at 5 MHz less the error at 1 MHz misses its stretch goal of 0.5 dB at every level and corner in CI (-0.95 to -3.12 dB, extracted core). At 100 and 300 mV most of the loss is in the conveyor's current transfer.
 
@@ -100,7 +100,7 @@ The error at 5 MHz less the error at 1 MHz misses its stretch goal of 0.5 dB at 
 
 ![Output ripple against frequency](ripple_frequency.png)
 
-The points in the two plots above and in the plot of error against level below are from the freq run (extracted core, 100 kHz to 5 MHz at 30, 100 and 300 mV rms at every corner). The lines are the model's sweeps (model run, 100 kHz to 20 MHz and 3 mV to 1 V rms). The model follows the transistors within 0.3 dB from 100 kHz to 1 MHz and reads 0.1 to 0.6 dB low at 2 MHz, but 0.25 to 3.5 dB low at 5 MHz, so it is not used above 2 MHz. Below about 10 mV rms the clamp of the start-up cell holds the squarer's bias, and the output falls with the square of the input (model run).
+The points in the two plots above and in the plot of error against level below are from the freq run (extracted core, 100 kHz to 5 MHz at 30, 100 and 300 mV rms at every corner). The lines are the model's sweeps (model run, 100 kHz to 20 MHz and 3 mV to 1 V rms). The model follows the transistors within 0.1 dB at 1 MHz and within 0.43 dB at 100 and 300 kHz (most at ff_hot and 30 mV, where it reads high), reads 0.08 to 0.52 dB low at 2 MHz, and 0.20 to 3.41 dB low at 5 MHz, so it is not used above 2 MHz. Below about 10 mV rms the clamp of the start-up cell holds the squarer's bias, and the output falls with the square of the input (model run).
 
 ![Conversion error against input level](error_level.png)
 
