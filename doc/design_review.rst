@@ -197,7 +197,7 @@ The plan of the detector was reviewed before design, and a second review of the 
      - The model reads +20 mV of input DC as nothing, where the transistors lost 0.67 to 0.82 dB.
      - moderate
      - The model carries the OTA's reference node (RY, CY), and the transistors now read ±50 mV within 0.01 dB too.
-     - model_agreement at every corner in CI. The model's sweeps (make model-sweeps) against the offset bench.
+     - model_agreement at every corner in CI. The offset bench run once on the fitted model at each corner (outside CI, record "Behavioural model", section Input DC): the model's shift at ±10 and ±50 mV is under 1e-8 dB, the transistors' under 0.004 dB.
    * - E6
      - On a fresh clone, make test stopped without pytest, and make sim found no core GDS and also started 30 mismatch samples at 100 mV.
      - serious

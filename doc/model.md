@@ -112,6 +112,10 @@ The crest bench's own seeded multitone (crest factor 2.8, 300 mV rms) reads +0.2
 
 Each row is a model fitted at that temperature. The model's agreement with the transistors at 100 mV at each temperature is in the table under Agreement.
 
+### Input DC
+
+The offset bench (tb/offset.sp) was run once on the fitted card of each corner in place of the transistors, outside CI and make model-sweeps, with the deck's 20 ns step. The model reads the centred input at +0.25, +0.55 and -0.07 dB at tt, ss_cold and ff_hot, and the input's DC at ±10 and ±50 mV off VCM moves it by under 1e-8 dB, since its OTA works on X less Y and both follow the input's DC. The transistors move by 0.0007 and 0.0036 dB at most (CI, offset).
+
 ### Step against the transistors
 
 | Corner | Settling up (us) | Settling down (us) | Overshoot | Undershoot (dB) |
