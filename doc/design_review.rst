@@ -177,7 +177,7 @@ The plan of the detector was reviewed before design, and a second review of the 
      - The band within 1 dB at every corner is 300 kHz to 1 MHz. 100 kHz reads -0.92 to -1.38 dB at tt and down to -2.27 dB at ff_hot, because DRVL, kept fast for the start-up, passes half of DRV's swing to the rest gates.
      - serious
      - None kept. The architecture traces DRV's drift to the conveyor's slow mode and the pair's DC imbalance. A DC level for DRV (route a) met 100 kHz at tt but missed the start-up, a slower DRVL (XRLP at 1.5 to 3 times) gained at 100 kHz only what it lost in the start-up at ff_hot, and a slower DRVL returned to VDD with the rest couplings cut by 10 % met 100 kHz and the start-up but raised the floor to 5 to 7 mV (design failure note "A slower DRVL opened 100 kHz and raised the floor").
-     - make freq (100 kHz column, record "Conversion against frequency"). Pending as drv-drift.
+     - make freq at commit 609e225 on the present circuit (100 kHz column, record "Conversion against frequency": -0.42 to -2.44 dB). Pending as drv-drift.
    * - E2
      - +20 mV of input DC costs 0.82 dB at tt, so the input must sit within ±10 mV of VCM.
      - serious
@@ -202,7 +202,7 @@ The plan of the detector was reviewed before design, and a second review of the 
      - On a fresh clone, make test stopped without pytest, and make sim found no core GDS and also started 30 mismatch samples at 100 mV.
      - serious
      - make test builds the Python environment first, and make sim the environment, the core's GDS and the compiled model, and runs one conversion at tt without mismatch samples. .ci/run calls make test.
-     - The README's two commands on a fresh clone with an empty HOME, outside CI. .ci/run runs make test.
+     - The README's two commands on a fresh clone with an empty HOME, outside CI. .ci/run runs make test. The CI run of the revised circuit then took 300 min of CPU time; the benches were sized again (10 ns step, 20 ns for offset and step, 50 ns for floor, the crest wave as a behavioural source, no gmin stepping), and the CI run of commit cc8e92e took 26 min 25 s and 167 min (README, CI time; design failure note "CI at 300 min of CPU time against 180").
    * - F1
      - At the 300 mV crest DRV reaches the rail at ss_cold (1.84 to 2.99 V on 3.0 V), and DRV's level still follows OA and the pair's imbalance, which mismatch and the fast and hot crossing at 3.0 V can only make worse.
      - moderate

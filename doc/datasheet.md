@@ -47,36 +47,33 @@ The runs are named as follows:
 
 | Run | Command or source | Netlist |
 |---|---|---|
-| CI | `signoff run signoff/dulrms.toml`, in the CI run recorded in the project overview (dulrms, section Results) | extracted core |
+| CI | `signoff run signoff/dulrms.toml`, in the CI run of commit cc8e92e recorded in the project overview (dulrms, section Results) | extracted core |
 | overview | the figures recorded outside CI in the project overview (dulrms, section Results), each from one `signoff sim` run | extracted core |
-| mismatch | `signoff sim signoff/dulrms.toml convert --corner tt --at vrms=0.1 --samples 30` | extracted core |
-| step | `signoff sim signoff/dulrms.toml step --corner tt,ss_cold,ff_hot --samples 0` | extracted core |
-| startup | `signoff sim signoff/dulrms.toml startup --corner tt,ss_cold,ff_hot --samples 0` | extracted core |
 | freq | `make freq` at commit 609e225, the convert bench at 30, 100 and 300 mV rms and 0.1, 0.3, 1, 2 and 5 MHz at every corner (record "Conversion against frequency") | extracted core |
 | model | `make model-sweeps` at commit 609e225, the Verilog-A model fitted at each corner from block runs (record "Behavioural model") | model |
 
 | Parameter | Conditions | Min | Typ | Max | Mismatch, 3 sigma | Unit | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion error | 30 mV rms | -0.75 | -0.24 | +0.19 | | dB | CI, convert |
-| Conversion error | 100 mV rms | -0.03 | +0.28 | +0.54 | +0.28 and -0.29 | dB | CI, convert, and gain_spread |
+| Conversion error | 30 mV rms | -0.77 | -0.26 | +0.18 | | dB | CI, convert |
+| Conversion error | 100 mV rms | -0.04 | +0.27 | +0.53 | +0.28 and -0.29 | dB | CI, convert, and gain_spread |
 | Conversion error | 300 mV rms | +0.01 | +0.25 | +0.48 | | dB | CI, convert |
-| Gain, output over input rms | 100 mV rms | | 1.033 | | ±3.32 % (30-sample mean 1.0321) | V/V | CI, gain_spread |
+| Gain, output over input rms | 100 mV rms | | 1.032 | | ±3.25 % (30-sample mean 1.0311) | V/V | CI, gain_spread |
 | Supply current | 100 mV rms | | 102 | | | uA | CI, convert |
 | Supply current | 300 mV rms | | 169 | | | uA | CI, convert |
 | Output ripple, peak to peak | 500 kHz, 100 mV rms | 3.4 | 3.4 | 4.7 | | % of output | CI, convert |
 | Output with the input at VCM | 100 us after power-up | 0.00007 | 0.00009 | 0.0005 | 0.0006 at most (ff_hot, every sample) | mV | CI, floor and floor_mismatch |
 | Settling within 1 dB | step from 30 to 300 mV rms | 17.5 | 18.5 | 20.4 | | us | CI, step |
-| Settling within 1 dB | step from 300 to 30 mV rms | 51.5 | 54.8 | 57.4 | | us | CI, step |
-| Overshoot, peak over settled output | step from 30 to 300 mV rms | 2.38 | 2.58 | 2.58 | | V/V | CI, step |
-| Undershoot, lowest over settled output | step from 300 to 30 mV rms | -7.09 | -4.96 | -3.18 | | dB | CI, step |
-| Power-up time to within 1 dB of the input rms | 30 mV rms, 10 us supply ramp, from the end of the ramp | 69.0 | 74.9 | 93.6 | | us | CI, startup |
-| Conversion error 100 us after the supply ramp | 30 mV rms, 10 us ramp | -0.86 | -0.15 | +0.62 | | dB | CI, startup |
+| Settling within 1 dB | step from 300 to 30 mV rms | 51.6 | 54.8 | 57.4 | | us | CI, step |
+| Overshoot, peak over settled output | step from 30 to 300 mV rms | 2.38 | 2.57 | 2.57 | | V/V | CI, step |
+| Undershoot, lowest over settled output | step from 300 to 30 mV rms | -7.10 | -4.98 | -3.20 | | dB | CI, step |
+| Power-up time to within 1 dB of the input rms | 30 mV rms, 10 us supply ramp, from the end of the ramp | 69.1 | 75.0 | 93.5 | | us | CI, startup |
+| Conversion error 100 us after the supply ramp | 30 mV rms, 10 us ramp | -0.88 | -0.17 | +0.62 | | dB | CI, startup |
 | Conversion error at a crest factor of 2.8 | 300 mV rms, seeded multitone | -0.08 | +0.34 | +0.61 | not run | dB | CI, crest |
 | Shift with the input's DC off VCM | -10 and +10 mV, against the centred error | -0.001 | -0.001 and +0.001 | +0.001 | | dB | CI, offset |
 | Shift with the input's DC off VCM | -50 and +50 mV, against the centred error | -0.004 | -0.003 and +0.003 | +0.004 | | dB | CI, offset |
-| IREF pin voltage | at the bench's IREF for the corner | 0.72 | 0.79 | 0.87 | | V | step, operating point |
+| IREF pin voltage | at the bench's IREF for the corner | 0.72 | 0.79 | 0.87 | | V | operating point of the CI run's step deck |
 
-The 3-sigma spread of the gain is 3.32 % of the mean, from a sigma/mean of 0.0111 (the gain_spread row allows 0.0133). The floor's 30 samples at ff_hot are from CI. No mismatch run of the crest-factor bench was made on the present circuit, so the table gives none.
+The 3-sigma spread of the gain is 3.25 % of the mean, from a sigma/mean of 0.0108 (the gain_spread row allows 0.0133). The floor's 30 samples at ff_hot are from CI. No mismatch run of the crest-factor bench was made on the present circuit, so the table gives none.
 
 The ripple is the peak-to-peak over the bench's last 20 us, so at 100 mV and 500 kHz it includes some settling drift and can only read high.
 
@@ -106,15 +103,15 @@ The points in the two plots above and in the plot of error against level below a
 
 ## Step response
 
-After a step from 30 to 300 mV rms the output overshoots to 2.4 to 2.6 times its settled value (717 to 797 mV), 6 to 7 us after the step, and is within 1 dB of its final value 17.5 to 20.4 us after the step. After the step back to 30 mV it undershoots by 3.2 to 7.1 dB (lowest 13 to 19 mV, some 36 us after the step) and is within 1 dB after 51 to 57 us. A gain loop that reads OUT must either wait some 20 us after a level change or tolerate a reading up to 8 dB high in that time.
+After a step from 30 to 300 mV rms the output overshoots to 2.4 to 2.6 times its settled value (714 to 793 mV), 6 to 7 us after the step, and is within 1 dB of its final value 17.5 to 20.4 us after the step. After the step back to 30 mV it undershoots by 3.2 to 7.1 dB (lowest 13 to 19 mV, 36 to 37 us after the step) and is within 1 dB after 51 to 57 us. A gain loop that reads OUT must either wait some 20 us after a level change or tolerate a reading up to 8 dB high in that time.
 
 | Corner | Settling up (us) | Settling down (us) | Overshoot | Undershoot (dB) |
 |---|---|---|---|---|
-| tt | 18.5 | 54.8 | 2.58 | -4.96 |
-| ss_cold | 20.4 | 57.4 | 2.40 | -7.09 |
-| ff_hot | 17.5 | 51.5 | 2.38 | -3.18 |
+| tt | 18.5 | 54.8 | 2.57 | -4.98 |
+| ss_cold | 20.4 | 57.4 | 2.40 | -7.10 |
+| ff_hot | 17.5 | 51.6 | 2.38 | -3.20 |
 
-These figures are from the CI run (step bench, extracted core). The step bench switches the level at 100 and 160 us, at zero crossings of the 1 MHz sine.
+These figures and the plot below are from the CI run (step bench, extracted core, 20 ns step). The step bench switches the level at 100 and 160 us, at zero crossings of the 1 MHz sine.
 
 ![Step response](step.png)
 
@@ -124,11 +121,11 @@ With 30 mV rms present and a 10 us supply ramp, the output stays below 1 mV for 
 
 | Corner | Within 1 dB after a 10 us ramp (us) | Error after a 2, 10 and 50 us ramp (dB) |
 |---|---|---|
-| tt | 74.9 | -0.02, -0.15, -0.46 |
-| ss_cold | 93.6 | +0.89, +0.62, -0.14 |
-| ff_hot | 69.0 | -0.83, -0.86, -0.84 |
+| tt | 75.0 | -0.02, -0.17, -0.46 |
+| ss_cold | 93.5 | +0.89, +0.62, -0.14 |
+| ff_hot | 69.1 | -0.83, -0.88, -0.84 |
 
-The 10 us figures are from the CI run (startup bench, extracted core), and the 2 and 50 us figures from the same bench with `--at tramp=2u,50u` (signoff sim, extracted core). At ss_cold the output overshoots before it settles, so the figure 100 us after the ramp there is not a settled one, and with a 2 us ramp it reads within 0.11 dB of the row's edge. The plot below is of the circuit before the OTA's reference changed, and was not made again.
+The 10 us figures and the plot below are from the CI run (startup bench, extracted core, 10 ns step), and the 2 and 50 us figures from the same bench with `--at tramp=2u,50u` (signoff sim at commit 709aec8, extracted core, with the bench's earlier 5 ns step, which read the 10 us ramp 0.02 dB higher at tt and ff_hot). At ss_cold the output overshoots before it settles, so the figure 100 us after the ramp there is not a settled one, and with a 2 us ramp it reads within 0.11 dB of the row's edge.
 
 ![Power-up](powerup.png)
 
@@ -138,19 +135,19 @@ The OTA's reference follows the input pin's own DC level through 5 MOhm and 5 pF
 
 ## Crest factor
 
-At 300 mV rms with a crest factor of 2.8 (a seeded multitone) the error is +0.34, +0.61 and -0.08 dB at tt, ss_cold and ff_hot (CI, crest, extracted core). DRV swings from 1.60 to 3.23 V at tt, 1.39 to 2.79 V at ss_cold and 1.76 to 3.57 V at ff_hot at the peaks (CI, crest), so at ff_hot it comes within 30 mV of the rail, which leaves no margin for a higher crest factor at 300 mV rms. The model's sweep (model run, earlier circuit, an in-phase multitone clipped to each crest factor and a 1 MHz square wave) holds 1 dB up to a crest factor of 5 at 100 mV rms, and at 300 mV rms up to about 3.4 at tt, 4.5 at ss_cold and 2.8 at ff_hot.
+At 300 mV rms with a crest factor of 2.8 (a seeded multitone) the error is +0.34, +0.61 and -0.08 dB at tt, ss_cold and ff_hot (CI, crest, extracted core). DRV swings from 1.60 to 3.23 V at tt, 1.39 to 2.79 V at ss_cold and 1.76 to 3.57 V at ff_hot at the peaks (CI, crest), so at ff_hot it comes within 30 mV of the rail, which leaves no margin for a higher crest factor at 300 mV rms. The model's sweep (model run, an in-phase multitone clipped to each crest factor and a 1 MHz square wave) holds 1 dB up to a crest factor of 5 at 100 mV rms, and at 300 mV rms up to about 3.5 at tt, 4.8 at ss_cold and 2.9 at ff_hot. The crest bench's wave is a behavioural source of time modulo its 10 us period, the same points as the PWL source of earlier runs, which read +0.34, +0.61 and -0.08 dB too.
 
 ![Conversion error against crest factor](error_crest.png)
 
 ## Mismatch
 
-The CI run's gain_spread row reads a sigma/mean of 0.0111 over 30 mismatch samples at 100 mV rms and tt (extracted core). The histogram below is of the 30 samples of the mismatch run on the circuit before the OTA's reference changed (mean 1.0405, sigma/mean 0.0105), and was not made again.
+The CI run's gain_spread row reads a sigma/mean of 0.0108 over 30 mismatch samples at 100 mV rms and tt (extracted core), with gains from 1.0072 to 1.0512 about a mean of 1.0311. The histogram below is of those 30 samples.
 
 ![Gain over 30 mismatch samples](gain_histogram.png)
 
 ## Reference and common-mode inputs
 
-IREF feeds a diode-connected nmos (10/2 um) in the conveyor's bias generator, which sets the OTA's tail, the cascode bias lines and the start-up trickle. The pin therefore sits one gate-source voltage above VSS, 0.79 V at tt, 0.87 V at ss_cold with 9 uA and 0.72 V at ff_hot with 11 uA (initial operating point of the step run, extracted core). The IREF source must deliver its current into the pin at these voltages. The bias currents follow IREF, and the benches hold it at 10 uA ±10 % across the corners.
+IREF feeds a diode-connected nmos (10/2 um) in the conveyor's bias generator, which sets the OTA's tail, the cascode bias lines and the start-up trickle. The pin therefore sits one gate-source voltage above VSS, 0.79 V at tt, 0.87 V at ss_cold with 9 uA and 0.72 V at ff_hot with 11 uA (the operating point of the CI run's step deck at commit e3bbbd3, solved once more on its own, extracted core). The IREF source must deliver its current into the pin at these voltages. The bias currents follow IREF, and the benches hold it at 10 uA ±10 % across the corners.
 
 VCM holds the OTA's reference at AC through 5 pF, so its source carries no DC current, only the charge of that capacitor while the input's DC moves. The input is measured against VCM, and its DC may sit within ±50 mV of VCM, as above.
 
@@ -166,12 +163,12 @@ model/dulrms.va models the detector with the same six ports, for a receiver's si
 
 | Corner | Transistors | Model | Difference |
 |---|---|---|---|
-| tt | +0.284 dB | +0.276 dB | -0.01 dB |
-| ss_cold | +0.538 dB | +0.575 dB | +0.04 dB |
-| ff_hot | -0.035 dB | -0.041 dB | -0.01 dB |
+| tt | +0.274 dB | +0.263 dB | -0.01 dB |
+| ss_cold | +0.534 dB | +0.562 dB | +0.03 dB |
+| ff_hot | -0.042 dB | -0.054 dB | -0.01 dB |
 
-Conversion error at 100 mV rms and 1 MHz (CI, model bench, which runs the transistors and the fitted model in the same bench). The specification allows 0.3 dB. The model carries the OTA's reference on the input's DC, so it reads an input DC offset as the transistors do. Its long sweeps (record "Behavioural model") were made on the circuit before that change. There it followed the transistors within 0.3 dB from 100 kHz to 1 MHz, overshot 1.7 to 2.0 times after the step from 30 to 300 mV rms against 2.4 to 2.6, and settled 4 to 7 us sooner. It is not used above 2 MHz.
+Conversion error at 100 mV rms and 1 MHz (CI, model bench, which runs the transistors and the fitted model in the same bench). The specification allows 0.3 dB. The model carries the OTA's reference on the input's DC, so it reads an input DC offset as the transistors do. In its long sweeps (model run, record "Behavioural model") it follows the transistors within 0.1 dB at 1 MHz and within 0.43 dB at 100 and 300 kHz, overshoots 1.7 to 2.0 times after the step from 30 to 300 mV rms against 2.4 to 2.6, and settles 5 to 7 us sooner. Its shift with ±50 mV of input DC is under 1e-8 dB, against under 0.004 dB for the transistors (offset bench run once on the fitted cards). It is not used above 2 MHz.
 
 ## Plots
 
-The plots in this note are made by doc/plots.py (`make plots`) from the runs under build/: the freq run, the step, startup and mismatch runs named above, and the model run. All of them are of the circuit before the OTA's reference changed, and they were not made again.
+The plots in this note are made by doc/plots.py (`make plots`) from the runs under build/: the freq run, the model run, and the step, startup, crest and gain_spread run folders of the CI run, copied to build/datasheet/. All of them are of the present circuit.

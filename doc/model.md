@@ -99,7 +99,7 @@ The in-phase multitone of 16 tones from 0.5 to 2 MHz, clipped to the crest facto
 
 At 300 mV rms the error falls beyond a crest factor of about 2.8 to 3, where the peaks leave the square-law range and DRV reaches the rail. At 100 mV it holds within 1 dB up to a crest factor of 5.
 
-The crest bench's own seeded multitone (crest factor 2.8, 300 mV rms) reads +0.24, +0.54 and -0.16 dB on the model at tt, ss_cold and ff_hot, against -0.21, +0.00 and -0.43 dB on the transistors in the crest_factor row of the last CI run, so the model reads 0.27 to 0.54 dB high there.
+The crest bench's own seeded multitone (crest factor 2.8, 300 mV rms) reads +0.24, +0.54 and -0.16 dB on the model at tt, ss_cold and ff_hot, against +0.34, +0.61 and -0.08 dB on the transistors in the crest_factor row of the CI run of commit cc8e92e, so the model reads 0.07 to 0.10 dB low there. The model's run took the wave as the PWL source that the crest bench used before commit e3bbbd3; the bench now drives the same points from a behavioural source (design failure note "CI at 300 min of CPU time against 180").
 
 ### Temperature at tt
 
@@ -120,8 +120,8 @@ The offset bench (tb/offset.sp) was run once on the fitted card of each corner i
 
 | Corner | Settling up (us) | Settling down (us) | Overshoot | Undershoot (dB) |
 |---|---|---|---|---|
-| tt | 18.5 / 13.3 | 54.7 / 52.4 | 2.58 / 1.80 | -5.15 / -2.36 |
-| ss_cold | 20.4 / 13.8 | 57.4 / 56.9 | 2.40 / 1.95 | -7.25 / -3.15 |
-| ff_hot | 17.5 / 12.8 | 51.3 / 47.0 | 2.38 / 1.66 | -3.36 / -1.60 |
+| tt | 18.5 / 13.3 | 54.8 / 52.4 | 2.57 / 1.81 | -4.98 / -2.35 |
+| ss_cold | 20.4 / 13.8 | 57.4 / 56.9 | 2.40 / 1.95 | -7.10 / -3.14 |
+| ff_hot | 17.5 / 12.7 | 51.6 / 47.0 | 2.38 / 1.67 | -3.20 / -1.59 |
 
-Transistors (step bench run with signoff sim, extracted core) against the model. The model overshoots because the squarer works with the gates' lagging bias, but it overshoots less and settles 4 to 7 us sooner than the transistors after the step up. The step down is followed within 5 us.
+Transistors (the step bench in the CI run of commit cc8e92e, extracted core, 20 ns step) against the model (make model-sweeps at commit 609e225, the model deck's own step). The model overshoots because the squarer works with the gates' lagging bias, but it overshoots less and settles 5 to 7 us sooner than the transistors after the step up. The step down is followed within 5 us.
