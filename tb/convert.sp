@@ -30,9 +30,9 @@ VPF pf 0 {freq}
 VPT pt 0 {tmeas}
 
 * STEP
-* 100 points a period at 1 MHz, for CI's CPU time; against 200 the conversion
-* at tt read 0.02 dB lower at 30 mV and 0.01 dB lower at 100 mV
-* 50 points a period above 2 MHz
+* 100 points a period at 1 MHz, for CI's CPU time; at tt the conversion reads
+* 0.02 dB (30 mV) and 0.01 dB (100 mV) lower than with 200 points a period
+* 50 points a period from 2 MHz up
 .param tstep={min(10n, 1 / (50 * freq))}
 .tran {tstep} {tstop}
 
