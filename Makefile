@@ -43,6 +43,20 @@ budget:
 	  if grep -E '^[a-z0-9_]+ = *$$' ../../build/budget/$$deck.log; then echo "$$deck: a figure has no value"; exit 1; fi; \
 	  if grep -E '^Error' ../../build/budget/$$deck.log; then echo "$$deck: ngspice reported an error"; exit 1; fi; done
 
+# the pair's DC imbalance after a step of Ib and at five levels, at the three corners (outside signoff)
+PAIR_CORNERS := tt:tt:typ:27:3.3:10u ss_cold:ss:wcs:-40:3.0:9u ff_hot:ff:bcs:85:3.6:11u
+.PHONY: pair
+pair:
+	@for corner in $(PAIR_CORNERS); do \
+	  set -- $$(echo $$corner | tr ':' ' '); mkdir -p build/pair/$$1; \
+	  for deck in pair_step pair; do \
+	    sed -e "s#\.\./\.\./ip/#$(CURDIR)/ip/#" -e "s/mos_tt/mos_$$2/" -e "s/res_typ/res_$$3/" -e "s/cap_typ/cap_$$3/" \
+	        -e "s/^\.temp 27/.temp $$4/" -e "s/vdd=3.3 iref=10u/vdd=$$5 iref=$$6/" tb/budget/$$deck.sp > build/pair/$$1/$$deck.sp; \
+	    (cd build/pair/$$1 && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice ngspice -b $$deck.sp > $$deck.log 2>&1) || exit 1; \
+	    if grep -E '^Error' build/pair/$$1/$$deck.log; then echo "$$1 $$deck: ngspice reported an error"; exit 1; fi; \
+	    grep -E '^[a-z0-9_]+ = ' build/pair/$$1/$$deck.log | sed "s/^/$$1 /" || exit 1; \
+	  done; done
+
 # squarer block bench, outside signoff since no row holds it
 squarer: $(VENV)/.done
 	mkdir -p build/squarer

@@ -8,9 +8,9 @@ dulrms computes the rms value of a 30 to 300 mV rms baseband signal with an impl
     Iav  = mean(Isq) = irms / 6
     Vout = 6 Iav Rout               Rout = 22 units of 1 kOhm
 
-The square-law range 4 Ib is 3.0 times the rms current, so a crest factor of 2.8 stays in range. Rout holds 21 units against Rin's 20 for Rs + Rin, and a 22nd that sets the conveyor's loss at 1 MHz against the pair's law excess (+25, +15 and +6 % at the 30, 100 and 300 mV bias), which centres the error band. Every ratio is a ratio of whole units.
+The square-law range 4 Ib is 3.0 times the rms current, so a crest factor of 2.8 stays in range. Rout holds 21 units against Rin's 20 for Rs + Rin, and a 22nd that sets the conveyor's loss at 1 MHz against the pair's law excess (+25, +14 and +5 % at the 30, 100 and 300 mV bias), which centres the error band. Every ratio is a ratio of whole units.
 
-This note describes the detector as it is built, the limits found in its band and input range, and the revision that gives the OTA a reference on the input's own DC level. A second change, a slower copy of DRV for the rest gates, opened the band to 100 kHz but raised the floor, and was taken out again. Figures are ngspice runs at tt with the schematic core unless a run names another corner or the extracted core.
+This note describes the detector, the cause of DRV's movement with the signal level, and the revision that answers it: gate restores that settle alike on the n and p sides, a small trim of the n coupling, and an OTA tail that follows absolute temperature. Figures are ngspice runs on the schematics (the core included) unless a run names the extracted core. The runs named "scratch" are copies of the named bench that save more nodes or use the candidate netlists, and are not committed.
 
 ## Block diagram
 
@@ -22,137 +22,163 @@ This note describes the detector as it is built, the limits found in its band an
 
 | Block | Contents | Ports |
 |---|---|---|
-| conveyor | rppd Rin of 20 units from IN to X, the OTA (n pair, 50 uA tail) whose output DRV drives the squarer's gates, its reference network RY and CY, the 1.2 pF compensation, DRV's DC path to OA, and the bias generator fed by IREF | VDD VSS IN VCM X DRV IREF NCAS PCAS NBIAS |
+| conveyor | rppd Rin of 20 units from IN to X, the OTA (n pair) whose output DRV drives the squarer's gates, its reference network RY and CY, the 1.2 pF compensation, DRV's DC path to OA, the bias generator fed by IREF, and the tail generator | VDD VSS IN VCM X DRV IREF NCAS PCAS NBIAS |
 | squarer | signal pair on the rails with drains at X, reference diodes, coupling from DRV to each gate, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the gate nodes returned to DRVL, sum mirror | VDD VSS X DRV IBN IBP SUM PREST NCAS PCAS |
 | mirrors | cascoded feedback mirror (Ib = 9/2 Iav) and the cancellation mirror that takes the p rest replica's current out of SUM | VDD VSS IAVF IBN IBP SUM PREST NCAS PCAS |
 | averager | long n diode with 21 pF on its gate, cascoded outputs to the mirrors and the root mirror | VDD VSS ISQ IAVF IAVO NCAS |
 | rootmirror | 6:1 p mirror into Rout, output filter on its diode | VDD VSS IAVO OUT PCAS |
 | startup | trickle of about 1.3 nA into the mirrors' input and the minimum-current clamp | VDD VSS IAVF NBIAS SENSE |
 
-The squarer and the mirrors are drawn as one core. The revision changes the conveyor alone, and no port of any block.
+The squarer and the mirrors are drawn as one core. The revision changes sizes in the squarer and adds the tail generator inside the conveyor. No port of any block changes.
 
 ## Gate drive
 
-The pair sits on the rails, so each device has no body effect and keeps half of the supply on its drain side. The translinear condition holds when both gates move by one common voltage, and the OTA's single output DRV drives both through matched cmim couplings (8.0 pF to GN, 4.5 pF to GP, a divider near 0.7). Each gate is restored to its reference diode through an R-C-R tee (500 kOhm, 3 pF, 500 kOhm) that carries no DC current, so at DC the pair rests at exactly Ib and any DC at the input or in the OTA is kept off the squarer. The detector reads the AC rms of its input.
+The pair sits on the rails, so each device has no body effect and keeps half of the supply on its drain side. The translinear condition holds when both gates move by one common voltage, and the OTA's single output DRV drives both through cmim couplings (8.6 pF to GN, 4.5 pF to GP, each a divider near 0.7). Each gate is restored to its reference diode through an R-C-R tee that carries no DC current, so at DC the pair rests at exactly Ib and any DC at the input or in the OTA is kept off the squarer. The detector reads the AC rms of its input.
 
-The rest replicas carry the DC term alone. Their gates GN3 and GP3 are copies of the signal gate nodes, with the same tees and a capacitor equal to the coupling plus the signal device's gate (8.1 and 5.1 pF), so the DC term and its cancellation lag together when Ib changes. These capacitors return to DRVL, DRV low-passed by 330 kOhm against 3 pF to VSS, because DRV drifts after power-up and the rest gates must follow it. With the rest gates' own capacitors in series with their tees DRVL passes half of DRV's swing at 100 kHz, an effective pole near 3 us rather than the 1 us of 330 kOhm and 3 pF alone.
+The rest replicas carry the DC term alone. Their gates GN3 and GP3 are copies of the signal gate nodes, with the same tees and a capacitor equal to the coupling plus the signal device's gate, so the DC term and its cancellation lag together when Ib changes. These capacitors return to DRVL, DRV low-passed by 330 kOhm against 3 pF to VSS, so that the rest gates follow DRV's slow movements while the 1 MHz signal stays off them.
 
-## The conveyor at low frequency
+DRV itself has no DC role at the pair. Its level is OA + A0 (X - Y), where OA is the OTA's mirror node (VDD less a p device's Vsg) and A0 = 39 is the OTA's gain at DC, and X - Y is what the pair's DC imbalance drives through Rs + Rin. Every change of DRV's level reaches both signal gates through the couplings and the rest gates through DRVL some 3 us later, and the conveyor's loop (OTA, DRV, couplings, pair, X) is a band-pass whose lower crossover near 0.5 to 1.5 kHz gives it a slow mode of 100 to 300 us.
 
-The conveyor's loop (OTA, DRV, coupling, pair, X against Rs + Rin) is a band-pass loop, because the couplings and tees make a high-pass below about 20 kHz. Loop bench, loop cut at X, swept from 10 Hz:
+## The pair's imbalance and DRV's level
 
-| Frequency | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 5 MHz |
-|---|---|---|---|---|---|
-| abs(T) at the 30 mV bias | 0.67 | 4.5 | 6.8 | 3.3 | 1.0 |
-| abs(T) at the 300 mV bias | 2.1 | 14.9 | 24.5 | 11.3 | 2.7 |
+### Mechanism
 
-A loop with this much gain around a high-pass has a slow closed-loop mode at its lower crossover, near 1.5 kHz at the 30 mV bias and 0.5 kHz at the 300 mV bias. Any low-frequency disturbance at X settles with it, and DRV moves with the OTA's DC gain of about 39. The disturbance is the pair's own DC imbalance, which at the 30 mV bias puts some 5 mV (0.25 uA through 21 kOhm) on X in steady state and grows with Ib during the start-up. The pair's drain voltage against the reference diodes' does not explain it (about 6 nA in a DC run at tt), and its cause is not traced. In the startup bench at tt, X moves from 1.634 to 1.643 V between 15 and 110 us after the ramp, and DRV from 1.63 to 2.01 V, still rising at 2 mV/us at 110 us. Its settled level is near 2.4 V at 100 mV rms, 0.13 V above OA.
+The review of the band revision found DRV moving with the signal level, by up to 0.19 V at 130 to 150 us after the start of a run, and X - Y growing with the level (record "Design review", H1). A DC run of the pair showed that the drain voltage does not explain it. Two runs of the pair alone do.
 
-These two facts set the present limits.
+The first (tb/budget/pair_step.sp, `make pair`) holds X at VCM and DRV at a fixed level, so that the source at X reads In - Ip directly, and steps Ib from its value at 30 mV rms (1.07 uA) to its value at 300 mV (10.7 uA). Each gate node then follows its diode through its tee. The n node holds the 8.0 pF coupling and the n devices' gates, some 11.6 pF, and restores in 13.1 us. The p node holds 4.5 pF and some 1.9 pF of gates and restores in 7.9 us. For the time in between the n device carries less of the new Ib than the p device, and the difference flows into X:
 
-- E1, the 100 kHz edge. DRVL must follow DRV's drift, and its pole near 3 us passes half of DRV's swing at 100 kHz, the rest replicas square a quarter of the signal, and 100 kHz reads 0.9 to 2.3 dB low. A lag between DRV and DRVL moves both rest gates against both signal gates by one common voltage, which changes In + Ip only in second order, 2 Ib (d / Vov)^2. The n and p gates do not move alike, though, because their couplings and tees differ, and the difference enters in first order. In the startup bench at tt GN3 sits 32 mV above GN and GP3 12 mV above GP at 15 us after the ramp.
-- E2, the input's DC. X carries the input's DC, because the pair takes no DC current, and the OTA compared X with VCM. +20 mV at the input moved DRV by 0.74 V, towards the rail, and cost 0.82 dB.
-
-## Input DC level
-
-The OTA's reference input Y follows the input pin's DC instead of VCM. RY, 5 MOhm of rhigh, runs from IN to Y, and CY, 5 pF of cmim, from Y to VCM. Below about 6 kHz Y sits at the input's DC, and above it at VCM plus a small part of the signal. X and Y then differ only by the pair's own imbalance, as they did with the input centred, so DRV's level no longer depends on the input's DC.
-
-- Shift with the input's DC at VCM -50 and +50 mV, 100 mV rms, 1 MHz: +0.003 and -0.003 dB (offset bench with its offsets at 50 mV, tt, schematic core; the centred error is +0.288 dB).
-- Y's residual signal. Y carries v / (1 + j w RY CY) of the input, and X follows it. At 100 kHz (w RY CY = 16) that lowers the input current by 0.2 % in quadrature, under 0.02 dB, and less at higher frequencies.
-- Loading of IN. RY takes v / 5 MOhm from the input, 0.4 % of the current in Rin, and lowers the current into Rin by 0.02 % (0.002 dB) through the 1 kOhm source.
-- Start-up with the input centred. CY returns to VCM, so Y follows VCM's ramp, and with the input at VCM little charges. The startup bench reads -0.27 dB at tt and -0.86 dB at ff_hot (schematic core), against -0.14 and -0.76 dB in the last CI run (extracted core) before the change.
-- Start-up with input DC. Y reaches the input's DC with RY CY = 25 us, and until it does the OTA sees the remaining DC. Because both gates move together, this costs little. The startup bench with the input's DC 50 mV above and below VCM from the start reads -0.27 and -0.26 dB at tt with a 10 us ramp, as centred (-0.27 dB), and +0.63 and +0.63 dB at ss_cold and -0.85 and -0.84 dB at ff_hot with a 2 us ramp (schematic core). The datasheet states it.
-- Cost. No supply current. About 3300 um2 of cmim and 3100 squares of rhigh (0.5 by 1543 um), in the conveyor, which stays schematic.
-
-The reference only removes the input's DC. DRV still drifts with the pair's imbalance, which the rest-gate network below has to follow.
-
-## Rest-gate network, tried and withdrawn
-
-This section keeps the network as it was reviewed and built. The CI run of the whole configuration then read the floor (output with the input at VCM, 100 us after power-up) at 5.4 to 6.2 mV at the three corners and 4.5 to 6.9 mV in 30 mismatch samples at ff_hot, against 3 mV, because with no signal the 10 % cut leaves the rest replicas short of the DC term while DRV still drifts (design failure note "A slower DRVL opened 100 kHz and raised the floor"). The squarer and the core are back to the first network, and E1 stays open.
-
-DRVL's capacitor becomes 14 pF returned to VDD (two 7 pF cmim units, under the kit's largest MIM device). The rest gates' coupling capacitors XCGN3 and XCGP3 become 7.3 and 4.1 pF, 10 % below the coupling capacitors XCCN and XCCP (8.0 and 4.5 pF) that they copy. Before the revision they were 8.1 and 5.1 pF, the coupling plus the pair device's gate, so that each rest gate node held the same capacitance as its signal gate node. Two capacitors from the rest gates to the rails, 0.83 pF on GN3 and 1.06 pF on GP3, give back what the cut removed, so each rest node still holds its signal node's capacitance and its tee still has the signal tee's time constant. Each part has its own reason.
-
-- The larger capacitor halves DRVL's share of DRV's swing at 100 kHz, from about 0.5 to 0.25. The rest replicas then square some 5 % of the signal in place of 25 %, about -0.2 dB.
-- Returned to VDD, DRVL rises with the supply during the ramp as DRV does. Returned to VSS, a slower DRVL lagged the ramp and put 30 to 80 mV between the rest and the signal gates for the first 30 us, which delayed the loop's start. With a 2 us ramp DRVL now overshoots DRV and falls back with its 8 us, which leaves under 1 mV between the gates by 100 us.
-- After the ramp DRV approaches its level along the conveyor's slow mode, and the gates follow its rate of change through their tees. DRVL repeats that rate some 8 us late (330 kOhm against 14 pF and the rest capacitors' series share), and while the rate falls the late copy is the larger one. A lag tau_L on a rate that decays with tau_d raises it by exp(tau_L / tau_d), near 8 % for tau_d near 100 us, so the rest gates' coupling from DRVL is cut by 10 %. The cut is right only near that time constant. At 200 us and beyond it overcorrects by some 5 %, and at 25 us, the time constant with which the OTA's reference takes up a new input DC, it undercorrects by some 37 %, against 14 % for the first network. Both errors are common to the two rest gates and enter the DC term in second order.
-- The capacitors to the rails keep the tees matched. Without them the rest tees settled about 10 % faster than the signal tees after a level step, the cancellation ran ahead of the DC term, and settle_up grew by about 2 us and would move with the tees' mismatch.
-
-With the OTA's reference in place and the core extracted, the network reads (30 mV rms, 1 MHz for the startup bench, 10 us ramp):
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 100 kHz | -0.23 dB | +0.21 dB | -0.80 dB |
-| startup bench | -0.41 dB | -0.40 dB | -0.72 dB |
-| settle_up and settle_down | 19.3 and 54 us | 21.4 and 78 us | 17.6 and 51 us |
-| overshoot after the step up, undershoot after the step down | 2.58 times, -5.2 dB | 2.41 times, -7.3 dB | 2.39 times, -3.4 dB |
-
-Before the revision 100 kHz read -1.38, -0.71 and -2.27 dB, the startup bench -0.14, +0.46 and -0.76 dB, and the step 18.5, 20.4 and 17.5 us with the same overshoot and undershoot (CI and the earlier run of the record "Conversion against frequency", extracted core, 5 ns step). A variant without the capacitors to the rails read -0.31, +0.14 and -0.92 dB at 100 kHz, -0.13, +0.28 and -0.63 dB in the startup bench, settle_up 21.1, 22.0 and 20.0 us and no undershoot (-0.02 dB) after the step down. The matched tees cost the start-up 0.1 to 0.7 dB of its margin and bring the undershoot back, and they keep settle_up independent of the tees' mismatch. The drawn core grows by the new and larger capacitors, from 126,738 to some 168,000 um2.
-
-The sweep that led here kept DRVL's capacitor at 3 pF to VSS and raised XRLP. With the OTA's reference in place (30 mV rms, schematic core), the 100 kHz conversion and the startup bench 100 us after a 10 us ramp read:
-
-| XRLP | 100 kHz, tt | 100 kHz, ff_hot | start-up, tt | start-up, ff_hot |
+| Circuit | Corner | Peak In - Ip, % of the Ib step | GN below its diode 10 us after the step | GP above its diode |
 |---|---|---|---|---|
-| 330 kOhm | -1.38 dB | -2.27 dB | -0.27 dB | -0.86 dB |
-| 500 kOhm | not run | -1.42 dB | not run | -0.89 dB |
-| 660 kOhm | -0.35 dB | -0.96 dB | -0.47 dB | -0.98 dB |
-| 1 MOhm | -0.06 dB | -0.56 dB | -0.88 dB | -1.22 dB |
+| landed | tt | 23.1 | 240 mV | 133 mV |
+| landed | ss_cold | 23.9 | 243 mV | 140 mV |
+| landed | ff_hot | 22.7 | 228 mV | 118 mV |
+| revised (below) | tt | 2.8 | 149 mV | 133 mV |
+| revised | ss_cold | 3.3 | 161 mV | 140 mV |
+| revised | ff_hot | 2.8 | 132 mV | 118 mV |
 
-The 100 kHz figures at 330 kOhm are those of the earlier run of the record "Conversion against frequency" (extracted core, before the OTA's reference, 5 ns step); its present run reads -1.48 and -2.44 dB there. No value of XRLP held both the 100 kHz point and the start-up at ff_hot, because the slower DRVL lagged the ramp and then the drift, which the VDD return and the smaller rest capacitors take back.
+Every change of Ib therefore puts a transient of a fifth of the change into X. The conveyor answers it by moving DRV, and because the couplings pass no DC the answer becomes a level that the slow mode carries for hundreds of microseconds. That is H1. The convert bench starts each run from the rest state, so Ib steps from the clamp's 0.25 uA to its final value in its first 30 to 60 us, and DRV's offset at 130 to 150 us is the tail of that step.
 
-## Routes not taken in this revision
+The second run (tb/budget/pair.sp) drives the pair from the conveyor at the five levels of H1 with Ib fixed at each level's value (0.75 irms, and the 10 mV value at 0 mV), so that Ib never steps. X - Y then stays small at every corner, which is the pair's own steady imbalance:
 
-**A DC level for DRV (route a).** We probed an active load on DRV: a p device from VDD whose gate is DRV low-passed by 2.8 MOhm and 10 pF, sized so that DRV rests near 2.0 V, with a 30 uA sink and a replica diode as the filter's reference. It cuts the OTA's gain below 10 kHz from 39 to between 4 and 10. The conveyor's lower crossover moves to about 8 and 3 kHz at the two biases, with a phase of 100 to 110 deg there, and 100 kHz to 1 MHz keeps its loop gain (6.5 and 3.6 at the 30 mV bias). With the rest gates returned to the replica's DC node and no DRVL, 30 mV rms read +0.22 dB at 100 kHz and +0.13 dB at 1 MHz, so E1 was met at tt. The start-up was not. The pair's imbalance still moves X by 10 to 20 mV while Ib grows, the reduced gain still turns that into 50 to 450 mV at DRV over the first 60 us, and with the rest gates on a fixed node that puts 10 to 50 mV between signal and rest gates. The loop started 15 us earlier, overshot to 40 to 45 mV and was 1.1 dB low 100 us after the ramp at ff_hot, and 0.9 dB low with a 50 us ramp at tt. Switches that held the gates at their references while the start-up clamp was active did not help. A DC level for DRV therefore needs the pair's imbalance removed first. A DC run at tt later showed the pair's current moving by only about 6 nA between the diodes' drain voltage and 1.65 V, some 40 times less than the 0.25 uA, so the reference diodes' drain voltage is not the cause, and the imbalance is not traced further. Route a is not part of this revision.
+| Circuit | Corner | X - Y at 0, 10, 30, 100, 300 mV, 280 to 300 us | DRV at the same levels |
+|---|---|---|---|
+| landed | tt | 0.00, 0.15, 0.44, 0.83, 0.61 mV | 2.270, 2.276, 2.287, 2.303, 2.296 V |
+| landed | ss_cold | 0.03, 0.24, 0.57, 0.81, -0.03 mV | 1.910, 1.919, 1.932, 1.942, 1.910 V |
+| landed | ff_hot | -0.01, 0.09, 0.35, 0.95, 1.51 mV | 2.632, 2.636, 2.645, 2.668, 2.686 V |
+| revised | tt | -0.07, 0.07, 0.39, 0.67, 0.07 mV | 2.232, 2.238, 2.250, 2.262, 2.240 V |
+| revised | ss_cold | 0.03, 0.23, 0.54, 0.73, -0.52 mV | 1.902, 1.910, 1.923, 1.931, 1.883 V |
+| revised | ff_hot | -0.02, 0.09, 0.29, 0.74, 0.84 mV | 2.565, 2.570, 2.577, 2.594, 2.597 V |
 
-**DC-coupled gate drive (route b).** Gates driven through a translinear level shift would carry the input's DC current into the pair. At 50 mV that is 2.4 uA against a square-law range 4 Ib of 4.3 uA at 30 mV rms, so the crest clips, and the detector would read the DC as signal. The level shifts would also have to match to about 0.2 mV to hold the DC term within 0.15 % at the pair's overdrive near 0.15 V (review finding DR1), against some 2 mV of mismatch in devices of a practical size. We do not take it.
+The steady part is a rectification of a pair whose two halves do not carry the signal equally. At 1 MHz the n device's share of the signal current is 0.87 to 0.94 of the p device's (scratch run of the pair with the conveyor, tt), so their second-order terms differ and their mean currents part by 1 to 3 % of the input's rms current. It moves DRV by 20 to 50 mV from 30 to 300 mV rms.
 
-**A faster conveyor (E3).** At 5 MHz the loop gain is 1.0 at the 30 mV bias and 2.7 at the 300 mV bias, and the conveyor passes 0.75 and 0.92 of the current in magnitude, against 0.85 and 0.96 at 1 MHz. At 30 mV a loop gain near 3 at 5 MHz would hold the 0.5 dB, three times the OTA's gm at the same phase margin. At 300 mV most of the loss is the OTA's slew, since at 5 MHz it drives DRV at up to 9.9 V/us, 36 uA of its 50 uA tail into the coupled gate load, and its gm compresses at the peaks. The tail would have to grow about three times. Either change takes the supply from 170 uA to some 270 uA against the 240 uA row. A conveyor with current gain lifts the pair's bias only if the pair carries a multiple of the input current, and the pair at X carries exactly the current that arrives at X, so the gain stage would have to be a second, open-loop current conveyor ahead of X with its own offset and bandwidth. That is a new block and is not taken now. The wideband row stays a printed stretch miss.
+In the whole detector (scratch copy of the convert bench, 1 MHz, averaged over 130 to 150 us) both parts show:
 
-## Band
+| Circuit | Corner | X - Y at 0, 10, 30, 100, 300 mV | DRV at 30, 100, 300 mV | DRV's largest move between 30 and 300 mV |
+|---|---|---|---|---|
+| landed | tt | 0.08, 0.30, 1.00, 2.70, 5.04 mV | 2.309, 2.376, 2.465 V | 157 mV |
+| landed | ss_cold | 0.10, 0.44, 1.25, 2.95, 5.32 mV | 1.960, 2.030, 2.127 V | 167 mV |
+| landed | ff_hot | 0.06, 0.18, 0.79, 2.47, 4.68 mV | 2.662, 2.724, 2.791 V | 129 mV |
+| revised | tt | 0.08, 0.27, 0.70, 1.21, 0.86 mV | 2.263, 2.283, 2.272 V | 20 mV |
+| revised | ss_cold | 0.10, 0.39, 0.91, 1.45, 1.33 mV | 1.938, 1.961, 1.958 V | 22 mV |
+| revised | ff_hot | 0.06, 0.18, 0.56, 1.12, 0.66 mV | 2.587, 2.608, 2.591 V | 21 mV |
 
-Error against frequency, from the record "Conversion against frequency" (make freq on the present circuit at commit 609e225, extracted core, 10 ns step):
+At 230 to 250 us the revised circuit reads 21, 23 and 22 mV, so its level has settled. The landed circuit is still moving there, by 126, 136 and 102 mV.
 
-| Level | 100 kHz | 300 kHz to 1 MHz | 2 MHz | 5 MHz | Limiting mechanism |
+### Revision
+
+**Matched gate restore.** The n tees are scaled in impedance so that both gate nodes restore with one time constant. The n node's resistors fall from 500 to 262 kOhm each (rppd 0.5 by 516 um) and its middle capacitor rises from 3.0 to 5.7 pF (cmim 61.7 um square), which keeps the tee's inner corner R C at 1.5 us and brings the node's restore to 7.9 us, the p node's. The rest n tee changes alike. A matched pair of tees removes the first-order imbalance of an Ib change, because each device then lacks the same share of its new current at every instant; what remains (2.8 to 3.3 % of the step) is the pair's non-linearity. The p tees, not the n tees, set the common time constant, since slowing the p side to 13.1 us (tried first, p resistors at 906 kOhm) delayed the start-up at tt and ss_cold by 10 to 20 us and left the output more than 1 dB high at 100 us there.
+
+**n coupling trim.** XCCN grows by 8 %, from 8.0 to 8.64 pF (75.9 um square), and XCGN3 with it (76.5 um, the coupling plus MNS's gate), so that the n device's share of the drive rises to the p device's. Without the trim the revised detector moves DRV by 26, 31 and 28 mV between 30 and 300 mV (130 to 150 us), and with it by 20, 22 and 21 mV. A 15 % trim was also run. It settles DRV a little lower at 300 mV but changes the n node's capacitance enough to need the tee scaled again, and gains nothing at 130 us.
+
+**A tail that follows absolute temperature.** The 30 mV conversion is set by two terms of opposite sign, the pair's law excess and the conveyor's loss at 1 MHz (scratch run of the pair with the conveyor, Ib fixed at 1.07 uA, 1 MHz):
+
+| Corner | Law excess at the 30 mV bias | In the reading | Conveyor's transfer | Sum | Convert bench, 30 mV, landed |
 |---|---|---|---|---|---|
-| 30 mV | -2.44 to -0.77 dB | -0.77 to +0.19 dB | -1.42 to -0.21 dB | -3.67 to -1.29 dB | rest gates at 100 kHz, conveyor transfer above 2 MHz |
-| 100 mV | -1.78 to -0.49 dB | -0.21 to +0.53 dB | -0.28 to +0.39 dB | -1.59 to -0.41 dB | as above |
-| 300 mV | -1.59 to -0.42 dB | -0.20 to +0.48 dB | -0.09 to +0.45 dB | -3.11 to -1.73 dB | as above, and the OTA's slew at the peaks |
+| tt | +25.7 % | +0.99 dB | 0.840 (-1.52 dB) | -0.52 dB | -0.26 dB (CI, extracted core) |
+| ss_cold | +25.1 % | +0.97 dB | 0.885 (-1.06 dB) | -0.09 dB | +0.18 dB |
+| ff_hot | +26.3 % | +1.01 dB | 0.787 (-2.09 dB) | -1.07 dB | -0.77 dB |
 
-The record's run before this one, on the circuit before the OTA's reference and with a 5 ns step, read 0.06 to 0.17 dB higher at 100 kHz and 30 mV (-2.27 to -0.71 dB) and 0.02 to 0.12 dB higher at 1 MHz; the step alone accounts for 0.02 dB at 1 MHz, 30 mV and tt.
+The law excess is the same at every corner within 1.2 % points. The corner spread of the 30 mV reading, 0.95 dB, is the conveyor's. Its loop gain at 1 MHz and the 30 mV bias is 3.9 at ss_cold and 2.5 at ff_hot (loop bench), because the OTA's input pair and the signal pair both run near weak inversion, where gm / I falls as 1 / T, and the bcs resistors lower Rs + Rin. The sum column sits some 0.27 dB below the bench at each corner, which is the 22nd unit of Rout less the loop's other terms.
 
-The ±1 dB band stays 300 kHz to 1 MHz at every corner. The withdrawn rest-gate network held 100 kHz within -0.80 to +0.45 dB (same record, last section).
+The OTA's tail therefore comes from a ΔVgs cell. A 2.5 uA branch of the bias generator feeds a diode (40 / 2 um), whose gate drives a device four times wider with 15.6 kOhm of rppd in its source. In weak inversion the resistor holds n Vt ln 4, near 50 mV, so the cell's current rises with absolute temperature, and a p mirror and an n mirror take it twenty times to the tail. The tail is 59 uA at tt, 46 uA at ss_cold and 73 uA at ff_hot (operating point), against 50, 45 and 55 uA from IREF before. The loop gain at 1 MHz and the 30 mV bias becomes 3.5, 4.2 and 3.0. The tail depends on IREF only through the logarithm, and on rppd's spread inversely, which at the corners runs the same way as temperature.
+
+### Routes compared
+
+| Route | What was run | Result | Taken |
+|---|---|---|---|
+| Matched gate restore | lag run and convert, startup, step at the three corners | imbalance of a step 23 % to 3 %; DRV's move 129 to 167 mV to 20 to 22 mV; startup and step faster | yes |
+| A DC level for DRV (an active load, gain 4 to 10 below 10 kHz) | the earlier revision's runs (design failure note "A DC level for DRV opened 100 kHz but missed the start-up") | 100 kHz met; start-up 1.1 dB low at ff_hot, because the 20 % imbalance of Ib's rise still moved DRV | no. With the matched restore its cause is mostly gone, and the route is left for the band (see below) |
+| n and p laws matched by the coupling | XCCN at +8 and +15 % | steady move 20 to 22 mV; the 15 % step needs the tees rescaled | +8 % |
+| Imbalance taken up at X by a servo | hand analysis | a second high-pass inside a loop of midband gain 7 to 25 puts a pair of poles near the lower crossover, with little damping | no |
+| OTA tail falling with Iav (80 uA less 12.5 Iav, from the mirrors' diode) | convert at the three corners, loop | 30 mV +0.17 to +0.32 dB, margin at the 300 mV bias kept; but OA follows the tail, and DRV moves 30 to 84 mV with the level | no |
+| Gates held at their diodes by switches through the ramp (to 20 us after it, and while the clamp acts) | startup at the three corners | the loop still starts 45 to 60 us after the ramp and overshoots to +2 to +3.5 dB at ss_cold | no |
+| A follower that pre-charges the averager's gate | startup at the three corners | starts 5 to 10 us earlier; keeps 1 nA in the averager at rest, 0.13 mV on OUT | no |
+| A tail that follows temperature | convert, loop | 30 mV at ff_hot -0.73 to -0.58 dB (with the restore), ss_cold 100 mV +0.53 to +0.57 dB, margin at the 300 mV bias 54.5 to 51.6 deg at ss_cold | yes |
+
+### What the revision does not reach
+
+- DRV's level after a level step is not settled within 10 us. After a step from 30 to 300 mV rms DRV jumps by 60, 70 and 32 mV (tt, ss_cold, ff_hot; the landed circuit 230, 218 and 228 mV) and comes back within 20 mV of its final level over some 100 to 150 us, along the slow mode, because the pair's non-linear imbalance still drives it. Only a lower DC gain of the OTA removes the slow mode, and below the band's 100 kHz edge that means an active load. After power-up DRV is still 0.14, 0.04 and 0.23 V below its settled level 50 us after the ramp, and keeps rising for more than 100 us.
+- DRV's headroom at the 300 mV crest with a crest factor of 3.2. That crest lies beyond the square-law range of 3.0, the pair rectifies at the peaks, X - Y reaches 19 mV and DRV's level rises by 0.5 V. DRV's peaks come within 10 to 22 mV of VDD over 80 to 100 us after power-up and within 28 to 195 mV once settled, at every corner, before and after the revision (scratch copy of the crest bench from a 10 us ramp, tb/stimulus/crest_3p2.inc). A DC level for DRV, or a wider square-law range, is needed for the goal of 0.2 V. The reading holds. Over 80 to 100 us it is within 0.17, 0.22 and 0.09 dB of the same signal's settled reading at 280 to 300 us (revised circuit before the coupling trim).
+- The 30 mV error is not within ±0.25 dB at every corner. With the revision it reads -0.20, +0.13 and -0.59 dB (schematic core), and 30 mismatch samples at ff_hot read -0.87 to -0.26 dB (standard deviation 0.16 dB), so the goal of every sample inside ±0.75 dB is missed by 0.12 dB. The conversion at 100 mV reads +0.28, +0.56 and +0.00 dB, so the error band from 30 to 300 mV is -0.59 to +0.56 dB.
+
+## Start-up
+
+The revision changes the start-up in two ways. The matched tees remove the imbalance of Ib's rise, so the loop's start no longer depends on the sample's draws as much, and the faster n restore shortens the wait for the gates after the supply ramp. Most of the remaining time is the averager's gate charging across its weak-inversion range from the clamp's state, some 50 us at ss_cold with the squarer's 0.3 uA at the clamp bias.
+
+Output 100 us after the supply ramp, 30 mV rms, startup bench with 2, 10 and 50 us ramps (the input's DC at VCM):
+
+| Corner | 2 us | 10 us | 50 us | Within 1 dB from (10 us ramp) |
+|---|---|---|---|---|
+| tt | -0.10 dB | -0.18 dB | -0.12 dB | 76 us |
+| ss_cold | +0.52 dB | +0.29 dB | +0.15 dB | 89 us |
+| ff_hot | -0.51 dB | -0.51 dB | -0.44 dB | 58 us |
+
+The landed circuit read -0.17, +0.62 and -0.88 dB with a 10 us ramp (CI, extracted core), and within 1 dB from 75, 94 and 69 us. With 30 mismatch samples at ff_hot the revised circuit reads -0.83 to -0.13 dB, within 1 dB from 56 to 60 us in every sample, where the landed circuit had 10 samples more than 1 dB low at 110 us. The goal of 50 us is met only with 50 us ramps.
 
 ## Headroom
-
-The revision moves no node's DC level with the input centred. With input DC, X and the OTA's input pair move with it.
 
 | Path at ss_cold (3.0 V, -40 C) | Budget |
 |---|---|
 | X at VCM ± 50 mV | one device of the pair loses 50 mV of the 0.6 V that it keeps beyond 0.9 V of Vds at the crest |
-| OTA input pair at VCM ± 50 mV | the tail node moves with it, from near 0.75 V to 0.70 V at VCM - 50 mV, against the 0.2 V that the tail device needs (hand estimate) |
-| DRV at 300 mV rms, crest factor 2.8 | 1.39 to 2.79 V at the peaks (CI, crest, after the revision); 1.76 to 3.57 V at ff_hot, within 30 mV of its rail |
-| DRV with input DC | unchanged from the centred case, because Y carries the same DC as X |
+| OTA input pair at VCM ± 50 mV | the tail node moves with it, from near 0.75 V to 0.70 V at VCM - 50 mV, against the 0.2 V that the tail device needs (hand estimate); the tail is 46 uA here |
+| DRV at 300 mV rms, crest factor 2.8 | 1.22 to 2.58 V at the peaks (crest bench, revised); 1.59 to 3.50 V at ff_hot, 0.10 V from its rail, and 1.41 to 3.06 V at tt |
+| DRV at 300 mV rms, crest factor 3.2 | within 10 to 195 mV of VDD at every corner, see above |
+| the ΔVgs cell | 2.5 uA through the 40 / 2 um diode; the wide device keeps 2.0 V of Vds at ss_cold |
 
-Before the revision DRV reached the rail at the peaks of a 300 mV rms signal with a crest factor of 2.8 at ss_cold (1.84 to 2.99 V), and after it DRV comes within 30 mV of the rail at ff_hot (3.57 V), because its level follows OA and the pair's imbalance. The crest_factor row holds it at the three corners, and a 30-sample mismatch run at ss_cold read -0.22 to +0.15 dB. A DC level of its own for DRV would move it to mid-range, and is left with route a.
+## Band
+
+The matched restore moves the n tee's corner from 12 to 20 kHz, which takes about 1 % of the gate drive at 100 kHz. DRV no longer drifts after a change of level, but it still moves after power-up, so DRVL keeps its 330 kOhm and 3 pF, and the band's lower edge stays where the rest gates pass half of DRV's swing at 100 kHz (E1). `make freq` is run again on the revised circuit and its record gives the band. Before the revision it was 300 kHz to 1 MHz within ±1 dB at every corner, with 100 kHz at -0.42 to -2.44 dB (record "Conversion against frequency", commit 609e225).
 
 ## Stability
 
-The OTA's reference input adds a pole and a zero far below the conveyor's upper crossover. That crossover stays at 5.0 MHz at the 30 mV bias and 18 MHz at the 300 mV bias, with phase margins of 83.2 and 64.3 deg against 82.6 and 64.0 deg before (loop bench from 10 Hz, tt, schematic core). At the lower crossover the loop gain with Y in place reads 0.64 and 2.0 at 1 kHz and 4.2 and 13.8 at 10 kHz, so the slow mode is the same as before. No new feedback loop is added.
-
-## Start-up
-
-The start-up cell and the rest-gate network are unchanged. The startup bench runs at the three corners in CI, and the runs with input DC in the section on the input's DC level were made on the present circuit (schematic core).
+The tail that follows temperature moves the conveyor's upper crossover at the 300 mV bias to 22.2, 26.4 and 18.8 MHz (tt, ss_cold, ff_hot) with phase margins of 56.8, 51.6 and 61.2 deg (loop bench, schematic core; the landed circuit 64.7, 54.5 and 71.6 deg on the schematic core, 66.6, 57.9 and 72.8 deg in CI with the core extracted). At the 30 mV bias the margins are 79, 75 and 83 deg, and the start-up clamp's loop keeps 82 to 84 deg. The ΔVgs cell has no loop of its own, since IREF feeds its diode.
 
 ## Supply current
 
-Unchanged, 170 uA at 300 mV rms at tt against 240 uA. The OTA's reference draws no current.
+At 300 mV rms and tt the supply current is 188 uA (convert, schematic core) against 240 uA, some 19 uA more than before for the tail at 59 uA and the cell's 8 uA.
 
 ## Verification
 
 | Bench | Change | Rows |
 |---|---|---|
-| offset | offsets at ±10 mV and ±50 mV | input_offset (our own row at ±10 mV), and our own row input_offset_50 at ±50 mV, within 0.25 dB at every corner |
-| startup | 2 and 50 us ramps at the three corners, and ±50 mV of input DC with a 2 us ramp at ss_cold and ff_hot, outside CI | startup |
-| loop | swept from 10 Hz outside CI for the lower crossover | stability |
-| convert | `make freq` outside CI | the band in the datasheet |
+| startup | runs to 160 us after the ramp and prints the settled 30 mV reading at 150 to 160 us besides the reading at 100 us | startup at every corner; own rows over mismatch at ff_hot for both figures, within 1 dB in every sample |
+| crest_high | new: crest factor 3.2 at 300 mV rms from a supply ramp, read at 80 to 100 us and 280 to 300 us, with DRV's peaks | own row on the reading's shift where CI's time allows; headroom listed in signoff/pending |
+| convert, loop, step, floor, crest, offset | unchanged | as before |
+| pair, pair_step | new decks in tb/budget, `make pair` at the three corners | the mechanism above |
+| a make target of its own | startup and crest_high with 30 samples at each corner | record in doc/ |
 
-The drv-dc-level item leaves signoff/pending once the ±50 mV row is met. DRV's drift with the pair's imbalance stays listed there, together with E1, as does the wideband stretch row (E3), which is printed and gates nothing. E1 is a goal of our own for the datasheet's band, not a row of the specification.
+The own rows over mismatch run 30 samples at ff_hot where CI's CPU time allows and never fewer than 10. CI held 167 min of CPU against 180 before the revision, so the wideband bench (the largest share, a stretch row) runs its 5 MHz part at 25 points a period in place of 50. Its earlier change from 100 to 50 points moved the figure by at most 0.02 dB, and the new step is checked against a run at 50 points.
+
+## Earlier revisions
+
+### The input's DC level
+
+The OTA's reference input Y follows the input pin's DC instead of VCM. RY, 5 MOhm of rhigh, runs from IN to Y, and CY, 5 pF of cmim, from Y to VCM. Below about 6 kHz Y sits at the input's DC, and above it at VCM plus a small part of the signal, so DRV's level does not depend on the input's DC. The offset bench holds the shift within 0.004 dB at ±50 mV (CI). Y carries v / (1 + j w RY CY) of the input, which lowers the input current by 0.2 % in quadrature at 100 kHz, and RY takes 0.4 % of the current in Rin, 0.002 dB through the 1 kOhm source.
+
+### Rest-gate network, tried and withdrawn
+
+A slower copy of DRV for the rest gates (DRVL's capacitor 14 pF to VDD, rest couplings cut by 10 % with capacitors to the rails making up the node) opened 100 kHz to -0.80 dB at ff_hot but raised the floor to 5.4 to 6.9 mV in CI, because with no signal the cut left the rest replicas short of the DC term while DRV drifted (design failure note "A slower DRVL opened 100 kHz and raised the floor", review rows G1 to G6). With the matched restore DRV's drift after a level change is small, but it remains after power-up, so the network is not brought back.
+
+### DC-coupled gate drive and a faster conveyor
+
+Gates driven through a translinear level shift would carry the input's DC into the pair and need level shifts matched to about 0.2 mV (review finding DR1). A faster conveyor for 5 MHz needs some three times the OTA's gm at 30 mV and three times its tail at 300 mV, some 270 uA of supply against the 240 uA row (E3). Neither is taken, and the wideband row stays a printed stretch miss.
