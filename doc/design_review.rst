@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. A reviewer with no part in the design then read the change of the sum mirror to two series units (B1, B2), by hand analysis, small numerical models and waveforms of earlier runs. The drawn detector was read whole and run outside CI at other frequencies and at five crossings (D1 to D4). The detector with its model and datasheet was then read, run on a clean clone and set up as a new user would (E1 to E6). The revised architecture, in which the OTA's reference follows the input's DC (record "dulrms architecture"), was last read by one reviewer with no part in it, given only that note and the specification, by hand analysis and small numerical models of its own (F1 to F8), before the circuit changed. The note then gained a rest-gate network that opens 100 kHz, and a second reviewer with no part in it read that version in the same way (G1 to G6), again before the circuit changed. That network was built with the G1 fix, met 100 kHz and the start-up, raised the floor to 5 to 7 mV in CI, and was taken out, so the G rows describe a circuit that is no longer carried. The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
+The plan of the detector was reviewed before design, and a second review of the plan added three cases (C1 to C3). The first cut was then reviewed (R1 to R7), and the revised cancellation was read by one reviewer (RV1, RV2). A further reading of the revision by a reviewer with no part in it, by hand analysis and no simulation, gave A1 to A5. A reviewer with no part in the design then read the change of the sum mirror to two series units (B1, B2), by hand analysis, small numerical models and waveforms of earlier runs. The drawn detector was read whole and run outside CI at other frequencies and at five crossings (D1 to D4). The detector with its model and datasheet was then read, run on a clean clone and set up as a new user would (E1 to E6). The revised architecture, in which the OTA's reference follows the input's DC (record "dulrms architecture"), was last read by one reviewer with no part in it, given only that note and the specification, by hand analysis and small numerical models of its own (F1 to F8), before the circuit changed. The note then gained a rest-gate network that opens 100 kHz, and a second reviewer with no part in it read that version in the same way (G1 to G6), again before the circuit changed. That network was built with the G1 fix, met 100 kHz and the start-up, raised the floor to 5 to 7 mV in CI, and was taken out, so the G rows describe a circuit that is no longer carried. The landed revision was then read and run outside CI with `signoff sim` (H1 to H6). The architecture note was revised with the pair's imbalance traced to unequal gate restores, and one reviewer with no part in it, given only that note and the specification, worked cases through it by hand analysis and small numerical models of its own, with no circuit simulation (J1 to J9), before the circuit changed. The table keeps each finding with its failing case, its severity, the fix that the circuit carries and the run that covers it today. Runs named here are ngspice runs, on the extracted core where the core is named so and on the transistor-level schematics otherwise, and "pending" means the row is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -274,3 +274,90 @@ The plan of the detector was reviewed before design, and a second review of the 
      - minor
      - Note corrected with the drawn area.
      - core.area_um2 in signoff/core.toml.
+
+The rows below come from the review of the band revision (H) and of the revised note (J). Runs named "schematic" are on the schematic core; the core's layout was redrawn for the revision and CI runs it extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, status today
+   * - H1
+     - DRV's level follows the signal level. X - Y reads 0.08, 0.30, 1.0, 2.7 and 5.0 mV at 0, 10, 30, 100 and 300 mV rms (130 to 150 us, tt), and DRV 2.273 to 2.465 V while OA stays at 2.270 V.
+     - serious
+     - Traced by the pair alone (tb/budget/pair_step.sp): the n gate node restores in 13.1 us and the p node in 7.9 us, so each change of Ib puts 23 % of the change into X for some 30 us, which the slow mode carries. The n tees were scaled to the p tees' time constant and the n coupling trimmed by 8 %. The step's imbalance falls to 2.8 to 3.3 %, and DRV's largest move between 30 and 300 mV to 20, 22 and 21 mV (schematic, 130 to 150 us) from 157, 167 and 129 mV.
+     - make pair at the three corners; DRV and X - Y from scratch copies of the convert bench. drv-drift stays in signoff/pending while DRV moves by more than 20 mV at any corner or settles slower than 10 us.
+   * - H2
+     - 10 of 30 mismatch samples at ff_hot are more than 1 dB low at 110 us in the startup bench, and the others read -0.58 to -0.97 dB.
+     - serious
+     - The matched restore removes the sample-dependent imbalance of Ib's rise. 30 samples at ff_hot read -0.83 to -0.13 dB and are within 1 dB from 56 to 60 us after the ramp (schematic).
+     - Own row startup_mismatch (10 samples at ff_hot in CI), and the record of the rows over mismatch (30 samples at every corner).
+   * - H3
+     - The 30 mV conversion at ff_hot reads -1.11 to -0.48 dB over 30 mismatch samples.
+     - serious
+     - The corner spread at 30 mV is the conveyor's loop gain at 1 MHz, which falls with temperature (pair runs at every corner within 1.2 % points of the same law excess). The OTA's tail now follows absolute temperature (59, 46 and 73 uA). 30 samples at ff_hot read -0.87 to -0.26 dB (schematic), so the goal of ±0.75 dB is missed by 0.12 dB.
+     - Own row conversion_30m_mismatch on the startup bench's settled reading (10 samples at ff_hot in CI), and the record (30 samples); the goal is in signoff/pending.
+   * - H4
+     - Multitones of crest factor 2.8 and 3.2 at 300 mV read -0.27 and -0.85 dB 100 to 120 us after the start, +0.19 dB once settled, and DRV's peaks reach the rail.
+     - serious
+     - The reading is now within 0.17 to 0.22 dB of its settled value over 80 to 100 us after power-up (schematic, crest factor 3.2). DRV's peaks still come within 10 to 22 mV of VDD, because that crest lies beyond the square-law range of 3.0 and the pair rectifies. A DC level for DRV or a wider square-law range is needed.
+     - crest_high bench (crest factor 3.2 from a supply ramp) in the record; headroom in signoff/pending.
+   * - H5
+     - The low end moved down with the OTA's reference: 20 mV reads -0.59 dB at tt, 30 mV at 100 kHz -1.49 and -2.45 dB at tt and ff_hot.
+     - moderate
+     - The tail that follows temperature and the matched restore move the 30 mV reading at 1 MHz by +0.06, -0.05 and +0.18 dB at tt, ss_cold and ff_hot (schematic).
+     - make freq and the crossings run again on the revised circuit.
+   * - H6
+     - The fitted model sees neither DRV's slow level nor the crest's clipping.
+     - moderate
+     - The model carries DRV's level and swing.
+     - model bench and the model's record, against the crest_high and step benches.
+   * - J1
+     - DRV's peak at the 300 mV crest with a crest factor of 2.8 is 0.10 V below VDD at ff_hot, under the goal of 0.2 V, and 2.6 mV of OTA offset or 0.13 uA of imbalance through Rs + Rin uses that up, so some mismatch samples can put the crest on the rail.
+     - serious
+     - None in this revision. The headroom needs a DC level for DRV with a low gain from X - Y. The note lists it with the crest factor of 3.2, and the crest row runs with mismatch at every corner.
+     - crest row with 30 samples at every corner in the record; headroom in signoff/pending.
+   * - J2
+     - A DC-cancellation error is multiplied by 4.5 in the gain at every level, and the note gave no mismatch figure at 100 mV and tt for the 4 % row.
+     - moderate
+     - The revision does not touch the replicas or the cancellation mirror. The gain_spread row runs 30 samples at tt in CI.
+     - gain_spread in CI.
+   * - J3
+     - The 30 mV reading at ff_hot, -0.59 dB with a standard deviation of 0.16 dB, reaches -1.07 dB at three sigma, and the 100 us start-up reading follows it.
+     - moderate
+     - None beyond the tail that follows temperature. The two own rows hold every sample within 1 dB, and the goal of ±0.75 dB is listed as missed.
+     - startup_mismatch and conversion_30m_mismatch in CI; signoff/pending.
+   * - J4
+     - The highest start-up reading is at ss_cold with a 2 us ramp (+0.52 dB), where DRVL lags GN3's coupling by 0.69 V at the end of the ramp; with mismatch it may pass +1 dB, and the mismatch rows run only at ff_hot with a 10 us ramp.
+     - moderate
+     - The record of the rows over mismatch adds the startup bench at ss_cold with a 2 us ramp and 30 samples.
+     - the record; a row if it misses.
+   * - J5
+     - At fixed rppd the tail cell moves only from some 51 to 65 uA over temperature, so most of its spread is the resistor corner. At ss, -40 C with bcs passives the tail is some 59 uA and the phase margin at the 300 mV bias may fall to 45 to 48 deg.
+     - moderate
+     - The note states the sensitivity. The crossings, ss_cold_bcs among them, are run again with the loop bench.
+     - loop at the crossings, in the record "Corner crossings".
+   * - J6
+     - The slow mode was given with the landed restore's figures, and DRV's jump of 60 to 70 mV after a level step cannot come from a 3 % residual.
+     - minor
+     - Note corrected (60 to 200 us with the revised restore; the jump comes from the pair clipping while Ib is low).
+     - the note.
+   * - J7
+     - Without the trim the n node restores in 7.57 us against 7.9, and a square-law or EKV model leaves far less than the 3 % residual that the note quotes.
+     - minor
+     - pair_step with a 10 % step leaves 1.3 % of the step (18.5 % landed), so part of the residual is a restore mismatch of 1 to 2 % from bias-dependent gate capacitance. Note corrected.
+     - make pair.
+   * - J8
+     - At 100 kHz the n tee passes 0.88 of its drive in place of 0.94, not 1 % less; DRVL's own time constant is 1 us; the pair's steady parting is 0.02 to 1.5 % of irms; "50 us with 50 us ramps" had no figure, and the start-up times did not say where they count from.
+     - minor
+     - Note corrected: 0.88 against 0.94 (the p tee's 0.88 already), DRVL 1 us plus the rest couplings' share, the pair tables' range, 48, 68 and 43 us, counted from the end of the ramp.
+     - the note, make freq.
+   * - J9
+     - The mismatch rows took 10 to 30 samples as time allowed, so a fixed-seed row could change between landings, and the note gave no CPU time per bench.
+     - minor
+     - Fixed at 10 samples in CI and 30 in the record; the note gives the largest benches' CPU time and the cost of the new rows.
+     - README, CI time.

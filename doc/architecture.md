@@ -37,7 +37,7 @@ The pair sits on the rails, so each device has no body effect and keeps half of 
 
 The rest replicas carry the DC term alone. Their gates GN3 and GP3 are copies of the signal gate nodes, with the same tees and a capacitor equal to the coupling plus the signal device's gate, so the DC term and its cancellation lag together when Ib changes. These capacitors return to DRVL, DRV low-passed by 330 kOhm against 3 pF to VSS, so that the rest gates follow DRV's slow movements while the 1 MHz signal stays off them.
 
-DRV itself has no DC role at the pair. Its level is OA + A0 (X - Y), where OA is the OTA's mirror node (VDD less a p device's Vsg) and A0 = 39 is the OTA's gain at DC, and X - Y is what the pair's DC imbalance drives through Rs + Rin. Every change of DRV's level reaches both signal gates through the couplings and the rest gates through DRVL some 3 us later, and the conveyor's loop (OTA, DRV, couplings, pair, X) is a band-pass whose lower crossover near 0.5 to 1.5 kHz gives it a slow mode of 100 to 300 us.
+DRV itself has no DC role at the pair. Its level is OA + A0 (X - Y), where OA is the OTA's mirror node (VDD less a p device's Vsg) and A0 = 39 is the OTA's gain at DC, and X - Y is what the pair's DC imbalance drives through Rs + Rin. Every change of DRV's level reaches both signal gates through the couplings and the rest gates through DRVL, 330 kOhm against 3 pF (1 us) and the rest couplings' share. The conveyor's loop (OTA, DRV, couplings, pair, X) is a band-pass, and its lower crossover gives it a slow mode of some T_mid times the gate restore's time constant, 100 to 300 us with the landed restore (13.1 us) and 60 to 200 us with the revised one (7.9 us), at midband loop gains of 7 to 25.
 
 ## The pair's imbalance and DRV's level
 
@@ -69,7 +69,7 @@ The second run (tb/budget/pair.sp) drives the pair from the conveyor at the five
 | revised | ss_cold | 0.03, 0.23, 0.54, 0.73, -0.52 mV | 1.902, 1.910, 1.923, 1.931, 1.883 V |
 | revised | ff_hot | -0.02, 0.09, 0.29, 0.74, 0.84 mV | 2.565, 2.570, 2.577, 2.594, 2.597 V |
 
-The steady part is a rectification of a pair whose two halves do not carry the signal equally. At 1 MHz the n device's share of the signal current is 0.87 to 0.94 of the p device's (scratch run of the pair with the conveyor, tt), so their second-order terms differ and their mean currents part by 1 to 3 % of the input's rms current. It moves DRV by 20 to 50 mV from 30 to 300 mV rms.
+The steady part is a rectification of a pair whose two halves do not carry the signal equally. At 1 MHz the n device's share of the signal current is 0.87 to 0.94 of the p device's (scratch run of the pair with the conveyor, tt), so their second-order terms differ. Their mean currents part by 0.02 to 1.5 % of the input's rms current in the table above, and the whole detector's figures below (1.7 to 3.3 % in the landed circuit) hold the tail of Ib's step as well. The steady part moves DRV by 20 to 50 mV from 30 to 300 mV rms.
 
 In the whole detector (scratch copy of the convert bench, 1 MHz, averaged over 130 to 150 us) both parts show:
 
@@ -86,7 +86,7 @@ At 230 to 250 us the revised circuit reads 21, 23 and 22 mV, so its level has se
 
 ### Revision
 
-**Matched gate restore.** The n tees are scaled in impedance so that both gate nodes restore with one time constant. The n node's resistors fall from 500 to 262 kOhm each (rppd 0.5 by 516 um) and its middle capacitor rises from 3.0 to 5.7 pF (cmim 61.7 um square), which keeps the tee's inner corner R C at 1.5 us and brings the node's restore to 7.9 us, the p node's. The rest n tee changes alike. A matched pair of tees removes the first-order imbalance of an Ib change, because each device then lacks the same share of its new current at every instant; what remains (2.8 to 3.3 % of the step) is the pair's non-linearity. The p tees, not the n tees, set the common time constant, since slowing the p side to 13.1 us (tried first, p resistors at 906 kOhm) delayed the start-up at tt and ss_cold by 10 to 20 us and left the output more than 1 dB high at 100 us there.
+**Matched gate restore.** The n tees are scaled in impedance so that both gate nodes restore with one time constant. The n node's resistors fall from 500 to 262 kOhm each (rppd 0.5 by 516 um) and its middle capacitor rises from 3.0 to 5.7 pF (cmim 61.7 um square), which keeps the tee's inner corner R C at 1.5 us and brings the node's restore to 7.9 us, the p node's. The rest n tee changes alike. A matched pair of tees removes the first-order imbalance of an Ib change, because each device then lacks the same share of its new current at every instant. What remains is 2.8 to 3.3 % of a tenfold step and 1.3 % of a 10 % step (tt, against 18.5 % in the landed circuit), so part of it is a restore mismatch of 1 to 2 % from the gates' bias-dependent capacitance and part the pair's non-linearity. The p tees, not the n tees, set the common time constant, since slowing the p side to 13.1 us (tried first, p resistors at 906 kOhm) delayed the start-up at tt and ss_cold by 10 to 20 us and left the output more than 1 dB high at 100 us there.
 
 **n coupling trim.** XCCN grows by 8 %, from 8.0 to 8.64 pF (75.9 um square), and XCGN3 with it (76.5 um, the coupling plus MNS's gate), so that the n device's share of the drive rises to the p device's. Without the trim the revised detector moves DRV by 26, 31 and 28 mV between 30 and 300 mV (130 to 150 us), and with it by 20, 22 and 21 mV. A 15 % trim was also run. It settles DRV a little lower at 300 mV but changes the n node's capacitance enough to need the tee scaled again, and gains nothing at 130 us.
 
@@ -100,7 +100,7 @@ At 230 to 250 us the revised circuit reads 21, 23 and 22 mV, so its level has se
 
 The law excess is the same at every corner within 1.2 % points. The corner spread of the 30 mV reading, 0.95 dB, is the conveyor's. Its loop gain at 1 MHz and the 30 mV bias is 3.9 at ss_cold and 2.5 at ff_hot (loop bench), because the OTA's input pair and the signal pair both run near weak inversion, where gm / I falls as 1 / T, and the bcs resistors lower Rs + Rin. The sum column sits some 0.27 dB below the bench at each corner, which is the 22nd unit of Rout less the loop's other terms.
 
-The OTA's tail therefore comes from a ΔVgs cell. A 2.5 uA branch of the bias generator feeds a diode (40 / 2 um), whose gate drives a device four times wider with 15.6 kOhm of rppd in its source. In weak inversion the resistor holds n Vt ln 4, near 50 mV, so the cell's current rises with absolute temperature, and a p mirror and an n mirror take it twenty times to the tail. The tail is 59 uA at tt, 46 uA at ss_cold and 73 uA at ff_hot (operating point), against 50, 45 and 55 uA from IREF before. The loop gain at 1 MHz and the 30 mV bias becomes 3.5, 4.2 and 3.0. The tail depends on IREF only through the logarithm, and on rppd's spread inversely, which at the corners runs the same way as temperature.
+The OTA's tail therefore comes from a ΔVgs cell. A 2.5 uA branch of the bias generator feeds a diode (40 / 2 um), whose gate drives a device four times wider with 15.6 kOhm of rppd in its source. In weak inversion the resistor holds n Vt ln 4, near 50 mV, so the cell's current rises with absolute temperature, and a p mirror and an n mirror take it twenty times to the tail. The tail is 59 uA at tt, 46 uA at ss_cold and 73 uA at ff_hot (operating point), against 50, 45 and 55 uA from IREF before. The loop gain at 1 MHz and the 30 mV bias becomes 3.5, 4.2 and 3.0. The tail depends on IREF with a sensitivity near 0.45 (the logarithm, and XMQ1's share of the degeneration), and on rppd's spread inversely. At the locked corners the resistor's corner runs the same way as temperature and supplies most of the spread, so at fixed rppd the tail moves only from some 51 to 65 uA over -40 to 85 C, and the crossing of ss at -40 C with bcs passives puts some 59 uA into the tail at ss_cold's margin (loop bench at that crossing).
 
 ### Routes compared
 
@@ -117,8 +117,9 @@ The OTA's tail therefore comes from a ΔVgs cell. A 2.5 uA branch of the bias ge
 
 ### What the revision does not reach
 
-- DRV's level after a level step is not settled within 10 us. After a step from 30 to 300 mV rms DRV jumps by 60, 70 and 32 mV (tt, ss_cold, ff_hot; the landed circuit 230, 218 and 228 mV) and comes back within 20 mV of its final level over some 100 to 150 us, along the slow mode, because the pair's non-linear imbalance still drives it. Only a lower DC gain of the OTA removes the slow mode, and below the band's 100 kHz edge that means an active load. After power-up DRV is still 0.14, 0.04 and 0.23 V below its settled level 50 us after the ramp, and keeps rising for more than 100 us.
+- DRV's level after a level step is not settled within 10 us. After a step from 30 to 300 mV rms DRV jumps by 60, 70 and 32 mV (tt, ss_cold, ff_hot; the landed circuit 230, 218 and 228 mV) and comes back within 20 mV of its final level over some 100 to 150 us, along the slow mode. A residual of 3 % of the step would move DRV by only 20 to 57 mV at the two biases, so most of the jump comes from the pair clipping and rectifying while Ib is still far below its new value, in the first microseconds after the step. Only a lower DC gain of the OTA removes the slow mode, and below the band's 100 kHz edge that means an active load. After power-up DRV is still 0.14, 0.04 and 0.23 V below its settled level 50 us after the ramp, and keeps rising for more than 100 us.
 - DRV's headroom at the 300 mV crest with a crest factor of 3.2. That crest lies beyond the square-law range of 3.0, the pair rectifies at the peaks, X - Y reaches 19 mV and DRV's level rises by 0.5 V. DRV's peaks come within 10 to 22 mV of VDD over 80 to 100 us after power-up and within 28 to 195 mV once settled, at every corner, before and after the revision (scratch copy of the crest bench from a 10 us ramp, tb/stimulus/crest_3p2.inc). A DC level for DRV, or a wider square-law range, is needed for the goal of 0.2 V. The reading holds. Over 80 to 100 us it is within 0.17, 0.22 and 0.09 dB of the same signal's settled reading at 280 to 300 us (revised circuit before the coupling trim).
+- DRV's headroom at the 300 mV crest with a crest factor of 2.8 is 0.10 V at ff_hot (1.59 to 3.50 V), below the goal of 0.2 V. DRV's level is OA + 39 (X - Y), so 2.6 mV of OTA offset or 0.13 uA of imbalance through Rs + Rin takes the rest of it, and with mismatch some samples may put the crest on the rail. The crest row runs with 30 mismatch samples at every corner in the record of the rows over mismatch.
 - The 30 mV error is not within ±0.25 dB at every corner. With the revision it reads -0.20, +0.13 and -0.59 dB (schematic core), and 30 mismatch samples at ff_hot read -0.87 to -0.26 dB (standard deviation 0.16 dB), so the goal of every sample inside ±0.75 dB is missed by 0.12 dB. The conversion at 100 mV reads +0.28, +0.56 and +0.00 dB, so the error band from 30 to 300 mV is -0.59 to +0.56 dB.
 
 ## Start-up
@@ -133,7 +134,7 @@ Output 100 us after the supply ramp, 30 mV rms, startup bench with 2, 10 and 50 
 | ss_cold | +0.52 dB | +0.29 dB | +0.15 dB | 89 us |
 | ff_hot | -0.51 dB | -0.51 dB | -0.44 dB | 58 us |
 
-The landed circuit read -0.17, +0.62 and -0.88 dB with a 10 us ramp (CI, extracted core), and within 1 dB from 75, 94 and 69 us. With 30 mismatch samples at ff_hot the revised circuit reads -0.83 to -0.13 dB, within 1 dB from 56 to 60 us in every sample, where the landed circuit had 10 samples more than 1 dB low at 110 us. The goal of 50 us is met only with 50 us ramps.
+The times count from the end of the ramp. The landed circuit read -0.17, +0.62 and -0.88 dB with a 10 us ramp (CI, extracted core), and within 1 dB from 75, 94 and 69 us. With 30 mismatch samples at ff_hot the revised circuit reads -0.83 to -0.13 dB, within 1 dB from 56 to 60 us in every sample, where the landed circuit had 10 samples more than 1 dB low at 110 us. The goal of 50 us is met only with 50 us ramps at tt and ff_hot (48 and 43 us; 68 us at ss_cold).
 
 ## Headroom
 
@@ -147,7 +148,7 @@ The landed circuit read -0.17, +0.62 and -0.88 dB with a 10 us ramp (CI, extract
 
 ## Band
 
-The matched restore moves the n tee's corner from 12 to 20 kHz, which takes about 1 % of the gate drive at 100 kHz. DRV no longer drifts after a change of level, but it still moves after power-up, so DRVL keeps its 330 kOhm and 3 pF, and the band's lower edge stays where the rest gates pass half of DRV's swing at 100 kHz (E1). `make freq` is run again on the revised circuit and its record gives the band. Before the revision it was 300 kHz to 1 MHz within ±1 dB at every corner, with 100 kHz at -0.42 to -2.44 dB (record "Conversion against frequency", commit 609e225).
+The matched restore moves the n tee's corner from 12 to 20 kHz. At 100 kHz the n gate then takes 0.88 of its 1 MHz share of DRV in place of 0.94, as the p gate already did (0.88), and at 1 MHz 0.994 in place of 0.997 (hand calculation of the tees with the gate nodes' capacitance). DRV's move after a change of level is a quarter of what it was, but it still moves after power-up, so DRVL keeps its 330 kOhm and 3 pF, and the band's lower edge stays where the rest gates pass half of DRV's swing at 100 kHz (E1). `make freq` is run again on the revised circuit and its record gives the band. Before the revision it was 300 kHz to 1 MHz within ±1 dB at every corner, with 100 kHz at -0.42 to -2.44 dB (record "Conversion against frequency", commit 609e225).
 
 ## Stability
 
@@ -165,9 +166,9 @@ At 300 mV rms and tt the supply current is 188 uA (convert, schematic core) agai
 | crest_high | new: crest factor 3.2 at 300 mV rms from a supply ramp, read at 80 to 100 us and 280 to 300 us, with DRV's peaks | own row on the reading's shift where CI's time allows; headroom listed in signoff/pending |
 | convert, loop, step, floor, crest, offset | unchanged | as before |
 | pair, pair_step | new decks in tb/budget, `make pair` at the three corners | the mechanism above |
-| a make target of its own | startup and crest_high with 30 samples at each corner | record in doc/ |
+| a make target of its own | startup, crest and crest_high with 30 samples at each corner, and startup at ss_cold with a 2 us ramp | record in doc/ |
 
-The own rows over mismatch run 30 samples at ff_hot where CI's CPU time allows and never fewer than 10. CI held 167 min of CPU against 180 before the revision, so the wideband bench (the largest share, a stretch row) runs its 5 MHz part at 25 points a period in place of 50. Its earlier change from 100 to 50 points moved the figure by at most 0.02 dB, and the new step is checked against a run at 50 points.
+The own rows over mismatch run 10 samples at ff_hot in CI, fixed, and the record runs 30. CI held 167 min of CPU against 180 before the revision, with the convert bench (42 runs, 3355 s), the wideband bench (9 runs, 3045 s) and the model bench (609 s) the largest shares. The startup bench steps 20 ns (50 points a period), which moves its readings by 0.006 dB at ff_hot against 10 ns and halves its run to some 33 s alone, so ten samples add some 14 min of CI's CPU time at the load factor of the last run. The wideband bench (a stretch row) runs its 5 MHz part at 25 points a period in place of 50. At tt its figures moved by -0.06, +0.01 and +0.09 dB and its CPU time fell by some 20 %, which pays for most of the new rows.
 
 ## Earlier revisions
 
