@@ -36,9 +36,22 @@ XMB5 NC2 NC2 VSS VSS sg13_hv_nmos w=4u l=10u
 XMB6 PCAS PBIAS VDD VDD sg13_hv_pmos w=5u l=2u
 XMB7 PCAS PCAS VSS VSS sg13_hv_nmos w=4u l=10u        ; one Vgs, near 0.97 V, holds the p replica drains near 2.0 V
 
+* TAIL CURRENT
+* The OTA's pair and the squarer's pair both run near weak inversion, where gm falls as 1/T,
+* so a tail from IREF left the loop gain at 1 MHz 35 % lower at ff_hot than at ss_cold.
+* XRQ holds n Vt ln 4 between the gates of XMQ1 and of the four times wider XMQ2, so the
+* current rises with absolute temperature: 59, 46 and 73 uA at tt, ss_cold and ff_hot.
+XMB8 PTA PBIAS VDD VDD sg13_hv_pmos w=5u l=2u         ; 2.5 uA
+XMQ1 PTA PTA VSS VSS sg13_hv_nmos w=40u l=2u ng=4     ; weak inversion at 2.5 uA
+XMQ2 PTD PTA PTS VSS sg13_hv_nmos w=160u l=2u ng=16
+XRQ PTS VSS VSS rppd w=1u l=60u                       ; 15.6 kOhm, near 3 uA
+XMQ3 PTD PTD VDD VDD sg13_hv_pmos w=5u l=2u
+XMQ4 PTN PTD VDD VDD sg13_hv_pmos w=5u l=2u
+XMQ5 PTN PTN VSS VSS sg13_hv_nmos w=2.5u l=2u
+
 * OTA
 * An n-input pair is used because a p pair at VCM has no headroom at ss and -40 C.
-XMT TAIL IREF VSS VSS sg13_hv_nmos w=50u l=2u ng=5    ; 50 uA tail
+XMT TAIL PTN VSS VSS sg13_hv_nmos w=50u l=2u ng=5     ; 20 times XMQ5
 XM1 OA X TAIL VSS sg13_hv_nmos w=40u l=0.5u ng=4      ; gm near 480 uS into the coupled gates, short for a light X node
 XM2 DRV Y TAIL VSS sg13_hv_nmos w=40u l=0.5u ng=4
 

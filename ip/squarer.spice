@@ -12,16 +12,21 @@ XMPS X GP VDD VDD sg13_hv_pmos w=20u l=10u ng=2
 
 * GATE COUPLING
 * about 2.5 times each gate node's own load, so both dividers give near 0.7
-XCCN DRV GN cap_cmim w=73u l=73u                        ; 8.0 pF
+* XCCN is two halves, since the kit's largest MIM device is 75 um square.
+XCCNA DRV GN cap_cmim w=53.7u l=53.7u                   ; 8.64 pF with XCCNB, 8 % above equal dividers, so the n and p devices take equal shares of the drive
+XCCNB DRV GN cap_cmim w=53.7u l=53.7u
 XCCP DRV GP cap_cmim w=54.8u l=54.8u                    ; 4.5 pF
 
 * SIGNAL GATE RESTORE
-* R-C-R tee, so the signal current of the second resistor ends in the middle capacitor
-XRN1 IBN MN VSS rppd w=0.5u l=985u                      ; 500 kOhm
-XCMN MN VSS cap_cmim w=44.7u l=44.7u                    ; 3 pF
-XRN2 MN GN VSS rppd w=0.5u l=985u
-XRP1 IBP MP VSS rppd w=0.5u l=985u
-XCMP VDD MP cap_cmim w=44.7u l=44.7u
+* R-C-R tee, so the signal current of the second resistor ends in the middle capacitor.
+* The n tee is the p tee scaled in impedance by the ratio of the two gate nodes (12.2 against
+* 6.4 pF), so both gates settle in 7.9 us after a change of Ib. Unequal restores put a fifth of
+* every change of Ib into X as In - Ip.
+XRN1 IBN MN VSS rppd w=0.5u l=516u                      ; 262 kOhm
+XCMN MN VSS cap_cmim w=61.7u l=61.7u                    ; 5.7 pF
+XRN2 MN GN VSS rppd w=0.5u l=516u
+XRP1 IBP MP VSS rppd w=0.5u l=985u                      ; 500 kOhm
+XCMP VDD MP cap_cmim w=44.7u l=44.7u                    ; 3 pF
 XRP2 MP GP VSS rppd w=0.5u l=985u
 
 * REST GATES
@@ -32,10 +37,11 @@ XRP2 MP GP VSS rppd w=0.5u l=985u
 * after power-up moves both gates alike while the 1 MHz signal stays off the rest gates.
 XRLP DRV DRVL VSS rppd w=0.5u l=650u                    ; 330 kOhm
 XCLP DRVL VSS cap_cmim w=44.7u l=44.7u                  ; 3 pF
-XRN3 IBN MN3 VSS rppd w=0.5u l=985u
-XCMN3 MN3 VSS cap_cmim w=44.7u l=44.7u
-XRN4 MN3 GN3 VSS rppd w=0.5u l=985u
-XCGN3 GN3 DRVL cap_cmim w=73.6u l=73.6u                  ; 8.0 pF plus MNS's gate
+XRN3 IBN MN3 VSS rppd w=0.5u l=516u
+XCMN3 MN3 VSS cap_cmim w=61.7u l=61.7u
+XRN4 MN3 GN3 VSS rppd w=0.5u l=516u
+XCGN3A GN3 DRVL cap_cmim w=54.1u l=54.1u                ; 8.64 pF plus MNS's gate with XCGN3B
+XCGN3B GN3 DRVL cap_cmim w=54.1u l=54.1u
 XRP3 IBP MP3 VSS rppd w=0.5u l=985u
 XCMP3 VDD MP3 cap_cmim w=44.7u l=44.7u
 XRP4 MP3 GP3 VSS rppd w=0.5u l=985u

@@ -23,13 +23,15 @@ SIZES = {
     "feedback_npc": (10, 1, 1),
     "cancel": (16, 9, 2),  # each of the five series units
     "cancel_cascode": (10, 1, 1),
-    "coupling_n": 73,
+    "coupling_n": 53.7,  # each of CCNA and CCNB, two halves under the kit's largest MIM device
     "coupling_p": 54.8,
-    "restore": 44.7,  # CMN, CMP, CMN3, CMP3
-    "rest_n": 73.6,
+    "restore_n": 61.7,  # CMN, CMN3
+    "restore_p": 44.7,  # CMP, CMP3
+    "rest_n": 54.1,  # each of CGN3A and CGN3B
     "rest_p": 58.4,
     "lowpass": 44.7,
-    "restore_r": (0.5, 985),  # 500 kOhm
+    "restore_r_n": (0.5, 516),  # 262 kOhm
+    "restore_r_p": (0.5, 985),  # 500 kOhm
     "lowpass_r": (0.5, 650),  # 330 kOhm
 }
 
@@ -86,27 +88,29 @@ DEVICES = {
 
 # cap_cmim: top plate, bottom plate, size
 CAPS = {
-    "CMN": ("MN", "VSS", "restore"),
-    "CMN3": ("MN3", "VSS", "restore"),
+    "CMN": ("MN", "VSS", "restore_n"),
+    "CMN3": ("MN3", "VSS", "restore_n"),
     "CLP": ("DRVL", "VSS", "lowpass"),
-    "CCN": ("DRV", "GN", "coupling_n"),
-    "CGN3": ("GN3", "DRVL", "rest_n"),
-    "CMP": ("VDD", "MP", "restore"),
+    "CCNA": ("DRV", "GN", "coupling_n"),
+    "CCNB": ("DRV", "GN", "coupling_n"),
+    "CGN3A": ("GN3", "DRVL", "rest_n"),
+    "CGN3B": ("GN3", "DRVL", "rest_n"),
+    "CMP": ("VDD", "MP", "restore_p"),
     "CCP": ("DRV", "GP", "coupling_p"),
     "CGP3": ("DRVL", "GP3", "rest_p"),
-    "CMP3": ("VDD", "MP3", "restore"),
+    "CMP3": ("VDD", "MP3", "restore_p"),
 }
 
 # rppd: ends, size; bulk is VSS
 RESISTORS = {
-    "RN1": ("IBN", "MN", "restore_r"),
-    "RN2": ("MN", "GN", "restore_r"),
-    "RN3": ("IBN", "MN3", "restore_r"),
-    "RN4": ("MN3", "GN3", "restore_r"),
-    "RP1": ("IBP", "MP", "restore_r"),
-    "RP2": ("MP", "GP", "restore_r"),
-    "RP3": ("IBP", "MP3", "restore_r"),
-    "RP4": ("MP3", "GP3", "restore_r"),
+    "RN1": ("IBN", "MN", "restore_r_n"),
+    "RN2": ("MN", "GN", "restore_r_n"),
+    "RN3": ("IBN", "MN3", "restore_r_n"),
+    "RN4": ("MN3", "GN3", "restore_r_n"),
+    "RP1": ("IBP", "MP", "restore_r_p"),
+    "RP2": ("MP", "GP", "restore_r_p"),
+    "RP3": ("IBP", "MP3", "restore_r_p"),
+    "RP4": ("MP3", "GP3", "restore_r_p"),
     "RLP": ("DRV", "DRVL", "lowpass_r"),
 }
 RESISTOR_PIECE = 197.0  # longest series piece (um)

@@ -41,7 +41,7 @@ set num_threads=1
 save i(esum) @n.xsq.xmns.nsg13_hv_nmos[ids] @n.xsq.xmps.nsg13_hv_pmos[ids]
 
 * CAPACITORS AS DRAWN
-set caps = ( xccn xccp xcmn xcmp xcmn3 xcmp3 xcgn3 xcgp3 xclp )
+set caps = ( xccna xccnb xccp xcmn xcmp xcmn3 xcmp3 xcgn3a xcgn3b xcgp3 xclp )
 foreach cap $caps
   let width_{$cap} = @c.xsq.{$cap}.c1[w]
   let length_{$cap} = @c.xsq.{$cap}.c1[l]

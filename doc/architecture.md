@@ -88,7 +88,7 @@ At 230 to 250 us the revised circuit reads 21, 23 and 22 mV, so its level has se
 
 **Matched gate restore.** The n tees are scaled in impedance so that both gate nodes restore with one time constant. The n node's resistors fall from 500 to 262 kOhm each (rppd 0.5 by 516 um) and its middle capacitor rises from 3.0 to 5.7 pF (cmim 61.7 um square), which keeps the tee's inner corner R C at 1.5 us and brings the node's restore to 7.9 us, the p node's. The rest n tee changes alike. A matched pair of tees removes the first-order imbalance of an Ib change, because each device then lacks the same share of its new current at every instant. What remains is 2.8 to 3.3 % of a tenfold step and 1.3 % of a 10 % step (tt, against 18.5 % in the landed circuit), so part of it is a restore mismatch of 1 to 2 % from the gates' bias-dependent capacitance and part the pair's non-linearity. The p tees, not the n tees, set the common time constant, since slowing the p side to 13.1 us (tried first, p resistors at 906 kOhm) delayed the start-up at tt and ss_cold by 10 to 20 us and left the output more than 1 dB high at 100 us there.
 
-**n coupling trim.** XCCN grows by 8 %, from 8.0 to 8.64 pF (75.9 um square), and XCGN3 with it (76.5 um, the coupling plus MNS's gate), so that the n device's share of the drive rises to the p device's. Without the trim the revised detector moves DRV by 26, 31 and 28 mV between 30 and 300 mV (130 to 150 us), and with it by 20, 22 and 21 mV. A 15 % trim was also run. It settles DRV a little lower at 300 mV but changes the n node's capacitance enough to need the tee scaled again, and gains nothing at 130 us.
+**n coupling trim.** XCCN grows by 8 %, from 8.0 to 8.64 pF, and XCGN3 with it (the coupling plus MNS's gate), so that the n device's share of the drive rises to the p device's. Each is drawn as two halves (53.7 and 54.1 um square), since the kit's largest MIM device is 75 um square. Without the trim the revised detector moves DRV by 26, 31 and 28 mV between 30 and 300 mV (130 to 150 us), and with it by 20, 22 and 21 mV. A 15 % trim was also run. It settles DRV a little lower at 300 mV but changes the n node's capacitance enough to need the tee scaled again, and gains nothing at 130 us.
 
 **A tail that follows absolute temperature.** The 30 mV conversion is set by two terms of opposite sign, the pair's law excess and the conveyor's loss at 1 MHz (scratch run of the pair with the conveyor, Ib fixed at 1.07 uA, 1 MHz):
 
