@@ -93,6 +93,18 @@ freq: $(VENV)/.done $(GDS)
 	done
 	$(PYTHON) tb/sweeps/frequency.py build/freq
 
+# start-up, settled 30 mV, crest and crest 3.2 with 30 mismatch samples at every corner (long)
+JOBS ?= 4
+.PHONY: mismatch-rows
+mismatch-rows: $(VENV)/.done $(GDS)
+	@for run in "startup --corner tt,ss_cold,ff_hot" "startup_2u --corner ss_cold --at tramp=2u" \
+	    "crest --corner tt,ss_cold,ff_hot" "crest_high --corner tt,ss_cold,ff_hot"; do \
+	  set -- $$run; bench=$${1%_2u}; shift; \
+	  signoff sim tb/sweeps/mismatch.toml $$bench "$$@" --samples 30 -j $(JOBS) --out build/mismatch/$${run%% *} \
+	    || echo "mismatch-rows: $${run%% *} has a run outside its row or a run that failed"; \
+	done
+	$(PYTHON) tb/sweeps/mismatch.py build/mismatch
+
 # datasheet figures in doc/, from the runs under build/
 .PHONY: plots
 plots: $(VENV)/.done

@@ -4,7 +4,8 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 iref=10u vrms=0.03 freq=1meg
-.param tramp=10u tstop={tramp + 100u} tmeas={tstop - 5u}
+* The reading 100 us after the ramp, and the settled reading at 150 to 160 us, from one run
+.param tramp=10u tmeas={tramp + 95u} tread={tramp + 100u} tlate={tramp + 150u} tstop={tramp + 160u}
 * the input's DC against VCM, present from the start; runs with it are made outside CI
 .param offset=0
 .options method=gear reltol=1e-4
@@ -28,22 +29,25 @@ COUT out 0 2p
 VPV pv 0 {vrms}
 VPF pf 0 {freq}
 VPT pt 0 {tmeas}
+VPD pd 0 {tread}
+VPL pl 0 {tlate}
 VPR pr 0 {tramp}
 
-* 100 points a period at 1 MHz, as in the convert bench
-.tran 10n {tstop}
+* 50 points a period at 1 MHz; against 10 ns the readings at ff_hot move by 0.006 dB
+.tran 20n {tstop}
 
 .control
-save v(out) i(vsup) v(pv) v(pf) v(pt) v(pr)
+save v(out) v(pv) v(pf) v(pt) v(pd) v(pl) v(pr)
 run
 set wr_singlescale
 set wr_vecnames
 let out = v(out)
-let idd = -i(vsup)
 let vrms = v(pv)
 let freq = v(pf)
 let tmeas = v(pt)
+let tread = v(pd)
+let tlate = v(pl)
 let tramp = v(pr)
-wrdata startup.dat out idd vrms freq tmeas tramp
+wrdata startup.dat out vrms freq tmeas tread tlate tramp
 .endc
 .end

@@ -6,8 +6,9 @@
 .param vdd=3.3 iref=10u vrms=0.1 freq=1meg
 .param tstop={vrms < 0.05 ? 150u : 80u}
 .param tmeas={tstop - 20u}
-* 10 ns at 1 MHz as in the convert bench, and 50 points a period at 5 MHz
-.param tstep={min(10n, 1 / (50 * freq))}
+* 10 ns at 1 MHz as in the convert bench, and 25 points a period at 5 MHz, for CI's CPU time;
+* against 50 points the flatness at tt moved by -0.06, +0.01 and +0.09 dB at 30, 100 and 300 mV
+.param tstep={min(10n, 1 / (25 * freq))}
 .options method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCES

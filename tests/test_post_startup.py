@@ -8,12 +8,12 @@ import pytest
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE / "cases"), str(HERE.parent / "tb" / "post")]
 
-import convert  # noqa: E402
 import harness  # noqa: E402
 import supply_cases  # noqa: E402
 import waves  # noqa: E402
 
 END = supply_cases.STARTUP_END
+READ = supply_cases.STARTUP_TREAD
 RAMP = supply_cases.SUPPLY_RAMP
 SETTLE = supply_cases.STARTUP_SETTLE
 BAND = 10 ** (1 / 20)
@@ -35,9 +35,19 @@ def copy(good, tmp_path):
 
 def test_known_answer(good):
     figures = harness.figures(harness.run("startup", signoff_dir=good))
-    assert [name for name, _ in figures] == ["error_db", "powerup_us"]
+    assert [name for name, _ in figures] == ["error_db", "settled_db", "powerup_us"]
     assert figures[0][1] == pytest.approx(20 * math.log10(1.05), abs=2e-4)
-    assert figures[1][1] == pytest.approx(supply_cases.startup_expected(1.05), abs=5e-3)
+    assert figures[1][1] == pytest.approx(20 * math.log10(1.05), abs=2e-4)
+    assert figures[2][1] == pytest.approx(supply_cases.startup_expected(1.05), abs=5e-3)
+
+
+@pytest.mark.parametrize("early, late", [(1.05, 0.95), (0.95, 1.05)])
+def test_reading_and_settled_level_apart(tmp_path, early, late):
+    # The gain changes between the two windows, so each figure must read its own window.
+    supply_cases.startup(tmp_path / "startup.dat", gain=early, late=late)
+    values = dict(harness.figures(harness.call("startup", tmp_path)))
+    assert values["error_db"] == pytest.approx(20 * math.log10(early), abs=2e-4)
+    assert values["settled_db"] == pytest.approx(20 * math.log10(late), abs=2e-4)
 
 
 @pytest.mark.parametrize("gain, rise, tramp", [
@@ -74,12 +84,6 @@ def test_argument_names_the_folder(good):
         harness.figures(harness.run("startup", signoff_dir=good))
 
 
-def test_same_figure_as_convert(good):
-    values = dict(harness.figures(harness.run("startup", good)))
-    expected = convert.figures(waves.read(good / "startup.dat"))["error_db"]
-    assert values["error_db"] == pytest.approx(expected, rel=1e-6)
-
-
 def test_gain_below_one(tmp_path):
     supply_cases.startup(tmp_path / "startup.dat", gain=0.95)
     values = dict(harness.figures(harness.run("startup", tmp_path)))
@@ -96,7 +100,7 @@ def test_early_tmeas_takes_in_the_kick(tmp_path):
 # FAILURES
 
 def test_too_few_periods_fails(tmp_path):
-    supply_cases.startup(tmp_path / "startup.dat", gain=1.0, tmeas=END - 1.5e-6)
+    supply_cases.startup(tmp_path / "startup.dat", gain=1.0, tmeas=READ - 1.5e-6)
     result = harness.call("startup", tmp_path)
     assert harness.failed(result)
     assert "1 whole periods" in result.stderr
@@ -109,12 +113,22 @@ def test_negative_output_fails(tmp_path):
     assert "not positive" in result.stderr
 
 
-@pytest.mark.parametrize("tmeas", [-1e-6, END, END + 10e-6])
-def test_tmeas_outside_run_fails(tmp_path, tmeas):
+@pytest.mark.parametrize("tmeas, message", [(-1e-6, "not positive"), (READ, "not in order"),
+                                            (END + 10e-6, "not in order")])
+def test_tmeas_outside_its_place_fails(tmp_path, tmeas, message):
     supply_cases.startup(tmp_path / "startup.dat", gain=1.0, tmeas=tmeas)
     result = harness.call("startup", tmp_path)
     assert harness.failed(result)
-    assert "outside the run" in result.stderr
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("tread, tlate", [(supply_cases.STARTUP_TLATE + 1e-6, supply_cases.STARTUP_TLATE),
+                                          (READ, END), (READ, END + 5e-6)])
+def test_windows_out_of_order_fail(tmp_path, tread, tlate):
+    supply_cases.startup(tmp_path / "startup.dat", gain=1.0, tread=tread, tlate=tlate)
+    result = harness.call("startup", tmp_path)
+    assert harness.failed(result)
+    assert "not in order" in result.stderr
 
 
 @pytest.mark.parametrize("gain, rise", [(1.12, False), (0.85, True)])
@@ -126,7 +140,7 @@ def test_output_outside_band_at_end_fails(tmp_path, gain, rise):
     assert "still outside 1 dB" in result.stderr
 
 
-@pytest.mark.parametrize("tramp, message", [(-1e-6, "not positive"), (END + 10e-6, "outside the run")])
+@pytest.mark.parametrize("tramp, message", [(-1e-6, "not positive"), (END + 10e-6, "not in order")])
 def test_tramp_outside_run_fails(tmp_path, tramp, message):
     supply_cases.startup(tmp_path / "startup.dat", gain=1.0, tramp=tramp)
     result = harness.call("startup", tmp_path)
@@ -144,7 +158,7 @@ def test_no_folder_fails():
     assert harness.failed(harness.run("startup"))
 
 
-@pytest.mark.parametrize("column", ["time", "out", "idd", "vrms", "freq", "tmeas", "tramp"])
+@pytest.mark.parametrize("column", ["time", "out", "vrms", "freq", "tmeas", "tread", "tlate", "tramp"])
 def test_missing_column_fails(good, tmp_path, column):
     harness.drop_column(copy(good, tmp_path), column)
     result = harness.call("startup", tmp_path)

@@ -65,6 +65,54 @@ def crest(path, gain, sign=1, tmeas=CREST_TMEAS, amplitude=1.0):
     ])
 
 
+# CREST FROM A SUPPLY RAMP (crest_high.dat)
+
+HIGH_EARLY = 30e-6
+HIGH_LATE = 70e-6
+HIGH_END = 90e-6
+HIGH_VDD = 3.3
+HIGH_CENTRE = 2.0  # V, DRV's level
+
+
+def crest_high(path, early, late, low_room=0.5, top_room=0.8, narrow_late=False, amplitude=1.0,
+               tearly=HIGH_EARLY, tlate=HIGH_LATE):
+    """Crest pulses with the output at gain early up to the middle of the run and late after it.
+
+    DRV swings from low_room above VSS to top_room below VDD in the early window, and in the
+    late window as well unless narrow_late, when it swings 0.3 V less on each side there.
+    """
+    period = CREST_PERIOD
+    corners, shape = crest_pulses(1)
+    starts = np.arange(0, HIGH_END, period)
+    vertices = (starts[:, None] + corners[None, :-1]).ravel()
+    drv_peaks = np.arange(0.25, HIGH_END / period * 4, 0.5) * period / 4
+    time = make_cases.uneven_grid(HIGH_END, period / 400, np.concatenate((vertices, drv_peaks)))
+    signal = amplitude * np.interp(time % period, corners, shape)
+
+    rms = CREST_PEAK / math.sqrt(10)
+    gain = np.where(time < 0.5 * (HIGH_EARLY + HIGH_LATE), early, late)
+    out = gain * rms * (1 + 0.05 * np.sin(2 * np.pi * time / period))
+
+    low, high = low_room, HIGH_VDD - top_room
+    middle, half = (low + high) / 2, (high - low) / 2
+    if narrow_late:
+        half = np.where(time < 0.5 * (HIGH_EARLY + HIGH_LATE), half, half - 0.3)
+    drv = middle + half * np.sin(8 * np.pi * time / period)
+
+    constant = np.ones_like(time)
+    make_cases.write(path, [
+        ("time", time),
+        ("out", out),
+        ("src", VCM + signal),
+        ("vcm", VCM * constant),
+        ("vdd", HIGH_VDD * constant),
+        ("drv", drv),
+        ("period", period * constant),
+        ("tearly", tearly * constant),
+        ("tlate", tlate * constant),
+    ])
+
+
 # OFFSET (offset_*.dat)
 
 OFFSETS = {"0": 0.0, "m10": -0.01, "p10": 0.01, "m50": -0.05, "p50": 0.05}

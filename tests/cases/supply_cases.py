@@ -50,14 +50,18 @@ STARTUP_FREQ = 1e6
 STARTUP_KICK = 1.5  # V
 STARTUP_SETTLE = 60e-6
 STARTUP_TMEAS = 100e-6
-STARTUP_END = 110.25e-6
+STARTUP_TREAD = 105e-6
+STARTUP_STEP = 130e-6  # where the late gain takes over
+STARTUP_TLATE = 155e-6
+STARTUP_END = 165.25e-6
 STARTUP_RIPPLE = 0.05  # relative, at twice the input frequency
 STARTUP_IDD = 150e-6
 
 
-def startup_wave(time, gain, rise=False, tramp=SUPPLY_RAMP):
+def startup_wave(time, gain, rise=False, tramp=SUPPLY_RAMP, late=None):
     ramp = np.minimum(time / tramp, 1.0)
     fall = np.clip((STARTUP_SETTLE - time) / (STARTUP_SETTLE - tramp), 0.0, 1.0)
+    gain = np.where(time < STARTUP_STEP, gain, gain if late is None else late)
     level = gain * STARTUP_VRMS * (1 + STARTUP_RIPPLE * np.sin(4 * np.pi * STARTUP_FREQ * time))
 
     # The output rises towards the rail with the supply and falls back linearly, gone by STARTUP_SETTLE.
@@ -67,7 +71,8 @@ def startup_wave(time, gain, rise=False, tramp=SUPPLY_RAMP):
     return ramp * (STARTUP_KICK * fall + level)
 
 
-def startup(path, gain, tmeas=STARTUP_TMEAS, end=STARTUP_END, rise=False, tramp=SUPPLY_RAMP):
+def startup(path, gain, tmeas=STARTUP_TMEAS, end=STARTUP_END, rise=False, tramp=SUPPLY_RAMP, late=None,
+            tread=STARTUP_TREAD, tlate=STARTUP_TLATE):
     period = 1 / STARTUP_FREQ
     peaks = np.arange(0.125, end / period, 0.25) * period
     time = make_cases.uneven_grid(end, period / 80, peaks)
@@ -76,19 +81,21 @@ def startup(path, gain, tmeas=STARTUP_TMEAS, end=STARTUP_END, rise=False, tramp=
     constant = np.ones_like(time)
     make_cases.write(path, [
         ("time", time),
-        ("out", startup_wave(time, gain, rise, tramp)),
+        ("out", startup_wave(time, gain, rise, tramp, late)),
         ("idd", idd),
         ("vrms", STARTUP_VRMS * constant),
         ("freq", STARTUP_FREQ * constant),
         ("tmeas", tmeas * constant),
+        ("tread", tread * constant),
+        ("tlate", tlate * constant),
         ("tramp", tramp * constant),
     ])
 
 
-def startup_expected(gain, rise=False, tramp=SUPPLY_RAMP, end=STARTUP_END):
+def startup_expected(gain, rise=False, tramp=SUPPLY_RAMP, end=STARTUP_END, late=None):
     """powerup_us of the closed-form wave, found on a 20 ps grid from the end of the ramp."""
     band = 10 ** (1 / 20)
     time = np.arange(tramp, end, 20e-12)
-    wave = startup_wave(time, gain, rise, tramp)
+    wave = startup_wave(time, gain, rise, tramp, late)
     outside = np.flatnonzero((wave < STARTUP_VRMS / band) | (wave > STARTUP_VRMS * band))
     return 0.0 if outside.size == 0 else 1e6 * (time[outside[-1]] - tramp)
