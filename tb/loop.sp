@@ -38,7 +38,15 @@ VK sense iavf dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+* OPERATING POINTS
+* X sits at Y in a valid operating point, since no DC flows into X here. A failed operating
+* point becomes a transient one without an error and can leave X some 20 mV off (ss at -40 C
+* with bcs passives), so each run writes X - Y for the script to check.
+
 * LOWEST BIAS
+op
+let offset = v(x) - v(xconv.y)
+wrdata op_lo.dat offset
 ac dec 40 100k 1g
 let ret = i(vret)
 let inj = 1 + 0 * i(vret)
@@ -47,6 +55,9 @@ wrdata loop_lo.dat ret inj
 * HIGHEST BIAS
 alterparam iav=2.38u
 reset
+op
+let offset = v(x) - v(xconv.y)
+wrdata op_hi.dat offset
 ac dec 40 100k 1g
 let ret = i(vret)
 let inj = 1 + 0 * i(vret)
@@ -55,6 +66,9 @@ wrdata loop_hi.dat ret inj
 * START-UP CLAMP, NO INPUT
 alterparam iav=0
 reset
+op
+let offset = v(x) - v(xconv.y)
+wrdata op_clamp.dat offset
 alter @iinj[acmag] = 0
 alter @vk[acmag] = 1
 ac dec 40 10 100meg

@@ -81,3 +81,36 @@ def test_garbled_line_fails(tmp_path):
     assert "loop_a.dat:6: not a number" in result.stderr
     with pytest.raises(waves.DataError, match="not a number"):
         waves.read(tmp_path / "loop_a.dat")
+
+
+# OPERATING POINT
+
+@pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3, 17.7e-3])
+def test_operating_point_off_fails(tmp_path, offset):
+    make_cases.loop(tmp_path / "loop_a.dat", *WIDE)
+    make_cases.loop(tmp_path / "loop_b.dat", *NEAR, offset=offset)
+    result = harness.run("loop", tmp_path)
+    assert harness.failed(result)
+    assert "op_b.dat" in result.stderr and "not a valid one" in result.stderr
+
+
+@pytest.mark.parametrize("offset", [0.9e-3, -0.9e-3])
+def test_operating_point_within_limit_passes(tmp_path, offset):
+    make_cases.loop(tmp_path / "loop_a.dat", *WIDE, offset=offset)
+    check(harness.figures(harness.run("loop", tmp_path)), [WIDE])
+
+
+def test_missing_operating_point_fails(tmp_path):
+    make_cases.loop(tmp_path / "loop_a.dat", *WIDE)
+    (tmp_path / "op_a.dat").unlink()
+    result = harness.run("loop", tmp_path)
+    assert harness.failed(result)
+    assert "op_a.dat: file not found" in result.stderr
+
+
+def test_garbled_operating_point_fails(tmp_path):
+    make_cases.loop(tmp_path / "loop_a.dat", *WIDE)
+    (tmp_path / "op_a.dat").write_text(" vdd offset\n 3.3 0.1x\n")
+    result = harness.run("loop", tmp_path)
+    assert harness.failed(result)
+    assert "not a number" in result.stderr

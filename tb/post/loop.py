@@ -2,6 +2,16 @@ import numpy as np
 
 import waves
 
+OFFSET_LIMIT = 1e-3  # V, X - Y that a valid operating point stays within
+
+
+def check_operating_point(folder, name):
+    path = folder / f"op_{name}.dat"
+    offset = waves.read(path).real("offset")
+    if not abs(float(offset[0])) <= OFFSET_LIMIT:
+        raise waves.DataError(f"{path}: X - Y = {1e3 * float(offset[0]):.3g} mV at the operating point, "
+                              f"beyond {1e3 * OFFSET_LIMIT:g} mV, so it is not a valid one")
+
 
 def measure(folder):
     paths = sorted(folder.glob("loop_*.dat"))
@@ -10,6 +20,7 @@ def measure(folder):
 
     figures = []
     for path in paths:
+        check_operating_point(folder, path.stem[len("loop_"):])
         table = waves.read(path)
         freq = table.real("frequency")
         injected = table.complex("inj")

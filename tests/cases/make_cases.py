@@ -131,7 +131,7 @@ def step_expected(tau_up, tau_down, high=0.3, bump=0.0, dip=0.0):
 
 # LOOP GAIN (loop_*.dat)
 
-def loop(path, a0, f1, f2, start=10.0, stop=1e9, sign=1):
+def loop(path, a0, f1, f2, start=10.0, stop=1e9, sign=1, offset=2e-6):
     freq = np.logspace(math.log10(start), math.log10(stop), int(50 * math.log10(stop / start)) + 1)
     s = 1j * freq
     gain = a0 / ((1 + s / f1) * (1 + s / f2))
@@ -143,6 +143,9 @@ def loop(path, a0, f1, f2, start=10.0, stop=1e9, sign=1):
         ("ret", -sign * gain * injected),
         ("inj", injected),
     ])
+    # operating point of the run, X - Y, beside it
+    name = Path(path).name.replace("loop_", "op_", 1)
+    write(Path(path).with_name(name), [("time", [0.0]), ("offset", [offset])])
 
 
 def loop_expected(a0, f1, f2):

@@ -16,8 +16,8 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the e
 
 | Block | File | Contents |
 |---|---|---|
-| conveyor | ip/conveyor.spice | class AB CCII with the 20 kOhm rppd input resistor, the OTA (50 uA tail) driving DRV with its reference on the input's DC (5 MOhm and 5 pF), and the bias generator fed by IREF |
-| squarer | ip/squarer.spice | signal pair on the rails, reference diodes, 8 and 4.5 pF couplings from DRV, R-C-R gate restore, long replicas into SUM, long rest replicas on copies of the restored gates, and the sum mirror |
+| conveyor | ip/conveyor.spice | class AB CCII with the 20 kOhm rppd input resistor, the OTA driving DRV with its reference on the input's DC (5 MOhm and 5 pF), its tail from a delta-Vgs cell that follows absolute temperature (59 uA at tt), and the bias generator fed by IREF |
+| squarer | ip/squarer.spice | signal pair on the rails, reference diodes, 8.6 and 4.5 pF couplings from DRV, R-C-R gate restores that settle in 7.9 us on both sides, long replicas into SUM, long rest replicas on copies of the restored gates, and the sum mirror |
 | mirrors | ip/mirrors.spice | cascoded feedback mirror (Ib = 9/2 Iav) and the long cancellation mirror that takes the p rest replica's Ib out of SUM |
 | core | ip/core.spice | squarer and mirrors, drawn as one cell by layout/core.py |
 | averager | ip/averager.spice | long nmos diode with 21 pF on its gate (16.3 pF of cmim and the gates of its three stacks), cascoded outputs to the mirrors and the root mirror |
@@ -129,6 +129,8 @@ Longer runs are make targets outside CI, each recorded in doc/:
 | make core-mismatch | the core's DC term by group | doc/error_budget.md |
 | make squarer | the squarer block bench | |
 | make budget | the error-budget decks | doc/error_budget.md |
+| make pair | the pair alone after a step of Ib (X and DRV held) and at five levels with Ib fixed, at the three corners | doc/architecture.md |
+| make mismatch-rows | the startup bench (and at ss_cold with a 2 us ramp), the crest bench and the crest_high bench with 30 mismatch samples at every corner, then tb/sweeps/mismatch.py (some 3 hours on 3 cores) | doc/mismatch.md |
 
 The plots read the step, startup, crest and mismatch runs of the datasheet from build/datasheet/BENCH/spec/BENCH, either made with `signoff sim ... --out build/datasheet/BENCH` or copied from spec/BENCH of a CI run's build/signoff/dulrms, as the datasheet names them.
 
