@@ -71,7 +71,7 @@ Figures recorded outside CI, each from one `signoff sim` run or make target on t
 
 | Figure | Value | Run |
 |---|---|---|
-| Conversion error from 100 kHz to 5 MHz at three levels and three corners | within 1 dB everywhere from 300 kHz to 1 MHz, -0.42 to -2.44 dB at 100 kHz, -0.41 to -3.67 dB at 5 MHz | make freq at commit 609e225, doc/frequency.md |
+| Conversion error from 100 kHz to 5 MHz at three levels and three corners | within 1 dB everywhere at 300 kHz and 1 MHz, -0.27 to -2.20 dB at 100 kHz, -0.14 to -2.28 dB at 5 MHz | the commands of make freq at commit c5e08be, doc/frequency.md |
 | The model's sweeps of level, frequency, crest factor, temperature and step | doc/model.md | make model-sweeps at commit 609e225 |
 | Model against transistors at 100 mV rms | -0.012, +0.028 and -0.012 dB at tt, ss_cold and ff_hot | model bench of make model-sweeps at commit 609e225, whose fits equal the committed cards |
 | Error 100 us after a 2 us and a 50 us supply ramp, 30 mV rms | -0.02, +0.89 and -0.83 dB (2 us), -0.46, -0.14 and -0.84 dB (50 us) at tt, ss_cold and ff_hot | startup, --at tramp=2u,50u, at commit 709aec8 with the bench's earlier 5 ns step |
@@ -81,7 +81,7 @@ Figures recorded outside CI, each from one `signoff sim` run or make target on t
 
 Rows that earlier revisions of this table quoted from runs on an earlier circuit (floor and crest with mismatch at one corner, the crossings, the core's groups, and the gain spread by device group of `make mismatch`, run before the OTA's reference moved onto the input's DC) are no longer quoted here. Their records stay in doc/ with the circuit that they were run on.
 
-The open items are in signoff/pending, which CI prints. The input's DC now reaches neither DRV nor the reading within ±50 mV, a row of our own holds that at every corner, and drv-dc-level has left the list. DRV still has no DC level of its own against the pair's own imbalance, so it drifts for some 100 to 300 us after power-up and DRVL, which the rest gates follow, must stay fast. That keeps 100 kHz 0.4 to 2.4 dB low (drv-drift, make freq). Three attempts at the 100 kHz edge are recorded: a DC level for DRV, a slower DRVL, and a slower DRVL returned to VDD with the rest couplings cut, which held 100 kHz and the start-up but raised the floor to 5 to 7 mV in CI and was taken out (design failure note "A slower DRVL opened 100 kHz and raised the floor"). The squarer's law is well above its budget line (squarer-law), the gain spread meets its row with less margin than we size for (gain-spread-margin), the step from 30 to 300 mV overshoots 2.4 to 2.6 times against our goal of 3 dB (step-overshoot), and the wideband stretch row misses at every level, mostly from the conveyor's transfer (wideband, design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz"). The model is not used above 2 MHz.
+The open items are in signoff/pending, which CI prints. The input's DC now reaches neither DRV nor the reading within ±50 mV, a row of our own holds that at every corner, and drv-dc-level has left the list. DRV still has no DC level of its own against the pair's own imbalance, so it drifts for some 100 to 300 us after power-up and DRVL, which the rest gates follow, must stay fast. That keeps 100 kHz 0.3 to 2.2 dB low (drv-drift, make freq). Three attempts at the 100 kHz edge are recorded: a DC level for DRV, a slower DRVL, and a slower DRVL returned to VDD with the rest couplings cut, which held 100 kHz and the start-up but raised the floor to 5 to 7 mV in CI and was taken out (design failure note "A slower DRVL opened 100 kHz and raised the floor"). The squarer's law is well above its budget line (squarer-law), the gain spread meets its row with less margin than we size for (gain-spread-margin), the step from 30 to 300 mV overshoots 2.4 to 2.6 times against our goal of 3 dB (step-overshoot), and the wideband stretch row misses at every level, mostly from the conveyor's transfer (wideband, design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz"). The model is not used above 2 MHz.
 
 ### CI time
 

@@ -1,6 +1,8 @@
 # Conversion against frequency
 
-The conversion rows hold the detector within 1 dB at 1 MHz. We ran the convert bench at four more input frequencies to find the band over which the conversion error stays within 1 dB at every corner and level.
+The conversion rows hold the detector within 1 dB at 1 MHz. Our goal for the band is within 1 dB from 100 kHz to 5 MHz at every corner and level. We ran the convert bench at four more input frequencies on the revised circuit (matched gate restores, n coupling trimmed by 8 %, an OTA tail that follows absolute temperature) to find where the conversion error stays within 1 dB.
+
+The goal is not met. Of the points run, every corner and level holds 1 dB at 300 kHz and 1 MHz only, so the band is still 300 kHz to 1 MHz. 100 kHz misses at four of its nine points and 5 MHz at four.
 
 ## Runs
 
@@ -10,9 +12,10 @@ The conversion rows hold the detector within 1 dB at 1 MHz. We ran the convert b
 
 and then tb/sweeps/frequency.py, which takes the conversion row's error_db and the ripple row's ripple_pct at each point from the three spec/values.csv files, writes build/freq/frequency.csv and prints both tables. The script fails if any of the 45 points is missing, unreadable or repeated.
 
-- Every figure in this record, apart from the last section, comes from ngspice, from one run of the three commands of `make freq` on the present circuit (the OTA's reference on the input's DC, the first rest-gate network) at commit 609e225. The three corners ran at once with `-j 2` each, in 20 min of wall time; the 45 transients took 60 to 354 s each.
-- The bench steps at most 10 ns, and 50 points a period at 2 and 5 MHz. The record before this one stepped 5 ns at every frequency; against that record, made on the circuit before the OTA's reference moved onto the input's DC, the 1 MHz column moved by -0.12 to -0.02 dB. The step's own share, from the convert bench at both steps at tt, is -0.02 dB at 30 mV and -0.01 dB at 100 mV.
+- Every figure in this record, apart from the last section, comes from ngspice, from one run of these three commands on the circuit of commit c5e08be. We ran them by hand with `-j 2`, one corner after the other, followed by tb/sweeps/frequency.py. The three corners took 23 min of wall time, and the 45 transients took 21 to 171 s each (2454 s in all).
 - The core (squarer and mirrors) is simulated from the capacitance extracted from its layout. The conveyor, averager, root mirror and start-up cell are simulated as schematics.
+- The bench steps at most 10 ns, and 50 points a period at 2 and 5 MHz, as in the record before this one.
+- Gmin stepping is skipped in every deck since commit cc8e92e. Each of the 45 runs found its operating point by source stepping.
 - No mismatch is simulated. `--samples 0` also leaves the gain_spread row out, so the convert bench's gain is not in values.csv. It equals 10^(error_db/20).
 - The values given with `--at` replace each row's own, so the ripple row's 500 kHz point is not run, and every row of the convert bench reads the same 45 runs.
 
@@ -24,15 +27,17 @@ Error in dB, from the `make freq` run (extracted core, other blocks schematic).
 
 | Corner | Level | 100 kHz | 300 kHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|
-| tt | 30 mV | -1.48 | -0.23 | -0.26 | -0.76 | -2.36 |
-| tt | 100 mV | -1.03 | +0.15 | +0.27 | +0.09 | -0.95 |
-| tt | 300 mV | -0.93 | +0.09 | +0.25 | +0.19 | -2.41 |
-| ss_cold | 30 mV | -0.77 | +0.19 | +0.18 | -0.21 | -1.29 |
-| ss_cold | 100 mV | -0.49 | +0.44 | +0.53 | +0.39 | -0.41 |
-| ss_cold | 300 mV | -0.42 | +0.35 | +0.48 | +0.45 | -1.73 |
-| ff_hot | 30 mV | -2.44 | -0.74 | -0.77 | -1.42 | -3.67 |
-| ff_hot | 100 mV | -1.78 | -0.21 | -0.04 | -0.28 | -1.59 |
-| ff_hot | 300 mV | -1.59 | -0.20 | +0.01 | -0.09 | -3.11 |
+| tt | 30 mV | -1.30 | -0.21 | -0.21 | -0.61 | -1.70 |
+| tt | 100 mV | -0.80 | +0.14 | +0.27 | +0.15 | -0.45 |
+| tt | 300 mV | -0.70 | +0.10 | +0.26 | +0.22 | -0.78 |
+| ss_cold | 30 mV | -0.66 | +0.16 | +0.13 | -0.24 | -1.19 |
+| ss_cold | 100 mV | -0.27 | +0.46 | +0.56 | +0.46 | -0.14 |
+| ss_cold | 300 mV | -0.27 | +0.35 | +0.48 | +0.45 | -1.05 |
+| ff_hot | 30 mV | -2.20 | -0.65 | -0.61 | -1.04 | -2.28 |
+| ff_hot | 100 mV | -1.45 | -0.19 | 0.00 | -0.15 | -0.80 |
+| ff_hot | 300 mV | -1.19 | -0.14 | +0.07 | +0.03 | -0.79 |
+
+Against the record before this one (commit 609e225, the circuit before the revision, with gmin stepping on), the 100 kHz column rose by 0.11 to 0.40 dB and the 5 MHz column by 0.10 to 2.32 dB. The 300 kHz, 1 MHz and 2 MHz columns moved by -0.05 to +0.38 dB. The largest rise at 5 MHz is at ff_hot and 300 mV (-3.11 to -0.79 dB), where the OTA's tail grew most (55 to 73 uA).
 
 ## Ripple
 
@@ -40,39 +45,40 @@ Peak-to-peak output over the measurement window, in % of its mean, from the same
 
 | Corner | Level | 100 kHz | 300 kHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|
-| tt | 30 mV | 14.3 | 2.5 | 0.3 | 0.2 | 0.4 |
-| tt | 100 mV | 36.5 | 6.7 | 1.7 | 1.5 | 3.7 |
-| tt | 300 mV | 73.8 | 12.7 | 2.3 | 0.7 | 1.3 |
-| ss_cold | 30 mV | 15.4 | 2.8 | 0.5 | 0.4 | 0.3 |
-| ss_cold | 100 mV | 38.2 | 8.0 | 3.3 | 3.2 | 4.7 |
-| ss_cold | 300 mV | 71.6 | 12.7 | 2.6 | 1.1 | 1.2 |
-| ff_hot | 30 mV | 14.2 | 2.3 | 0.2 | 0.1 | 0.3 |
-| ff_hot | 100 mV | 37.0 | 7.1 | 1.5 | 0.6 | 2.6 |
-| ff_hot | 300 mV | 77.9 | 13.5 | 2.4 | 0.8 | 1.0 |
+| tt | 30 mV | 13.2 | 2.3 | 0.2 | 0.1 | 0.1 |
+| tt | 100 mV | 28.2 | 6.4 | 1.6 | 1.0 | 0.4 |
+| tt | 300 mV | 57.1 | 10.5 | 2.2 | 0.7 | 0.1 |
+| ss_cold | 30 mV | 14.1 | 2.4 | 0.3 | 0.1 | 0.1 |
+| ss_cold | 100 mV | 28.8 | 6.7 | 1.9 | 1.0 | 1.5 |
+| ss_cold | 300 mV | 55.2 | 10.3 | 2.3 | 0.8 | 0.3 |
+| ff_hot | 30 mV | 13.5 | 2.2 | 0.2 | 0.0 | 0.1 |
+| ff_hot | 100 mV | 29.6 | 6.2 | 1.2 | 0.6 | 0.5 |
+| ff_hot | 300 mV | 60.3 | 11.3 | 2.2 | 0.7 | 0.1 |
 
-At 100 kHz the output carries 14 to 78 % of ripple, and at 300 kHz and 300 mV 12.7 to 13.5 %, so below 500 kHz the output is not a DC level to the ripple row's 10 %. The 5 MHz figures at 100 mV include the slow movement described under settling below.
+At 100 kHz the output carries 13 to 60 % of ripple, and at 300 kHz and 300 mV 10.3 to 11.3 %, so below 500 kHz the output is not a DC level to the ripple row's 10 %.
 
 ## Band
 
-Of the points run, every corner and level holds the conversion within 1 dB at 300 kHz and 1 MHz only, so the band is 300 kHz to 1 MHz. These points miss:
+These points miss 1 dB:
 
 | Frequency | Corner | Level | Error |
 |---|---|---|---|
-| 100 kHz | tt | 30 mV | -1.48 dB |
-| 100 kHz | tt | 100 mV | -1.03 dB |
-| 100 kHz | ff_hot | 30 mV | -2.44 dB |
-| 100 kHz | ff_hot | 100 mV | -1.78 dB |
-| 100 kHz | ff_hot | 300 mV | -1.59 dB |
-| 2 MHz | ff_hot | 30 mV | -1.42 dB |
-| 5 MHz | tt | 30 mV | -2.36 dB |
-| 5 MHz | tt | 300 mV | -2.41 dB |
-| 5 MHz | ss_cold | 30 mV | -1.29 dB |
-| 5 MHz | ss_cold | 300 mV | -1.73 dB |
-| 5 MHz | ff_hot | 30 mV | -3.67 dB |
-| 5 MHz | ff_hot | 100 mV | -1.59 dB |
-| 5 MHz | ff_hot | 300 mV | -3.11 dB |
+| 100 kHz | tt | 30 mV | -1.30 dB |
+| 100 kHz | ff_hot | 30 mV | -2.20 dB |
+| 100 kHz | ff_hot | 100 mV | -1.45 dB |
+| 100 kHz | ff_hot | 300 mV | -1.19 dB |
+| 2 MHz | ff_hot | 30 mV | -1.04 dB |
+| 5 MHz | tt | 30 mV | -1.70 dB |
+| 5 MHz | ss_cold | 30 mV | -1.19 dB |
+| 5 MHz | ss_cold | 300 mV | -1.05 dB |
+| 5 MHz | ff_hot | 30 mV | -2.28 dB |
 
-At 100 kHz, tt also reads -0.93 dB at 300 mV, inside the limit by under 0.1 dB. 2 MHz misses at ff_hot and 30 mV alone, where the conversion is already -0.77 dB at 1 MHz. The cause of both edges, and the reason the circuit is not changed for them, are in design failure note "Conversion within 1 dB only from 300 kHz to 1 MHz", and the three attempts at the 100 kHz edge in design failure notes "A DC level for DRV opened 100 kHz but missed the start-up" and "A slower DRVL opened 100 kHz and raised the floor". The edges lie somewhere between 100 and 300 kHz and between 1 and 2 MHz, where no point was run. Against the goal of this revision (within 1 dB from 100 kHz to 5 MHz at every corner), the best figures are -2.44 dB at 100 kHz and -3.67 dB at 5 MHz, both at ff_hot and 30 mV.
+- At 100 kHz ss_cold holds every level (-0.27 to -0.66 dB), and tt holds 100 and 300 mV. ff_hot misses at every level.
+- At 5 MHz the 100 mV level holds at every corner, and 300 mV holds at tt and ff_hot. The 30 mV level misses at every corner.
+- 2 MHz misses at ff_hot and 30 mV alone, where the conversion is already -0.61 dB at 1 MHz.
+- The edges lie somewhere between 100 and 300 kHz and between 1 and 2 MHz, where no point was run.
+
+The worst figures are -2.20 dB at 100 kHz and -2.28 dB at 5 MHz, both at ff_hot and 30 mV. The revision was not aimed at the 100 kHz edge. DRVL keeps its 330 kOhm and 3 pF, because DRV still drifts after power-up, so the rest gates still take part of the signal at 100 kHz (record "dulrms architecture", section "Band"). The cause of both edges is in design failure note "Conversion within 1 dB only from 300 kHz to 1 MHz", and the earlier attempts at the 100 kHz edge in design failure notes "A DC level for DRV opened 100 kHz but missed the start-up" and "A slower DRVL opened 100 kHz and raised the floor". Above 2 MHz the conveyor's current transfer falls (design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz").
 
 ## Settling in the window
 
@@ -80,20 +86,23 @@ To check the short window at 100 kHz, we took the output's mean over each 10 us 
 
 | Point | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 100 kHz, 30 mV | -0.01 | -0.01 | -0.01 |
-| 100 kHz, 100 mV | +0.05 | +0.11 | +0.01 |
-| 100 kHz, 300 mV | -0.00 | +0.02 | -0.01 |
-| 5 MHz, 30 mV | +0.02 | +0.01 | +0.01 |
-| 5 MHz, 100 mV | +0.17 | +0.22 | +0.11 |
-| 5 MHz, 300 mV | +0.06 | +0.06 | +0.04 |
+| 100 kHz, 30 mV | 0.00 | 0.00 | 0.00 |
+| 100 kHz, 100 mV | -0.03 | -0.04 | -0.02 |
+| 100 kHz, 300 mV | +0.01 | +0.01 | 0.00 |
+| 5 MHz, 30 mV | 0.00 | 0.00 | 0.00 |
+| 5 MHz, 100 mV | -0.01 | +0.04 | -0.03 |
+| 5 MHz, 300 mV | 0.00 | +0.01 | 0.00 |
 
-- At 100 kHz and 30 mV the output's mean moves by 0.01 dB across the window at every corner, so the low readings there are not an effect of the short window.
-- At 100 mV the output is still rising at the end of the 80 us run, most at ss_cold (+0.11 dB at 100 kHz), so the 100 mV figures read somewhat low, most at ss_cold. The record before this one found the same rise at every frequency from 300 kHz to 2 MHz; it was not tabulated again here.
-- At 5 MHz and 100 mV the runs are plainly unsettled (+0.11 to +0.22 dB within the window), so these figures are uncertain by about 0.2 dB, and the tt point at -0.95 dB is not decided by this run. The band does not depend on it, since 5 MHz misses at 30 mV at every corner, where the runs are settled.
+- Over all 45 runs the output's mean moves by 0.05 dB or less within the window, so every figure above is settled to about 0.05 dB, and the low readings at 100 kHz and 5 MHz are not an effect of the window.
+- At 100 mV the output is still rising 20 us before the window (by 0.13 to 0.46 dB between 40 to 50 us and 50 to 60 us, most at ss_cold), and it then settles. The record before this one found the 100 mV runs still rising within the window, by up to 0.22 dB.
+
+## Plots
+
+The datasheet's plots of error and ripple against frequency (doc/error_frequency.png and doc/ripple_frequency.png) were not made again, and they still show the run of commit 609e225. `make plots` draws the model's sweeps of `make model-sweeps` into the error plots and needs the step, startup, crest and mismatch run folders of a CI run. Without them it ends with an error and writes error_frequency.png and error_level.png with the transistor points alone.
 
 ## The rest-gate network that was withdrawn
 
-The same three `signoff sim` commands were run, at once with `-j 2` each, on a revised rest-gate network (DRVL's capacitor 14 pF to VDD, rest couplings 10 % below XCCN and XCCP, capacitors to the rails) with the OTA's reference in place, the core extracted and the bench's earlier 5 ns step. It held every point from 100 kHz to 1 MHz within 1 dB, but raised the floor to 5.4 to 6.2 mV in CI and was taken out (design failure note "A slower DRVL opened 100 kHz and raised the floor"). Error in dB:
+The same three `signoff sim` commands were run, at once with `-j 2` each, on a revised rest-gate network (DRVL's capacitor 14 pF to VDD, rest couplings 10 % below XCCN and XCCP, capacitors to the rails) of the circuit before the revision, with the OTA's reference in place, the core extracted and the bench's earlier 5 ns step. It held every point from 100 kHz to 1 MHz within 1 dB, but raised the floor to 5.4 to 6.2 mV in CI and was taken out (design failure note "A slower DRVL opened 100 kHz and raised the floor"). Error in dB:
 
 | Corner | Level | 100 kHz | 300 kHz | 1 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|
