@@ -100,7 +100,7 @@ At 230 to 250 us the revised circuit reads 21, 23 and 22 mV, so its level has se
 
 The law excess is the same at every corner within 1.2 % points. The corner spread of the 30 mV reading, 0.95 dB, is the conveyor's. Its loop gain at 1 MHz and the 30 mV bias is 3.9 at ss_cold and 2.5 at ff_hot (loop bench), because the OTA's input pair and the signal pair both run near weak inversion, where gm / I falls as 1 / T, and the bcs resistors lower Rs + Rin. The sum column sits some 0.27 dB below the bench at each corner, which is the 22nd unit of Rout less the loop's other terms.
 
-The OTA's tail therefore comes from a ΔVgs cell. A 2.5 uA branch of the bias generator feeds a diode (40 / 2 um), whose gate drives a device four times wider with 15.6 kOhm of rppd in its source. In weak inversion the resistor holds n Vt ln 4, near 50 mV, so the cell's current rises with absolute temperature, and a p mirror and an n mirror take it twenty times to the tail. The tail is 59 uA at tt, 46 uA at ss_cold and 73 uA at ff_hot (operating point), against 50, 45 and 55 uA from IREF before. The loop gain at 1 MHz and the 30 mV bias becomes 3.5, 4.2 and 3.0. The tail depends on IREF with a sensitivity near 0.45 (the logarithm, and XMQ1's share of the degeneration), and on rppd's spread inversely. At the locked corners the resistor's corner runs the same way as temperature and supplies most of the spread, so at fixed rppd the tail moves only from some 51 to 65 uA over -40 to 85 C, and the crossing of ss at -40 C with bcs passives puts some 59 uA into the tail at ss_cold's margin (loop bench at that crossing).
+The OTA's tail therefore comes from a ΔVgs cell. A 2.5 uA branch of the bias generator feeds a diode (40 / 2 um), whose gate drives a device four times wider with 15.6 kOhm of rppd in its source. In weak inversion the resistor holds n Vt ln 4, near 50 mV, so the cell's current rises with absolute temperature, and a p mirror and an n mirror take it twenty times to the tail. The tail is 59 uA at tt, 46 uA at ss_cold and 73 uA at ff_hot (operating point), against 50, 45 and 55 uA from IREF before. The loop gain at 1 MHz and the 30 mV bias becomes 3.5, 4.2 and 3.0. The tail depends on IREF with a sensitivity near 0.45 (the logarithm, and XMQ1's share of the degeneration), and on rppd's spread inversely. At the locked corners the resistor's corner runs the same way as temperature and supplies much of the spread. At the crossing of ss at -40 C with bcs passives the tail is 52.5 uA and the margin at the 300 mV bias 63.2 deg, because the loop gain there is lower than at ss_cold (record "Corner crossings").
 
 ### Routes compared
 

@@ -65,7 +65,7 @@ The revision feeds the OTA's tail from a ΔVgs cell, whose current is inversely 
 
 The tail is the drain current of XMT at the operating point of the 300 mV bias (scratch copy of the loop deck). At ss_cold_bcs it is 52.5 uA, and the loop gain at 1 MHz is lower than at ss_cold, so the crossover falls to 19.8 MHz in spite of the larger tail. The margin is 63.2 deg. The lowest margin is still at ss_cold (55.6 deg, extracted core, against 51.6 deg in the schematic runs of the revision), followed by ff_hot_wcs (56.9 deg).
 
-The bench's own run at ss_cold_bcs read 74.9 deg at 11.2 MHz, on a wrong operating point. The decks skip gmin stepping (gminsteps=0), and at the 300 mV bias source stepping failed, so ngspice fell back to a transient operating point. That left the OTA's reference Y 17.7 mV below the input, because RY and CY (25 us) had not settled. DRV then sat at 2.55 V, 0.45 V from VDD against 1.10 V at ss_cold, and the loop gain at 1 MHz fell to 6.9. The bench gives no error in that case. A scratch copy of the same deck with gmin stepping on finds Y within 0.03 mV of the input and DRV 1 mV above OA, and reads 63.2 deg, which the table gives. The same change leaves every loop figure at ss_cold unchanged (55.6 deg). Every other run of this record found its operating point by source stepping, or by gmin stepping in the core bench, which keeps it, or needed neither (floor and startup, which ramp the supply from zero).
+The bench's own run at ss_cold_bcs read 74.9 deg at 11.2 MHz, on a wrong operating point. The decks skip gmin stepping (gminsteps=0), and at the 300 mV bias source stepping failed, so ngspice fell back to a transient operating point. That left the OTA's reference Y 17.7 mV below the input, because RY and CY (25 us) had not settled. DRV then sat at 2.55 V, 0.45 V from VDD against 1.10 V at ss_cold, and the loop gain at 1 MHz fell to 6.9. The bench gave no error in that case. Since then each run of the loop bench writes X - Y at its operating point and its script fails beyond 1 mV (a valid one holds X at Y within 0.03 mV), so such a run now fails. A scratch copy of the same deck with gmin stepping on finds Y within 0.03 mV of the input and DRV 1 mV above OA, and reads 63.2 deg, which the table gives. The same change leaves every loop figure at ss_cold unchanged (55.6 deg). Every other run of this record found its operating point by source stepping, or by gmin stepping in the core bench, which keeps it, or needed neither (floor and startup, which ramp the supply from zero).
 
 ## Start-up at ff_hot_wcs
 
