@@ -114,6 +114,7 @@ The OTA's tail therefore comes from a ΔVgs cell. A 2.5 uA branch of the bias ge
 | Gates held at their diodes by switches through the ramp (to 20 us after it, and while the clamp acts) | startup at the three corners | the loop still starts 45 to 60 us after the ramp and overshoots to +2 to +3.5 dB at ss_cold | no |
 | A follower that pre-charges the averager's gate | startup at the three corners | starts 5 to 10 us earlier; keeps 1 nA in the averager at rest, 0.13 mV on OUT | no |
 | A tail that follows temperature | convert, loop | 30 mV at ff_hot -0.73 to -0.58 dB (with the restore), ss_cold 100 mV +0.53 to +0.57 dB, margin at the 300 mV bias 54.5 to 51.6 deg at ss_cold | yes |
+| Both restores at 5 us in place of 7.9 us | startup, convert, loop, step at the three corners, after the review | start-up with a 2 us ramp at ss_cold +0.52 to -0.07 dB, overshoot 2.3 to 2.5 to 2.0 to 2.2 times; but 30 mV at 1 MHz lower by 0.15 to 0.17 dB (-0.76 dB at ff_hot) and 100 kHz lower by 0.28 dB at tt | no |
 
 ### What the revision does not reach
 
@@ -163,7 +164,7 @@ At 300 mV rms and tt the supply current is 188 uA (convert, schematic core) agai
 | Bench | Change | Rows |
 |---|---|---|
 | startup | runs to 160 us after the ramp and prints the settled 30 mV reading at 150 to 160 us besides the reading at 100 us | startup at every corner; own rows over mismatch at ff_hot for both figures, within 1 dB in every sample |
-| crest_high | new: crest factor 3.2 at 300 mV rms from a supply ramp, read at 80 to 100 us and 280 to 300 us, with DRV's peaks | own row on the reading's shift where CI's time allows; headroom listed in signoff/pending |
+| crest_high | new: crest factor 3.2 at 300 mV rms from a supply ramp, read at 80 to 100 us and 270 to 290 us after the ramp, with DRV's room to the nearer rail | outside CI (tb/sweeps/mismatch.toml adds it to the configuration for the record), since the goal is missed on DRV's headroom and each run takes some 2 min alone; listed in signoff/pending |
 | convert, loop, step, floor, crest, offset | unchanged | as before |
 | pair, pair_step | new decks in tb/budget, `make pair` at the three corners | the mechanism above |
 | a make target of its own | startup, crest and crest_high with 30 samples at each corner, and startup at ss_cold with a 2 us ramp | record in doc/ |
