@@ -334,8 +334,8 @@ The rows below come from the review of the band revision (H) and of the revised 
    * - J4
      - The highest start-up reading is at ss_cold with a 2 us ramp (+0.52 dB), where DRVL lags GN3's coupling by 0.69 V at the end of the ramp; with mismatch it may pass +1 dB, and the mismatch rows run only at ff_hot with a 10 us ramp.
      - moderate
-     - The record of the rows over mismatch adds the startup bench at ss_cold with a 2 us ramp and 30 samples.
-     - the record; a row if it misses.
+     - The record of the rows over mismatch adds the startup bench at ss_cold with a 2 us ramp and 30 samples. It reads +0.08 to +1.24 dB, 3 samples above 1 dB, so the finding holds. Restores at 5 us bring the case to -0.07 dB without mismatch but lower the 30 mV conversion at ff_hot to -0.76 dB, so they were not kept.
+     - record "Rows over mismatch"; signoff/pending (startup-ss-cold-2us). The startup row's 10 us ramp holds every sample.
    * - J5
      - At fixed rppd the tail cell moves only from some 51 to 65 uA over temperature, so most of its spread is the resistor corner. At ss, -40 C with bcs passives the tail is some 59 uA and the phase margin at the 300 mV bias may fall to 45 to 48 deg.
      - moderate
