@@ -3,18 +3,22 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
-    inout VDD, VSS, IN, VCM, IREF, OUT;
-    electrical VDD, VSS, IN, VCM, IREF, OUT;
+// DRV is a seventh terminal so that a bench can read it. Left unconnected it is an internal node,
+// and the fitted cards tie it to a node of their subcircuit.
+module dulrms(VDD, VSS, IN, VCM, IREF, OUT, DRV);
+    inout VDD, VSS, IN, VCM, IREF, OUT, DRV;
+    electrical VDD, VSS, IN, VCM, IREF, OUT, DRV;
     electrical X;       // conveyor's X node, the squarer input
     electrical Y;       // OTA's reference, the input's DC below some 6 kHz
-    electrical D;       // DRV less its rest level
     electrical Z;       // DRV's compensation node
-    electrical L;       // DRVL's low-passed share of DRV
+    electrical W;       // DRV against VDD, low-passed by the gate restore
+    electrical L;       // DRVL against VDD, DRV low-passed for the rest gates
+    electrical M;       // DRVL against VDD, low-passed by the rest gates' restore
     electrical A;       // averager gate, referred to VSS
     electrical R;       // root mirror's source-gate voltage
     electrical C;       // clamp current, in uA
     electrical B;       // bias that the signal gates hold, in uA
+    electrical BL;      // that bias through one more restore, in uA
 
     // The defaults are round figures. A fitted card (model/dulrms_tt.spice and the other corners)
     // sets every parameter.
@@ -30,15 +34,17 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
     parameter real ry = 5e6 from (0:inf);    // OTA reference from IN, design value
     parameter real cy = 5e-12 from (0:inf);  // OTA reference to VCM, design value
     parameter real gota = 480e-6 from (0:inf);
-    parameter real itail = 50e-6 from (0:inf);
+    parameter real itail = 59e-6 from (0:inf);
+    parameter real a0 = 39 from (0:inf);     // DRV against X less Y at DC
+    parameter real ddrv = 1.0;               // VDD less DRV at rest, OA's level
     parameter real cdrv = 4.5e-12 from (0:inf); // coupled gate load on DRV
-    parameter real rdrv = 60e3 from (0:inf);
+    parameter real gtee = 0 from [0:inf);    // loss in the restore tees, seen through the couplings
     parameter real cz = 1.2e-12 from (0:inf);   // series branch on DRV: Cz and what lies behind it
     parameter real rz = 5e3 from (0:inf);
     parameter real cff = 0.12e-12 from [0:inf); // DRV to X through the pair's gate-drain capacitance
-    parameter real ddrv = 1.0;               // VDD less DRV at rest
-    parameter real dhigh = 0.02;             // DRV's closest approach to VDD
-    parameter real vlow = 0.9;               // DRV's lowest level, above VSS
+    parameter real dhigh = 0.05 from (0:inf);   // VDD less DRV where the mirror's current falls to 0.76
+    parameter real dlow = 0.6;               // Y less the level at which the n side stops sinking
+    parameter real wlow = 0.1 from (0:inf);  // the n side's roll-off above that level
     parameter real gpair = 40e-6 from (0:inf);  // DRV to pair current at ibref
     parameter real ibref = 3.57e-6 from (0:inf);
     parameter real pexp = 0.7;               // gpair follows Ib to this power
@@ -55,6 +61,7 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
     parameter real hrest = 0.03 from [0:1);        // rest gates' share of DRV at high frequency
     parameter real dcterm = 0.0;             // DC term left in SUM, against 2 Ib
     parameter real taugate = 8e-6 from (0:inf);    // gates' restore to the reference diodes
+    parameter real kimb = 0;                 // In - Ip after a change of Ib, against the change
 
     // MIRRORS AND AVERAGER
     parameter real nfb = 4.5 from (0:inf);   // feedback ratio
@@ -81,7 +88,7 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
     real ut, bias, vdd;
     real iav, ifb, ib, ibg, law, g, u, ur;
     real ipair, isum, irest, isq, inp, ipp;
-    real vdrv, ir, want;
+    real tail, steer, top, bottom, vdrv, vgate, vrest, ir, want;
 
     analog function real ekv;
         input v, is, vt, n, ut;
@@ -153,6 +160,8 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
         I(B) <+ V(B) - 1e6 * ib;
         I(B) <+ ddt(taugate * V(B));
         ibg = max(1e-6 * V(B), 1e-12);
+        I(BL) <+ V(BL) - V(B);
+        I(BL) <+ ddt(taugate * V(BL));
 
         // LAW FACTOR
         if (ibg <= ib2)
@@ -161,11 +170,17 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
             law = law2 + (law3 - law2) * ln(ibg / ib2) / ln(ib3 / ib2);
         law = min(max(law, 0.5), 2.0);
 
+        // GATE SWINGS
+        // The couplings pass no DC: each gate sees its drive less what its tee has restored.
+        vdrv = V(DRV, VSS);
+        vgate = V(DRV, VDD) - V(W);
+        vrest = hrest * vgate + (1 - hrest) * (V(L) - V(M));
+
         // SQUARER
         // u is the signal gates' swing against the one that brings one side to cut-off.
         g = gpair * pow(ibg / ibref, pexp);
-        u = g * V(D) / (4 * ibg);
-        ur = g * (hrest * V(D) + (1 - hrest) * V(L)) / (4 * ibg);
+        u = g * vgate / (4 * ibg);
+        ur = g * vrest / (4 * ibg);
         ipair = 4 * ibg * pairlaw(u, law);
         isum = ibg * sumlaw(u, law);
         irest = ibg * sumlaw(ur, law);
@@ -174,24 +189,47 @@ module dulrms(VDD, VSS, IN, VCM, IREF, OUT);
         ipp = (isum - ipair) / 2;
 
         // CONVEYOR
+        // Whatever DC the pair draws from X flows in Rin and, faster than Y follows, in the
+        // source too, so it sets X less Y. The n and p gates do not restore exactly together,
+        // so each change of Ib puts a transient In - Ip into X.
         I(IN, X) <+ V(IN, X) / rin;
         I(X, VSS) <+ inp;
         I(VDD, X) <+ ipp;
+        I(X, VSS) <+ kimb * 1e-6 * (V(B) - V(BL));
+        I(X, VSS) <+ -ddt(cff * vgate);
         I(IN, Y) <+ V(IN, Y) / ry;
         I(Y, VCM) <+ ddt(cy * V(Y, VCM));
-        I(D) <+ -bias * itail * tanh(gota * V(X, Y) / (bias * itail + 1e-12));
-        I(D) <+ V(D) / rdrv + ddt(cdrv * V(D));
-        I(D, Z) <+ V(D, Z) / rz;
-        I(Z) <+ ddt(cz * V(Z));
-        I(X, VSS) <+ -ddt(cff * V(D));
 
-        // DRV SWING
-        vdrv = vdd - ddrv + V(D);
-        I(D) <+ 1e-3 * (softplus(vdrv - (vdd - dhigh), 0.01) - softplus(vlow - vdrv, 0.01));
+        // OTA
+        // steer is the share of the tail that X moves from the n side to the mirror. DRV's own
+        // conductance acts as an input offset of (DRV - OA) / a0, so DRV rests at OA + a0 (X - Y).
+        // The mirror stops sourcing near VDD, and the n side stops sinking near its tail, which
+        // then hands its share to the mirror.
+        tail = bias * itail + 1e-12;
+        steer = tanh(gota * (V(X, Y) - (V(DRV, VDD) + ddrv) / a0) / tail);
+        top = tanh(max(vdd - vdrv, 0) / dhigh);
+        bottom = tanh(max(vdrv - V(Y, VSS) + dlow, 0) / wlow);
+        I(VSS, DRV) <+ tail * (1 - (1 - steer) * bottom / 2) * top;
+        I(DRV, VSS) <+ tail * (1 - steer) * bottom / 2;
 
-        // REST GATES
-        I(L) <+ V(L) - V(D);
+        // DRV LOAD
+        // A leak of 1 nS to OA keeps DRV defined while the tail is off or saturated. It is taken
+        // against VDD, so a supply ramp starts DRV below VSS at -ddrv. Started at VSS instead, DRV
+        // falls against VDD during the ramp, kicks the gates and holds the loop off for longer
+        // than the transistors do. The tees' loss reaches DRV only above the restore's corner.
+        I(DRV, VDD) <+ 1e-9 * (V(DRV, VDD) + ddrv);
+        I(DRV, VSS) <+ ddt(cdrv * vdrv);
+        I(DRV, Z) <+ V(DRV, Z) / rz;
+        I(Z, VSS) <+ ddt(cz * V(Z, VSS));
+        I(DRV, VSS) <+ gtee * vgate;
+
+        // RESTORE
+        I(W) <+ V(W) - V(DRV, VDD);
+        I(W) <+ ddt(taugate * V(W));
+        I(L) <+ V(L) - V(DRV, VDD);
         I(L) <+ ddt(taurest * V(L));
+        I(M) <+ V(M) - V(L);
+        I(M) <+ ddt(taugate * V(M));
 
         // AVERAGER
         // The sinking replicas leave saturation once SUM nears VSS, so a negative Isq

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # conveyor and averager ratios of one. The clamp starts the loop and is off once it runs. Vout = K Rout sqrt(mean(i^2) / (8 N)) with
 # i = v / (Rs + Rin), so K = 6, N = 9/2 and Rout = Rs + Rin give Vout = Vrms.
 IDEAL = ("law1=1 law2=1 law3=1 hrest=0 taurest=1 dcterm=0 itrickle=0 ipd=50e-9 mf=1 mo=1 "
-         "nfb=4.5 rin=20e3 rout=21e3 gota=0.05 itail=1 cdrv=5e-12 rdrv=1e6 gpair=2e-5 pexp=0.5 cff=0")
+         "nfb=4.5 rin=20e3 rout=21e3 gota=0.05 itail=1 a0=1e4 cdrv=5e-12 gpair=2e-5 pexp=0.5 cff=0")
 
 DECK = """* dulrms model, ideal loop
 .control

@@ -60,3 +60,23 @@ def test_two_fits_of_one_name_fail(tmp_path):
         (folder / "dulrms_fit.spice").write_text("* fit\n")
     with pytest.raises(DataError, match="two fits"):
         sweeps.fitted([tmp_path / "a", tmp_path / "b"])
+
+
+def test_offset_figures_are_named_by_their_input_dc():
+    figures = [("error_db", 0.27), ("shift_db", -0.0007), ("shift_db", 0.0008),
+               ("shift50_db", -0.0036), ("shift50_db", 0.0035)]
+    named = sweeps.offset_figures(figures)
+    assert named == {"error_db": 0.27, "shift_m10_db": -0.0007, "shift_p10_db": 0.0008,
+                     "shift_m50_db": -0.0036, "shift_p50_db": 0.0035}
+
+
+def test_offset_figures_out_of_order_fail():
+    figures = [("error_db", 0.27), ("shift50_db", -0.0036), ("shift50_db", 0.0035),
+               ("shift_db", -0.0007), ("shift_db", 0.0008)]
+    with pytest.raises(DataError, match="expected"):
+        sweeps.offset_figures(figures)
+
+
+def test_offset_figures_missing_one_fail():
+    with pytest.raises(DataError, match="expected"):
+        sweeps.offset_figures([("error_db", 0.27), ("shift_db", -0.0007)])

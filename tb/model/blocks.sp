@@ -40,6 +40,34 @@ VXG xg 0 dc {vdd/2} ac 1
 XOTA vddg 0 vcm vcm xg drvg irefg ncasg pcasg nbiasg conveyor
 EDRV drvg 0 drv 0 1
 
+* DRV'S DC LEVEL
+* X swept about its reference with DRV free: DRV against X less Y gives a0.
+VDDT vddt 0 {vdd}
+IREFT vddt ireft {iref}
+VDX dx 0 0
+EXT xt vcm dx 0 1
+XDCT vddt 0 vcm vcm xt drvt ireft ncast pcast nbiast conveyor
+
+* OTA OUTPUT STAGE
+* DRV swept from VSS to VDD in three copies: X at its reference, as at the peaks of DRV's swing,
+* and X 0.3 V above and below it, so that the mirror or the n side carries the whole tail until
+* the output stage leaves saturation.
+VSW sw 0 0.5
+VDDB vddb 0 {vdd}
+IREFB vddb irefb {iref}
+XOTB vddb 0 vcm vcm vcm drvb irefb ncasb pcasb nbiasb conveyor
+EDRB drvb 0 sw 0 {vdd}
+VDDP vddp 0 {vdd}
+IREFP vddp irefp {iref}
+VXP xp 0 {vdd/2 + 0.3}
+XOTP vddp 0 vcm vcm xp drvp irefp ncasp pcasp nbiasp conveyor
+EDRP drvp 0 sw 0 {vdd}
+VDDN vddn 0 {vdd}
+IREFN vddn irefn {iref}
+VXN xn 0 {vdd/2 - 0.3}
+XOTN vddn 0 vcm vcm xn drvn irefn ncasn pcasn nbiasn conveyor
+EDRN drvn 0 sw 0 {vdd}
+
 * FEEDBACK AND CANCELLATION MIRRORS
 * The schematic squarer and mirrors with ammeters on IBN and IBP; the DC is that of the drawn
 * core, whose extraction adds capacitance only. SUM is held at the averager's level.
@@ -91,11 +119,9 @@ set wr_vecnames
 op
 let vdd_v = v(vddc)
 let rin = -0.1 / i(vini)
-let gtail = v(xconv.tail)
-let drv = v(drv)
 let irefv = v(irefc)
 let iconv = -i(vddc)
-wrdata blocks_op.dat vdd_v rin gtail drv irefv iconv
+wrdata blocks_op.dat vdd_v rin irefv iconv
 
 * SMALL SIGNAL AT THE 100 MV LEVEL
 * 1 A of AC into the averager and root diodes reads their impedance.
@@ -123,5 +149,21 @@ let istart = i(vstart)
 let icore = -i(vddm)
 let iaverager = -i(vdda)
 wrdata blocks_dc.dat itest ibn ibp isum vav iaf iao vrt iout istart icore iaverager
+
+* DRV AGAINST X LESS Y
+dc VDX -0.2 0.2 0.5m
+let dx = v(dx)
+let drvt = v(drvt)
+wrdata blocks_level.dat dx drvt
+
+* OUTPUT STAGE
+* The current that each copy's OTA puts into its held DRV.
+dc VSW 0 1 2m
+let vout = v(drvb)
+let ibal = i(edrb)
+let isrc = i(edrp)
+let isnk = -i(edrn)
+let vref = v(vcm)
+wrdata blocks_stage.dat vout ibal isrc isnk vref
 .endc
 .end

@@ -19,9 +19,8 @@ RS = 1e3             # the benches' source resistance
 LEVELS = [0.03, 0.1, 0.3]
 LAW_FREQ = 1e6
 CAP_FREQ = 1e5       # well above the diodes' poles, below the stacks' own
-TAIL_RATIO = 5       # OTA tail against IREF, XMT against XMB0
-DRV_HIGH = 0.02      # DRV's closest approach to VDD in the crest runs
-DRV_LOW = 0.1        # least drain-source voltage of the OTA's input pair above its tail
+STEER = 0.3          # X against Y in the output stage copies that carry the whole tail
+LEVEL_SPAN = 2e-3    # X less Y over which DRV's DC gain is read
 CLAMP_TAU = 4e-6     # clamp loop crossover near 40 kHz in the loop bench
 
 
@@ -142,6 +141,90 @@ def fit_load(freq, gain, gm, low=1e5, high=1e7):
     return tuple(float(value) for value in np.exp(result.x))
 
 
+def fit_level(dx, drv, span=LEVEL_SPAN):
+    """DRV's DC gain against X less Y, and its level at X = Y, from a line through |dx| <= span."""
+    dx = np.asarray(dx, dtype=float)
+    drv = np.asarray(drv, dtype=float)
+    inside = np.abs(dx) <= span
+    if inside.sum() < 5 or dx.min() > -span or dx.max() < span:
+        raise DataError(f"fewer than 5 points of X less Y within {span * 1e3:g} mV either side of zero")
+    gain, rest = np.polyfit(dx[inside], drv[inside], 1)
+    bent = np.max(np.abs(np.polyval([gain, rest], dx[inside]) - drv[inside]))
+    if not gain > 1 or bent > 0.05 * gain * span:
+        raise DataError(f"DRV against X less Y is no line near zero (gain {gain:.3g}, off by {bent:.3g} V)")
+    return float(gain), float(rest)
+
+
+def steering(dx, drv, rest, gm, gain, tail):
+    """The model's share of the tail steered to the mirror; DRV's own conductance acts as an input offset."""
+    return np.tanh(gm * (dx - (np.asarray(drv) - rest) / gain) / tail)
+
+
+def fit_tail(current, gm, dx=STEER):
+    """Tail current whose tanh gives the OTA's short-circuit current with X dx off Y."""
+    if not 0 < current < gm * dx:
+        raise DataError(f"output stage current {current:g} A does not fit a tail at gm {gm:g} S")
+    return optimize.brentq(lambda tail: tail * math.tanh(gm * dx / tail) - current, current, 1e3 * current)
+
+
+def rolloff(distance, width):
+    return np.tanh(np.maximum(distance, 0) / width)
+
+
+def fit_rolloff(distance, share, worst=0.12):
+    """Width, and offset of the zero, of a tanh roll-off against the distance from the rail.
+
+    Only the points where the share lies between 0.05 and 0.95 are fitted.
+    """
+    distance = np.asarray(distance, dtype=float)
+    share = np.asarray(share, dtype=float)
+    use = (share > 0.05) & (share < 0.95)
+    if use.sum() < 4:
+        raise DataError("fewer than 4 points on the output stage's roll-off")
+
+    def residual(q):
+        return rolloff(distance[use] - q[0], q[1]) - share[use]
+
+    guess = [float(distance[use].min()), float(np.ptp(distance[use])) / 2 + 1e-3]
+    result = optimize.least_squares(residual, guess, bounds=([-1, 1e-3], [2, 2]))
+    if not result.success or np.max(np.abs(result.fun)) > worst:
+        raise DataError(f"output stage roll-off misses by {np.max(np.abs(result.fun)):.3g}")
+    return float(result.x[0]), float(result.x[1])
+
+
+def fit_stage(vout, balanced, source, sink, vdd, vref, rest, gm, gain):
+    """The tail, and the output stage's roll-off near VDD and above the n side's tail node.
+
+    The copies with X off its reference carry the whole tail at DRV's rest level. Each roll-off
+    is read where the stage works when DRV reaches it, through the model's own steering: near
+    VDD at the peaks of DRV's swing, where the OTA delivers little and the mirror carries some
+    half of the tail (X at its reference), and near the tail node while the n side sinks all of it.
+    """
+    vout = np.asarray(vout, dtype=float)
+    balanced = np.asarray(balanced, dtype=float)
+    source = np.asarray(source, dtype=float)
+    sink = np.asarray(sink, dtype=float)
+    if abs(vout[0]) > 0.01 or abs(vout[-1] - vdd) > 0.01 or np.any(np.diff(vout) <= 0):
+        raise DataError(f"DRV sweep runs from {vout[0]:g} to {vout[-1]:g} V, not from VSS to VDD")
+    held = [at(vout, current, rest) for current in (source, sink)]
+    if abs(held[0] - held[1]) > 0.2 * max(held):
+        raise DataError(f"mirror and n side carry {held[0]:g} and {held[1]:g} A of one tail")
+    tail = fit_tail(float(np.mean(held)), gm)
+
+    high = vout > rest
+    share = steering(0.0, vout[high], rest, gm, gain, tail)
+    top = (balanced[high] / tail + (1 - share) / 2) / ((1 + share) / 2)
+    offset, dhigh = fit_rolloff(vdd - vout[high], top)
+    if abs(offset) > 0.02:
+        raise DataError(f"the mirror's current vanishes {offset * 1e3:.3g} mV from VDD")
+
+    low = vout < rest
+    share = steering(-STEER, vout[low], rest, gm, gain, tail)
+    bottom = (1 + sink[low] / tail) / (1 - share)
+    floor, wlow = fit_rolloff(vout[low], bottom)
+    return tail, dhigh, vref - floor, wlow
+
+
 def rest_share(freq, share, tau):
     return np.abs(share + (1 - share) / (1 + 2j * np.pi * np.asarray(freq) * tau))
 
@@ -179,6 +262,22 @@ def fit_pole(freq, ratio):
     return 1 / (2 * math.pi * corner)
 
 
+def fit_imbalance(time, current, tstep, step, tau, span=30e-6):
+    """The pair's In - Ip after a step of Ib, as a share of the step that passes through two lags of tau.
+
+    The share is the area of the imbalance over span after the step, against the step times tau,
+    so that the charge it puts into X is kept. It is negative when the n side lags.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (time[0] <= tstep - 4e-6 and tstep + span <= time[-1] * (1 + 1e-9)):
+        raise DataError(f"the run from {time[0]:g} to {time[-1]:g} s does not hold the step at "
+                        f"{tstep:g} s and {span:g} s after it")
+    rest = waves.mean(time, current, tstep - 4e-6, tstep)
+    area = waves.mean(time, current - rest, tstep, tstep + span) * span
+    return area / (step * tau)
+
+
 def law_factor(time, current, total, ib, dc_term, period, tmeas):
     """Mean of what the core delivers, less its DC term, against i^2 / (8 Ib), checked for drift."""
     start, stop = waves.whole_periods(time, tmeas, period, minimum=10)
@@ -207,29 +306,29 @@ def fundamental(time, values, freq, start, stop):
 def blocks(folder, env, iop):
     ngspice(folder, "blocks", block_deck(ROOT / "tb/model/blocks.sp", env)
             + "\n".join(param_lines({"iop": iop})) + "\n.end\n")
-    op = waves.read(folder / "blocks_op.dat")
-    ac = waves.read(folder / "blocks_ac.dat")
-    dc = waves.read(folder / "blocks_dc.dat")
-    return op, ac, dc
+    return [waves.read(folder / f"blocks_{name}.dat") for name in ("op", "ac", "dc", "level", "stage")]
 
 
-def fit_blocks(op, ac, dc, iref, temp):
+def fit_blocks(op, ac, dc, level, stage, iref, temp):
     ut = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
     p = {}
     vdd = op.constant("vdd_v")
     p["rin"] = op.constant("rin")
-    p["ddrv"] = vdd - op.constant("drv")
-    p["vlow"] = op.constant("gtail", positive=False) + DRV_LOW
-    p["dhigh"] = DRV_HIGH
     p["iref0"] = iref
     p["rref"] = op.constant("irefv") / iref
     p["kref"] = (op.constant("iconv") - iref) / iref
-    p["itail"] = TAIL_RATIO * iref
     p["tauclamp"] = CLAMP_TAU
 
     freq = ac.real("frequency")
     gota = ac.real("gota_re") + 1j * ac.real("gota_im")
     p["gota"] = abs(at(freq, gota.real, LAW_FREQ) + 1j * at(freq, gota.imag, LAW_FREQ))
+
+    # DRV'S LEVEL AND SWING
+    p["a0"], rest = fit_level(level.real("dx"), level.real("drvt"))
+    p["ddrv"] = vdd - rest
+    p["itail"], p["dhigh"], p["dlow"], p["wlow"] = fit_stage(
+        stage.real("vout"), stage.real("ibal"), stage.real("isrc"), stage.real("isnk"),
+        vdd, stage.constant("vref"), rest, p["gota"], p["a0"])
     admittance = 1 / (ac.real("zav_re") + 1j * ac.real("zav_im"))
     p["cav"] = at(freq, admittance.imag, CAP_FREQ) / (2 * np.pi * CAP_FREQ)
     admittance = 1 / (ac.real("zrt_re") + 1j * ac.real("zrt_im"))
@@ -282,8 +381,7 @@ def main():
 
     # BLOCKS AT DC AND SMALL SIGNAL
     # The averaged current at 100 mV rms, were the detector exact, sets the AC runs' level.
-    op, ac, dc = blocks(folder, env, 0.1 / (6 * 22e3))
-    p, ratio, itest, use, supply = fit_blocks(op, ac, dc, iref, temp)
+    p, ratio, itest, use, supply = fit_blocks(*blocks(folder, env, 0.1 / (6 * 22e3)), iref, temp)
     iav = {vrms: vrms / (6 * p["rout"]) for vrms in LEVELS}
     for name in ("nfb", "mf", "mo", "kroot"):
         p[name] = at(itest[use], ratio[name], iav[0.1])
@@ -318,8 +416,11 @@ def main():
     if not p["cff"] > 0:
         raise DataError(f"DRV to X feed-through of {p['cff']:g} F is not positive")
 
+    # Above the restore's corner DRV's conductance is its DC one and the tees' loss.
     conductance, gate, series, resistor = fit_load(freq, small.complex("a2"), p["gota"])
-    p["rdrv"] = 1 / conductance
+    p["gtee"] = conductance - p["gota"] / p["a0"]
+    if p["gtee"] < 0:
+        raise DataError(f"DRV's conductance above 100 kHz, {conductance:g} S, is below its DC one")
     p["cdrv"], p["cz"], p["rz"] = gate, series, resistor
 
     ratio_rest = (np.abs(small.complex("hn2")) ** 2 + np.abs(small.complex("hp2")) ** 2) / 2
@@ -333,6 +434,8 @@ def main():
     time = tran.real("time")
     period = 1 / tran.constant("freq")
     tmeas = tran.constant("tmeas")
+    p["kimb"] = fit_imbalance(time, tran.real("imbalance"), tran.constant("tstep"),
+                              p["nfb"] * (levels["ifb3"] - levels["ifb1"]), p["taugate"])
     for k in (1, 2, 3):
         law = law_factor(time, tran.real(f"i{k}"), tran.real(f"isum{k}"), biases[k - 1],
                          terms[k - 1], period, tmeas)
@@ -345,7 +448,7 @@ def main():
     card = [f"* dulrms model at {corner}, {temp:g} C. Generated by tb/model/fit.py, the model bench of signoff/dulrms.toml; "
             "make model-sweeps and make model-cards renew it.",
             ".subckt dulrms VDD VSS IN VCM IREF OUT",
-            "NMODEL VDD VSS IN VCM IREF OUT dulrms_fit",
+            "NMODEL VDD VSS IN VCM IREF OUT DRV dulrms_fit",
             ".ends dulrms",
             ".model dulrms_fit dulrms"]
     card += [f"+ {name}={value:.6g}" for name, value in sorted(p.items())]

@@ -8,7 +8,7 @@
 * 300 mV rms, vpk the source's amplitude there. The fit sets both from its block runs.
 .param ifb1=0.24u ifb2=0.79u ifb3=2.4u
 .param vpk1=42.4m vpk2=141m vpk3=424m
-.param freq=1meg tmeas=30u
+.param freq=1meg tmeas=30u tstep=5u
 
 * FRONT END
 * Conveyor, core and averager as in the detector, with the loop cut at IAVF: a fixed
@@ -36,13 +36,26 @@ XL1 vdd vcm iref1 front ifb={ifb1} vpk={vpk1}
 XL2 vdd vcm iref2 front ifb={ifb2} vpk={vpk2}
 XL3 vdd vcm iref3 front ifb={ifb3} vpk={vpk3}
 
+* STEP OF IB
+* The core alone, with X held at VCM and DRV at a conveyor's rest level, so that VXS reads the
+* pair's imbalance In - Ip while Ib steps from its value at 30 mV rms to its value at 300 mV.
+IREFS vdd irefs {iref}
+XCONVS vdd 0 vcm vcm xcs drvcs irefs ncass pcass nbiass conveyor
+EDRS drvs 0 drvcs 0 1
+VXS vcm xs 0
+XCORES vdd 0 xs drvs iavfs sums ncass pcass core
+IFBS iavfs 0 pwl(0 {ifb1} {tstep} {ifb1} {tstep + 0.1u} {ifb3})
+VSUMS sums 0 1.2
+
 VPF pf 0 {freq}
 VPT pt 0 {tmeas}
+VPS ps 0 {tstep}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save i(v.xl1.vx) i(v.xl2.vx) i(v.xl3.vx) i(v.xl1.vsum) i(v.xl2.vsum) i(v.xl3.vsum) i(vsup) v(pf) v(pt)
+save i(vxs) v(ps)
 save v(xl1.drv) v(xl2.drv) v(xl3.drv) v(xl1.xc) v(xl2.xc) v(xl3.xc)
 save v(xl1.xconv.y) v(xl2.xconv.y) v(xl3.xconv.y)
 save v(xl1.xcore.xsq_gn) v(xl2.xcore.xsq_gn) v(xl3.xcore.xsq_gn)
@@ -104,8 +117,10 @@ let isum1 = i(v.xl1.vsum)
 let isum2 = i(v.xl2.vsum)
 let isum3 = i(v.xl3.vsum)
 let idd = -i(vsup)
+let imbalance = i(vxs)
 let freq = v(pf)
 let tmeas = v(pt)
-wrdata law_tran.dat i1 i2 i3 isum1 isum2 isum3 idd freq tmeas
+let tstep = v(ps)
+wrdata law_tran.dat i1 i2 i3 isum1 isum2 isum3 idd imbalance freq tmeas tstep
 .endc
 .end

@@ -23,6 +23,9 @@ _spec = importlib.util.spec_from_file_location("stimulus", ROOT / "tb" / "stimul
 stimulus = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(stimulus)
 import crest  # noqa: E402
+import crest_high  # noqa: E402
+import offset as post_offset  # noqa: E402
+import step as post_step  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LEVELS = [0.003, 0.005, 0.01, 0.02, 0.03, 0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0]
@@ -36,6 +39,10 @@ WAVE_PERIOD = 10e-6
 WAVE_STEP = 10e-9
 TONES = np.arange(5, 21) / WAVE_PERIOD  # 0.5 to 2 MHz, as the crest bench's multitone
 SETTLED_DB = 0.05  # largest change of the mean between the last two windows
+OVERLOAD = 1.0  # V rms, the upper level of the overload step
+# the offset bench's figures in the order that it gives them, and the names they are written under
+OFFSET_FIGURES = ["error_db", "shift_db", "shift_db", "shift50_db", "shift50_db"]
+OFFSET_NAMES = ["error_db", "shift_m10_db", "shift_p10_db", "shift_m50_db", "shift_p50_db"]
 
 
 # FITTED MODELS
@@ -175,21 +182,35 @@ def crest_point(run, folder, target, vrms):
     return error, factor, rms, kind
 
 
-def crest_bench(run, folder):
-    """The crest bench's own seeded multitone at 300 mV, as the transistors got it."""
-    folder.mkdir(parents=True, exist_ok=True)
-    text = (ROOT / "tb/stimulus/crest_2p8.inc").read_text()
-    text = text.replace("crest_period", "wave_period").replace("crest_2p8", "wave")
-    (folder / "wave.inc").write_text(text)
-    return shaped(run, folder)
+def crest_bench(run, folder, bench, stimulus_name):
+    """A crest bench as the transistors get it, with its seeded multitone."""
+    include = f".include {ROOT / 'tb' / 'stimulus' / stimulus_name}"
+    simulate(folder, model_deck(run, ROOT / "tb" / f"{bench}.sp", {}, extra=[include]), bench)
+    if bench == "crest":
+        return crest.figures(waves.read(folder / "crest.dat"))
+    return dict(crest_high.measure(folder))
 
 
 # STEP
 
-def step(run, folder):
-    simulate(folder, model_deck(run, ROOT / "tb/step.sp", {}), "step")
-    import step as post_step
+def step(run, folder, params):
+    simulate(folder, model_deck(run, ROOT / "tb/step.sp", params), "step")
     return dict(post_step.measure(folder))
+
+
+# INPUT DC
+
+def offset_figures(figures):
+    """The offset bench's figures, named by the input's DC that gave each."""
+    names = [name for name, _ in figures]
+    if names != OFFSET_FIGURES:
+        raise DataError(f"the offset bench gave {', '.join(names)}, expected {', '.join(OFFSET_FIGURES)}")
+    return dict(zip(OFFSET_NAMES, (value for _, value in figures)))
+
+
+def offset(run, folder):
+    simulate(folder, model_deck(run, ROOT / "tb/offset.sp", {}), "offset")
+    return offset_figures(post_offset.measure(folder))
 
 
 # SCRIPT
@@ -222,7 +243,10 @@ def main(argv):
             for target in CRESTS:
                 jobs.append(("crest", corner, vrms, target))
         jobs.append(("crest_bench", corner, 0.3, 2.8))
-        jobs.append(("step", corner, 0, 0))
+        jobs.append(("crest_high", corner, 0.3, 3.2))
+        jobs.append(("step", corner, 0.3, 0))
+        jobs.append(("overload", corner, OVERLOAD, 0))
+        jobs.append(("offset", corner, 0.1, 0))
     # the tt fit stands for 27 C
     temperatures = [name for name in runs if re.fullmatch(r"tt_temp_-?[0-9.]+", name)] + ["tt"]
     for name in temperatures:
@@ -238,15 +262,22 @@ def main(argv):
         if kind == "crest":
             return job, crest_point(runs[corner], folder, other, value)
         if kind == "crest_bench":
-            return job, crest_bench(runs[corner], folder)
-        figures = step(runs[corner], folder)
-        shutil.copy(folder / "step.dat", out / f"model_step_{corner}.dat")
+            return job, crest_bench(runs[corner], folder, "crest", "crest_2p8.inc")
+        if kind == "crest_high":
+            return job, crest_bench(runs[corner], folder, "crest_high", "crest_3p2.inc")
+        if kind == "offset":
+            return job, offset(runs[corner], folder)
+        figures = step(runs[corner], folder, {"high": value})
+        if kind == "step":
+            shutil.copy(folder / "step.dat", out / f"model_step_{corner}.dat")
         return job, figures
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(work, jobs))
 
-    rows = {"level": [], "frequency": [], "crest": [], "crest_bench": [], "step": [], "temperature": []}
+    tables = ("crest_bench", "crest_high", "step", "overload", "offset")
+    rows = {kind: [] for kind in ("level", "frequency", "crest", "temperature") + tables}
+    names = {}
     for (kind, corner, value, other), result in results:
         if kind == "level":
             rows[kind].append([corner, value, *result])
@@ -255,11 +286,9 @@ def main(argv):
         elif kind == "crest":
             error, factor, rms, shape = result
             rows[kind].append([corner, factor, value, rms, error, shape])
-        elif kind == "crest_bench":
-            error, factor, rms = result
-            rows[kind].append([corner, factor, rms, error])
-        elif kind == "step":
-            rows[kind].append([corner] + [result[name] for name in sorted(result)])
+        elif kind in tables:
+            names[kind] = sorted(result)
+            rows[kind].append([corner] + [result[name] for name in names[kind]])
         else:
             temp = 27.0 if corner == "tt" else float(corner.split("_")[-1])
             rows[kind].append([temp, value, *result])
@@ -269,13 +298,8 @@ def main(argv):
     write_csv(out / "model_frequency.csv",
               ["corner", "vrms", "freq", "error_db", "ripple_pct", "drift_db"], rows["frequency"])
     write_csv(out / "model_crest.csv", ["corner", "crest", "vrms", "rms", "error_db", "wave"], rows["crest"])
-    write_csv(out / "model_crest_bench.csv", ["corner", "crest", "vrms", "error_db"],
-              rows["crest_bench"])
-    step_names = sorted(results[-1][1]) if rows["step"] else []
-    for (kind, _, _, _), result in results:
-        if kind == "step":
-            step_names = sorted(result)
-    write_csv(out / "model_step.csv", ["corner"] + step_names, rows["step"])
+    for kind in tables:
+        write_csv(out / f"model_{kind}.csv", ["corner"] + names[kind], rows[kind])
     write_csv(out / "model_temperature.csv", ["temp", "vrms", "error_db", "ripple_pct", "drift_db"],
               sorted(rows["temperature"]))
 
