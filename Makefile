@@ -94,14 +94,19 @@ freq: $(VENV)/.done $(GDS)
 	$(PYTHON) tb/sweeps/frequency.py build/freq
 
 # start-up, settled 30 mV, crest and crest 3.2 with 30 mismatch samples at every corner (long)
+# signoff sim runs a bench that no row holds on its samples alone, so crest_high's run
+# without mismatch is a run of its own.
 JOBS ?= 4
 .PHONY: mismatch-rows
 mismatch-rows: $(VENV)/.done $(GDS)
-	@for run in "startup --corner tt,ss_cold,ff_hot" "startup_2u --corner ss_cold --at tramp=2u" \
-	    "crest --corner tt,ss_cold,ff_hot" "crest_high --corner tt,ss_cold,ff_hot"; do \
-	  set -- $$run; bench=$${1%_2u}; shift; \
-	  signoff sim tb/sweeps/mismatch.toml $$bench "$$@" --samples 30 -j $(JOBS) --out build/mismatch/$${run%% *} \
-	    || echo "mismatch-rows: $${run%% *} has a run outside its row or a run that failed"; \
+	@for run in "startup startup --corner tt,ss_cold,ff_hot --samples 30" \
+	    "startup_2u startup --corner ss_cold --at tramp=2u --samples 30" \
+	    "crest crest --corner tt,ss_cold,ff_hot --samples 30" \
+	    "crest_high crest_high --corner tt,ss_cold,ff_hot --samples 30" \
+	    "crest_high_nominal crest_high --corner tt,ss_cold,ff_hot --samples 0"; do \
+	  set -- $$run; folder=$$1; bench=$$2; shift 2; \
+	  signoff sim tb/sweeps/mismatch.toml $$bench "$$@" -j $(JOBS) --out build/mismatch/$$folder \
+	    || echo "mismatch-rows: $$folder has a run outside its row or a run that failed"; \
 	done
 	$(PYTHON) tb/sweeps/mismatch.py build/mismatch
 

@@ -18,15 +18,14 @@ def value(run, corner, sample, figure):
 
 
 def make(root, corners=("tt", "ss_cold", "ff_hot"), skip=None, garble=None, fail=None):
-    for run, (bench, figures) in mismatch.RUNS.items():
-        base = Path(root) / run / "spec" / bench
+    for run, (bench, figures, nominal) in mismatch.RUNS.items():
         for corner in (["ss_cold"] if run == "startup_2u" else corners):
             suffix = "_tramp_2u" if run == "startup_2u" else ""
             for sample in range(0, mismatch.SAMPLES + 1):
                 if (run, corner, sample) == skip:
                     continue
                 name = f"{corner}{suffix}" + (f"_sample_{sample}" if sample else "")
-                folder = base / name
+                folder = Path(root) / (nominal if nominal and sample == 0 else run) / "spec" / bench / name
                 folder.mkdir(parents=True)
                 if (run, corner, sample) == fail:
                     text = "startup.py: output still outside 1 dB of 0.03 V\n"
@@ -91,6 +90,15 @@ def test_bad_runs_fail(tmp_path, capsys, case, message):
     make(tmp_path, **case)
     assert mismatch.main(["mismatch.py", str(tmp_path)]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_nominal_run_among_the_samples_fails(tmp_path, capsys):
+    make(tmp_path)
+    stray = tmp_path / "crest_high" / "spec" / "crest_high" / "tt"
+    stray.mkdir()
+    (stray / "post.log").write_text("shift_db = 0.1\ndrv_room_v = 0.3\nsettled_db = 0.2\n")
+    assert mismatch.main(["mismatch.py", str(tmp_path)]) == 1
+    assert "a nominal run in crest_high" in capsys.readouterr().err
 
 
 def test_missing_folder_fails(tmp_path, capsys):

@@ -4,12 +4,14 @@ import re
 import sys
 from pathlib import Path
 
-# run folder: bench, case prefix, figures and the limits of the row that each is held to
+# run folder: bench, figures with the limits that each is held to, and the folder of the run without
+# mismatch where it is another
 RUNS = {
-    "startup": ("startup", {"error_db": (-1.0, 1.0), "settled_db": (-1.0, 1.0), "powerup_us": (None, None)}),
-    "startup_2u": ("startup", {"error_db": (-1.0, 1.0), "settled_db": (-1.0, 1.0), "powerup_us": (None, None)}),
-    "crest": ("crest", {"error_db": (-1.0, 1.0), "drv_min_v": (None, None), "drv_max_v": (None, None)}),
-    "crest_high": ("crest_high", {"shift_db": (-0.5, 0.5), "drv_room_v": (0.2, None), "settled_db": (None, None)}),
+    "startup": ("startup", {"error_db": (-1.0, 1.0), "settled_db": (-1.0, 1.0), "powerup_us": (None, None)}, None),
+    "startup_2u": ("startup", {"error_db": (-1.0, 1.0), "settled_db": (-1.0, 1.0), "powerup_us": (None, None)}, None),
+    "crest": ("crest", {"error_db": (-1.0, 1.0), "drv_min_v": (None, None), "drv_max_v": (None, None)}, None),
+    "crest_high": ("crest_high", {"shift_db": (-0.5, 0.5), "drv_room_v": (0.2, None), "settled_db": (None, None)},
+                   "crest_high_nominal"),
 }
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SAMPLES = 30
@@ -46,26 +48,29 @@ def read_figures(path):
 
 
 def collect(root, run):
-    bench, wanted = RUNS[run]
-    base = Path(root) / run / "spec" / bench
-    if not base.is_dir():
-        raise RecordError(f"{base}: no runs")
+    bench, wanted, nominal = RUNS[run]
     found = {}
-    for folder in sorted(base.iterdir()):
-        match = FOLDER.match(folder.name)
-        if not folder.is_dir() or not match:
-            continue
-        corner, sample = match[1], int(match[3]) if match[3] else 0
-        figures = read_figures(folder / "post.log")
-        if figures is not None and set(wanted) - set(figures):
-            raise RecordError(f"{folder}/post.log: no {sorted(set(wanted) - set(figures))[0]}")
-        found[(corner, sample)] = figures
+    for source, samples in ((run, True), (nominal, False)) if nominal else ((run, None),):
+        base = Path(root) / source / "spec" / bench
+        if not base.is_dir():
+            raise RecordError(f"{base}: no runs")
+        for folder in sorted(base.iterdir()):
+            match = FOLDER.match(folder.name)
+            if not folder.is_dir() or not match:
+                continue
+            corner, sample = match[1], int(match[3]) if match[3] else 0
+            if samples is not None and samples != (sample > 0):
+                raise RecordError(f"{folder}: a {'nominal run' if sample == 0 else 'sample'} in {source}")
+            figures = read_figures(folder / "post.log")
+            if figures is not None and set(wanted) - set(figures):
+                raise RecordError(f"{folder}/post.log: no {sorted(set(wanted) - set(figures))[0]}")
+            found[(corner, sample)] = figures
     return found
 
 
 def summary(found, run):
     """One line for each corner and figure: nominal, least, greatest, mean, sigma, misses, no value."""
-    _, wanted = RUNS[run]
+    _, wanted, _ = RUNS[run]
     corners = sorted({corner for corner, _ in found}, key=CORNERS.index)
     if not corners:
         raise RecordError(f"{run}: no corner")

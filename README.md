@@ -24,7 +24,7 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the e
 | rootmirror | ip/rootmirror.spice | 6:1 pmos mirror into Rout of 22 rppd units, with an output filter on its diode (7.8 pF, of which 0.68 pF cmim and the rest the mirror's own gates) |
 | startup | ip/startup.spice | trickle of about 1.3 nA into the mirrors' input, and a clamp that holds the mirrors' diode near its 50 nA threshold (set by the device ratio, not measured) while the loop is at rest |
 | dulrms | ip/dulrms.spice | top level, wiring only |
-| model | model/dulrms.va | Verilog-A model of the whole detector with the top level's ports, fitted at each corner by tb/model/fit.py (cards in model/dulrms_CORNER.spice) |
+| model | model/dulrms.va | Verilog-A model of the whole detector with the top level's ports and an optional DRV terminal, carrying DRV's level and swing, fitted at each corner by tb/model/fit.py (cards in model/dulrms_CORNER.spice) |
 
 | Port | Use |
 |---|---|
