@@ -295,12 +295,12 @@ The rows below come from the review of the band revision (H) and of the revised 
      - 10 of 30 mismatch samples at ff_hot are more than 1 dB low at 110 us in the startup bench, and the others read -0.58 to -0.97 dB.
      - serious
      - The matched restore removes the sample-dependent imbalance of Ib's rise. 30 samples at ff_hot read -0.83 to -0.13 dB and are within 1 dB from 56 to 60 us after the ramp (schematic).
-     - Own row startup_mismatch (10 samples at ff_hot in CI), and the record of the rows over mismatch (30 samples at every corner).
+     - Own row startup_mismatch (30 samples at ss_cold and ff_hot in CI), and the record of the rows over mismatch (30 samples at every corner).
    * - H3
      - The 30 mV conversion at ff_hot reads -1.11 to -0.48 dB over 30 mismatch samples.
      - serious
      - The corner spread at 30 mV is the conveyor's loop gain at 1 MHz, which falls with temperature (pair runs at every corner within 1.2 % points of the same law excess). The OTA's tail now follows absolute temperature (59, 46 and 73 uA). 30 samples at ff_hot read -0.87 to -0.26 dB (schematic), so the goal of ±0.75 dB is missed by 0.12 dB.
-     - Own row conversion_30m_mismatch on the startup bench's settled reading (10 samples at ff_hot in CI), and the record (30 samples); the goal is in signoff/pending.
+     - Own row conversion_30m_mismatch on the startup bench's settled reading (30 samples at ss_cold and ff_hot in CI), and the record; the goal is in signoff/pending.
    * - H4
      - Multitones of crest factor 2.8 and 3.2 at 300 mV read -0.27 and -0.85 dB 100 to 120 us after the start, +0.19 dB once settled, and DRV's peaks reach the rail.
      - serious
@@ -359,5 +359,5 @@ The rows below come from the review of the band revision (H) and of the revised 
    * - J9
      - The mismatch rows took 10 to 30 samples as time allowed, so a fixed-seed row could change between landings, and the note gave no CPU time per bench.
      - minor
-     - Fixed at 10 samples in CI and 30 in the record; the note gives the largest benches' CPU time and the cost of the new rows.
+     - Fixed at 30 samples at ss_cold and ff_hot in CI, the record's seeds, once a CI run with 10 samples took 75 min of CPU time; the README gives each check's time.
      - README, CI time.

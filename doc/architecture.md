@@ -169,7 +169,7 @@ At 300 mV rms and tt the supply current is 188 uA (convert, schematic core) agai
 | pair, pair_step | new decks in tb/budget, `make pair` at the three corners | the mechanism above |
 | a make target of its own | startup, crest and crest_high with 30 samples at each corner, and startup at ss_cold with a 2 us ramp | record in doc/ |
 
-The own rows over mismatch run 10 samples at ff_hot in CI, fixed, and the record runs 30. CI held 167 min of CPU against 180 before the revision, with the convert bench (42 runs, 3355 s), the wideband bench (9 runs, 3045 s) and the model bench (609 s) the largest shares. The startup bench steps 20 ns (50 points a period), which moves its readings by 0.006 dB at ff_hot against 10 ns and halves its run to some 33 s alone, so ten samples add some 14 min of CI's CPU time at the load factor of the last run. The wideband bench (a stretch row) runs its 5 MHz part at 25 points a period in place of 50. At tt its figures moved by -0.06, +0.01 and +0.09 dB and its CPU time fell by some 20 %, which pays for most of the new rows.
+The own rows over mismatch run 30 samples at ss_cold and ff_hot in CI, with signoff's fixed seeds, which are those of the record. The startup bench steps 20 ns (50 points a period), which moves its readings by 0.006 dB at ff_hot against 10 ns and halves its run to some 33 s alone. The wideband bench (a stretch row) runs its 5 MHz part at 25 points a period in place of 50. At tt its figures moved by -0.06, +0.01 and +0.09 dB and its CPU time fell by some 20 %. A first CI run of the revision with 10 samples at ff_hot took 12 min of wall time and 75 min of CPU time on 8 cores, so CI's time allows the 30 samples at two corners, and the README gives the run's time.
 
 ## Earlier revisions
 

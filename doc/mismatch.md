@@ -1,6 +1,6 @@
 # Rows over mismatch
 
-CI holds the start-up and the 30 mV conversion at ff_hot over 10 seeded mismatch samples (own rows startup_mismatch and conversion_30m_mismatch), the floor over 30 samples at ff_hot and the gain spread over 30 samples at tt. This record runs the benches of the rows that move most with mismatch on 30 samples at every corner, so that each row is seen over corners and mismatch together.
+CI holds the start-up and the 30 mV conversion at ss_cold and ff_hot over 30 seeded mismatch samples (own rows startup_mismatch and conversion_30m_mismatch), the floor over 30 samples at ff_hot and the gain spread over 30 samples at tt. This record runs the benches of the rows that move most with mismatch on 30 samples at every corner, so that each row is seen over corners and mismatch together.
 
 ## Runs
 
@@ -39,4 +39,4 @@ Each cell gives the least and greatest of the 30 samples in dB, us or V, and in 
 - With a 2 us ramp at ss_cold, 3 of 30 samples read more than 1 dB high 100 us after the ramp (+1.03 to +1.24 dB). The output there is still on the tail of its start-up overshoot, whose timing moves with the draws (design review J4). It is listed in signoff/pending.
 - The crest row holds in every sample at every corner, with DRV's peaks within 32 mV of VDD in the worst sample at ff_hot.
 - With a crest factor of 3.2 the reading 80 to 100 us after power-up is within 0.48 dB of its settled value in every sample, but DRV's peaks come within 10 to 30 mV of a rail in every sample, against our goal of 0.2 V, because that crest lies beyond the square-law range. The settled reading at ff_hot is 0.82 dB low.
-- CI's own rows run 10 samples at ff_hot, and the README gives their figures.
+- CI's own rows run the same 30 samples at ss_cold and ff_hot (signoff's seeds are fixed, and a CI run read samples 1 to 10 at ff_hot to the last digit of this record).
