@@ -36,34 +36,36 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the e
 
 ## Results
 
-Every figure in the first table comes from ngspice, from one run of .ci/run on a clean clone of this revision of the circuit and the model (commit cc8e92e), with ../shared beside it and an empty HOME. It runs `signoff run` on signoff/dulrms.toml and signoff/core.toml. The core (squarer and mirrors) is simulated from the capacitance extracted from its layout. The conveyor, averager, root mirror and start-up cell are simulated as schematics. Inputs are sines through 1 kOhm. The typical corner is tt, 3.3 V, 27 C; ss_cold is ss, 3.0 V, -40 C with wcs passives; ff_hot is ff, 3.6 V, 85 C with bcs passives.
+Every figure in the first table comes from ngspice, from one run of .ci/run on a clean clone of commit 312a1a7 (the circuit with matched gate restores, the n coupling trimmed and the OTA's tail that follows temperature, and the model that carries DRV's level), with ../shared beside it and an empty HOME. It runs `signoff run` on signoff/dulrms.toml and signoff/core.toml. The core (squarer and mirrors) is simulated from the capacitance extracted from its layout. The conveyor, averager, root mirror and start-up cell are simulated as schematics. Inputs are sines through 1 kOhm. The typical corner is tt, 3.3 V, 27 C; ss_cold is ss, 3.0 V, -40 C with wcs passives; ff_hot is ff, 3.6 V, 85 C with bcs passives.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Conversion error at 30 mV rms, 1 MHz | -0.26 dB | +0.18 dB | -0.77 dB | within 1 dB | convert |
-| Conversion error at 100 mV rms, 1 MHz | +0.27 dB | +0.53 dB | -0.04 dB | within 0.5 dB at tt, 1 dB elsewhere | convert |
-| Conversion error at 300 mV rms, 1 MHz | +0.25 dB | +0.48 dB | +0.01 dB | within 1 dB | convert |
-| Gain spread at 100 mV rms, sigma/mean of 30 samples | 0.0108 | | | at most 0.0133 | convert |
-| Supply current at 300 mV rms | 169 uA | | | at most 240 uA at tt | convert |
-| Ripple at 500 kHz, 100 mV rms | 3.4 % | 4.7 % | 3.6 % | at most 10 % | convert |
+| Conversion error at 30 mV rms, 1 MHz | -0.21 dB | +0.13 dB | -0.61 dB | within 1 dB | convert |
+| Conversion error at 100 mV rms, 1 MHz | +0.27 dB | +0.56 dB | -0.00 dB | within 0.5 dB at tt, 1 dB elsewhere | convert |
+| Conversion error at 300 mV rms, 1 MHz | +0.26 dB | +0.48 dB | +0.07 dB | within 1 dB | convert |
+| Gain spread at 100 mV rms, sigma/mean of 30 samples | 0.0103 | | | at most 0.0133 | convert |
+| Supply current at 300 mV rms | 188 uA | | | at most 240 uA at tt | convert |
+| Ripple at 500 kHz, 100 mV rms | 3.4 % | 3.7 % | 3.0 % | at most 10 % | convert |
 | Output with the input at VCM, 100 us after power-up | 0.00009 mV | 0.00007 mV | 0.0005 mV | at most 3 mV | floor |
 | The same, every one of 30 mismatch samples | | | 0.0006 mV at most | at most 3 mV | floor |
-| Settling, 30 to 300 mV rms | 18.5 us | 20.4 us | 17.5 us | at most 25 us | step |
-| Settling, 300 to 30 mV rms | 55 us | 57 us | 52 us | goal 100 us | step |
-| Overshoot after the step up, and undershoot after the step down | 2.57 times, -5.0 dB | 2.40 times, -7.1 dB | 2.38 times, -3.2 dB | none, datasheet figure | step |
-| Phase margin, conveyor at the 30 and 300 mV bias | 84.4 and 66.6 deg | 77.9 and 57.9 deg | 90.8 and 72.8 deg | at least 45 deg | loop |
+| Settling, 30 to 300 mV rms | 15.3 us | 16.4 us | 14.4 us | at most 25 us | step |
+| Settling, 300 to 30 mV rms | 51 us | 53 us | 47 us | goal 100 us | step |
+| Overshoot after the step up, and undershoot after the step down | 2.51 times, -2.8 dB | 2.32 times, -4.2 dB | 2.38 times, -1.7 dB | none, datasheet figure (our goal 3 dB) | step |
+| Phase margin, conveyor at the 30 and 300 mV bias | 80.7 and 60.2 deg | 77.1 and 55.6 deg | 85.1 and 64.1 deg | at least 45 deg | loop |
 | Phase margin, start-up clamp at rest | 82.3 deg | 83.1 deg | 81.3 deg | at least 45 deg | loop |
-| Error 100 us after the supply ramp, 30 mV rms | -0.17 dB | +0.62 dB | -0.88 dB | within 1 dB | startup |
-| Time after the supply ramp from which the output stays within 1 dB, 30 mV rms | 75.0 us | 93.5 us | 69.1 us | none, datasheet figure | startup |
-| Error at 300 mV rms with a crest factor of 2.8 | +0.34 dB | +0.61 dB | -0.08 dB | within 1 dB (own row) | crest |
-| Shift with the input's DC at VCM -10 and +10 mV | -0.001 and +0.001 dB | -0.001 and +0.001 dB | -0.001 and +0.001 dB | within 0.25 dB (own row) | offset |
-| Shift with the input's DC at VCM -50 and +50 mV | -0.003 and +0.003 dB | -0.003 and +0.003 dB | -0.004 and +0.004 dB | within 0.25 dB (own row) | offset |
-| Model against transistors, conversion error at 100 mV rms | -0.01 dB | +0.03 dB | -0.01 dB | within 0.3 dB | model |
-| Model's own conversion error at 100 mV rms | +0.26 dB | +0.56 dB | -0.05 dB | within 1 dB (own row) | model |
-| DC term left by the rest replicas, extracted core alone, 30 to 300 mV bias | 0.040 to 0.047 % | 0.010 to 0.028 % | 0.051 to 0.075 % | within 0.15 % (own row, signoff/core.toml) | core |
-| Error at 5 MHz less the error at 1 MHz, 30, 100 and 300 mV rms | -2.10, -1.22, -2.66 dB | -1.47, -0.95, -2.21 dB | -2.90, -1.55, -3.12 dB | stretch, within 0.5 dB, missed | wideband |
+| Error 100 us after the supply ramp, 30 mV rms | -0.19 dB | +0.34 dB | -0.54 dB | within 1 dB | startup |
+| The same, every one of 30 mismatch samples | | -0.14 to +0.96 dB | -0.89 to -0.17 dB | within 1 dB (own row) | startup |
+| Error 150 to 160 us after the ramp, every one of 30 mismatch samples | | -0.23 to +0.54 dB | -0.84 to -0.22 dB | within 1 dB (own row) | startup |
+| Time after the supply ramp from which the output stays within 1 dB, 30 mV rms | 77.8 us | 89.9 us | 58.4 us | none, datasheet figure (our goal 50 us) | startup |
+| Error at 300 mV rms with a crest factor of 2.8 | +0.42 dB | +0.58 dB | +0.19 dB | within 1 dB (own row) | crest |
+| Shift with the input's DC at VCM -10 and +10 mV | +0.001 and -0.001 dB | +0.001 and -0.001 dB | +0.001 and -0.001 dB | within 0.25 dB (own row) | offset |
+| Shift with the input's DC at VCM -50 and +50 mV | +0.004 and -0.004 dB | +0.003 and -0.003 dB | +0.004 and -0.004 dB | within 0.25 dB (own row) | offset |
+| Model against transistors, conversion error at 100 mV rms | -0.00 dB | -0.02 dB | +0.01 dB | within 0.3 dB | model |
+| Model's own conversion error at 100 mV rms | +0.27 dB | +0.54 dB | +0.00 dB | within 1 dB (own row) | model |
+| DC term left by the rest replicas, extracted core alone, 30 to 300 mV bias | 0.040 to 0.047 % | 0.010 to 0.028 % | 0.052 to 0.075 % | within 0.15 % (own row, signoff/core.toml) | core |
+| Error at 5 MHz less the error at 1 MHz, 30, 100 and 300 mV rms | -1.52, -0.77, -0.99 dB | -1.35, -0.70, -1.45 dB | -1.72, -0.81, -0.82 dB | stretch, within 0.5 dB, missed | wideband |
 
-Both configurations end SIGNOFF PASS. The offset bench now runs the input's DC at ±10 and ±50 mV, and both rows hold within 0.004 dB. The core's layout (doc/core_layout.png) is 544 by 233 um (126,738 um2), most of it the nine cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py: worst N+ to tie distance 9.8 um, no spacing violation). The planted faults are caught: the DRV compensation capacitor at a tenth of its size by the stability row, a rest replica unit wired to the signal gate by the core's LVS, and one unit short in the root mirror's output by model_conversion, since the fit reads the root mirror's ratio and the model then reads some 1.6 dB low. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics. The benches step 10 ns at most (100 points a period at 1 MHz, 50 at 2 and 5 MHz), the offset and step benches 20 ns, since their rows compare runs or levels at the same step, and the floor bench 50 ns. Against the run of commit 709aec8 at 5 ns, every conversion figure moved by 0.02 dB or less, settling by under 0.1 us and the overshoot by 0.01 (design failure note "CI at 300 min of CPU time against 180").
+Both configurations end SIGNOFF PASS. The rows over mismatch of the start-up and of the settled 30 mV conversion run 30 samples at ss_cold and ff_hot, the corners where they read highest and lowest. The samples are signoff's fixed seeds, and those of the record "Rows over mismatch" (make mismatch-rows), which runs the startup, crest and crest_high benches on 30 samples at every corner and gives each figure's range. The core's layout (doc/core_layout.png) is 514.7 by 279.1 um (143,653 um2), most of it the eleven cmim capacitors and the rppd resistors of the restore tees. It has no DRC error in the kit's deck, matches its schematic in LVS, and holds the kit's LU.b and wide-metal spacing rules in our own check (layout/rules.py). The planted faults are caught: the DRV compensation capacitor at a tenth of its size by the stability row, a rest replica unit wired to the signal gate by the core's LVS, and one unit short in the root mirror's output by model_conversion. The rows held on the extracted core (conversion, wideband) run with the core extracted and the other blocks as schematics. The convert, wideband (at 1 MHz) and crest benches step 10 ns at most, the wideband bench 25 points a period at 5 MHz, the startup, offset and step benches 20 ns, and the floor bench 50 ns.
 
 The model bench (tb/model/fit.py) fits the Verilog-A model at each corner from block runs of the conveyor, the extracted core, the mirrors, the averager, the root mirror and the start-up cell, then runs the convert bench on the transistors and on the fitted model. The model, its fit and its long sweeps are in doc/model.md, and the datasheet (doc/datasheet.md) gives the detector's characteristics over the corners with the run behind each figure.
 
@@ -72,32 +74,31 @@ Figures recorded outside CI, each from one `signoff sim` run or make target on t
 | Figure | Value | Run |
 |---|---|---|
 | Conversion error from 100 kHz to 5 MHz at three levels and three corners | within 1 dB everywhere at 300 kHz and 1 MHz, -0.27 to -2.20 dB at 100 kHz, -0.14 to -2.28 dB at 5 MHz | the commands of make freq at commit c5e08be, doc/frequency.md |
-| The model's sweeps of level, frequency, crest factor, temperature and step | doc/model.md | make model-sweeps at commit 609e225 |
-| Model against transistors at 100 mV rms | -0.012, +0.028 and -0.012 dB at tt, ss_cold and ff_hot | model bench of make model-sweeps at commit 609e225, whose fits equal the committed cards |
-| Error 100 us after a 2 us and a 50 us supply ramp, 30 mV rms | -0.02, +0.89 and -0.83 dB (2 us), -0.46, -0.14 and -0.84 dB (50 us) at tt, ss_cold and ff_hot | startup, --at tramp=2u,50u, at commit 709aec8 with the bench's earlier 5 ns step |
-| Error 100 us after the supply ramp with the input's DC 50 mV below and above VCM, 30 mV rms | -0.26 and -0.27 dB at tt (10 us ramp), +0.63 and +0.63 dB at ss_cold and -0.84 and -0.85 dB at ff_hot (2 us ramp), as centred (schematic core) | scratch copy of the startup bench, with its earlier 5 ns step |
-| Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +24.9, +15.5, +6.1 % and +0.05 % at tt (schematic; the bench drives the squarer from the conveyor) | make squarer at commit 609e225 |
-| Fundamental that reaches SUM at 500 kHz, 100 mV bias, against the i/2 of one replica | 56 % at tt (schematic) | make squarer at commit 609e225 |
+| Start-up, settled 30 mV conversion, crest factors 2.8 and 3.2 over 30 mismatch samples at every corner | doc/mismatch.md | make mismatch-rows at commit c5e08be |
+| The model's sweeps of level, frequency, crest factor, temperature, step, overload and input DC | doc/model.md | make model-sweeps at commit fa5db35 |
+| Error 100 us after a 2, 10 and 50 us supply ramp, 30 mV rms | -0.10, -0.18 and -0.12 dB at tt, +0.52, +0.29 and +0.15 dB at ss_cold, -0.51, -0.51 and -0.44 dB at ff_hot (schematic core) | startup, --at tramp=2u,10u,50u, before the bench read the settled level, at its earlier 10 ns step |
+| Crossings of ss at -40 C with bcs passives, ff at 85 C and 3.0 V, ff at 85 C with wcs passives | every block holds every row; the start-up at ff_hot_wcs reads +0.95 dB | doc/crossings.md, at commit c5e08be |
+| Squarer law against i^2 / (8 Ib) at 1 MHz, 30, 100 and 300 mV bias, and its DC term | +25.0, +15.6, +6.1 % and +0.05 % at tt (schematic; the bench drives the squarer from the conveyor) | make squarer at commit 4a5a663 |
+| Fundamental that reaches SUM at 500 kHz, 100 mV bias, against the i/2 of one replica | 52 % at tt (schematic) | make squarer at commit 4a5a663 |
+| The pair alone after a tenfold step of Ib, imbalance In - Ip against the step | 2.8, 3.3 and 2.8 % at tt, ss_cold and ff_hot (23.1, 23.9 and 22.7 % before the restores were matched) | make pair at commit 4a5a663 |
 
-Rows that earlier revisions of this table quoted from runs on an earlier circuit (floor and crest with mismatch at one corner, the crossings, the core's groups, and the gain spread by device group of `make mismatch`, run before the OTA's reference moved onto the input's DC) are no longer quoted here. Their records stay in doc/ with the circuit that they were run on.
-
-The open items are in signoff/pending, which CI prints. The input's DC now reaches neither DRV nor the reading within ±50 mV, a row of our own holds that at every corner, and drv-dc-level has left the list. DRV still has no DC level of its own against the pair's own imbalance, so it drifts for some 100 to 300 us after power-up and DRVL, which the rest gates follow, must stay fast. That keeps 100 kHz 0.3 to 2.2 dB low (drv-drift, make freq). Three attempts at the 100 kHz edge are recorded: a DC level for DRV, a slower DRVL, and a slower DRVL returned to VDD with the rest couplings cut, which held 100 kHz and the start-up but raised the floor to 5 to 7 mV in CI and was taken out (design failure note "A slower DRVL opened 100 kHz and raised the floor"). The squarer's law is well above its budget line (squarer-law), the gain spread meets its row with less margin than we size for (gain-spread-margin), the step from 30 to 300 mV overshoots 2.4 to 2.6 times against our goal of 3 dB (step-overshoot), and the wideband stretch row misses at every level, mostly from the conveyor's transfer (wideband, design failure note "Error at 5 MHz 1 to 3 dB below the error at 1 MHz"). The model is not used above 2 MHz.
+The open items are in signoff/pending, which CI prints. The pair's DC imbalance after a change of Ib came from gate restores that settled in 13.1 us on the n side and 7.9 us on the p side; with both at 7.9 us DRV moves by 20 to 22 mV between 30 and 300 mV rms, against 129 to 167 mV before, but it still settles along the conveyor's slow mode, so DRVL stays fast and 100 kHz reads 0.3 to 2.2 dB low (drv-drift). The 30 mV conversion is not centred within ±0.25 dB and its mismatch spread at ff_hot reaches -0.84 dB (low-end-centring), a 2 us supply ramp at ss_cold leaves 3 of 30 samples above +1 dB 100 us after it (startup-ss-cold-2us), the output takes 58 to 90 us to come within 1 dB after power-up (powerup-time), and DRV comes within 32 mV of VDD at the 300 mV crest (crest-headroom). The squarer's law is well above its budget line (squarer-law), the gain spread meets its row with less margin than we size for (gain-spread-margin), the step from 30 to 300 mV overshoots 2.3 to 2.5 times against our goal of 3 dB (step-overshoot), and the wideband stretch row misses at every level (wideband). The model is not used above 2 MHz.
 
 ### CI time
 
-The last run of .ci/run (commit cc8e92e) took 26 min 25 s of wall time (1585 s) and 167 min of CPU time (9994 s user, 64 s system, from /usr/bin/time) on 8 cores, with SIGNOFF PASS on both configurations and 301 tests passed. The spec check of signoff/dulrms.toml took 1168 s, its two faults 263 s, and signoff/core.toml under a minute. On 2 cores the same CPU time needs some 84 min against CI's 120. The run before it took 300 min of CPU time; the benches were sized again for it, and the rows and limits are unchanged (design failure note "CI at 300 min of CPU time against 180"). The margin to the 180 min is 7 %, and commit e3bbbd3, the same benches with gmin stepping still on, took 175 min, so a slower machine can reach the budget; the wideband bench is the largest share. Runs are sized in accepted time points, and the run times below are the sums over each bench's runs, from the run folders' file times.
+The last run of .ci/run (commit 312a1a7) took 14 min 34 s of wall time (874 s) and 98 min of CPU time (5836 s user, 38 s system, from /usr/bin/time) on 8 cores, with nothing else running on the machine, SIGNOFF PASS on both configurations and 365 tests passed. The spec check of signoff/dulrms.toml took 677 s, its two faults 119 s, and signoff/core.toml under a minute. On 2 cores the same CPU time needs some 49 min against CI's 120. A first run of the revision with the own rows over mismatch at 10 samples and ff_hot alone took 12 min 3 s and 76 min of CPU time. The landed circuit before the revision took 167 min of CPU time in its own recorded run and 67 min in the run of its review, so runs on this machine differ with its load as much as with the benches. Runs are sized in accepted time points, and the run times below are the sums over each bench's runs, from the run folders' file times. Each bench's time-out (minutes in signoff/dulrms.toml) is at least three times its longest run.
 
 | Bench | Runs | Run time, all runs |
 |---|---|---|
-| convert (with 30 mismatch samples) | 42 | 3355 s |
-| wideband | 9 | 3045 s |
-| model (fit and two transients each) | 3 | 609 s |
-| offset (5 transients each) | 3 | 562 s |
-| floor (with 30 mismatch samples at ff_hot) | 33 | 554 s |
-| step | 3 | 397 s |
-| startup | 3 | 295 s |
-| crest | 3 | 260 s |
-| loop (AC) | 3 | 26 s |
+| startup (with 30 mismatch samples at ss_cold and ff_hot) | 63 | 1894 s |
+| convert (with 30 mismatch samples) | 42 | 1264 s |
+| wideband | 9 | 1077 s |
+| model (fit and two transients each) | 3 | 365 s |
+| offset (5 transients each) | 3 | 248 s |
+| floor (with 30 mismatch samples at ff_hot) | 33 | 237 s |
+| step | 3 | 159 s |
+| crest | 3 | 111 s |
+| loop (AC) | 3 | 19 s |
 
 ## Use
 
