@@ -13,7 +13,7 @@ XMPS X GP VDD VDD sg13_hv_pmos w=20u l=10u ng=2
 * GATE COUPLING
 * about 2.5 times each gate node's own load, so both dividers give near 0.7
 * XCCN is two halves, since the kit's largest MIM device is 75 um square.
-XCCNA DRV GN cap_cmim w=53.7u l=53.7u                   ; 8.64 pF with XCCNB, 8 % above equal dividers, so the n and p devices take equal shares of the drive
+XCCNA DRV GN cap_cmim w=53.7u l=53.7u                   ; 8.64 pF with XCCNB, 8 % above the 8.0 pF of equal dividers, so the n device takes the p device's share of the drive
 XCCNB DRV GN cap_cmim w=53.7u l=53.7u
 XCCP DRV GP cap_cmim w=54.8u l=54.8u                    ; 4.5 pF
 

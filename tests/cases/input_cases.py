@@ -35,14 +35,20 @@ def crest_expected(gain):
     }
 
 
-def crest(path, gain, sign=1, tmeas=CREST_TMEAS, amplitude=1.0):
+def crest_input(end, sign, amplitude):
+    """Time grid through every vertex of the pulses and every peak of DRV, and the input on it."""
     period = CREST_PERIOD
     corners, shape = crest_pulses(sign)
-    starts = np.arange(0, CREST_END, period)
+    starts = np.arange(0, end, period)
     vertices = (starts[:, None] + corners[None, :-1]).ravel()
-    drv_peaks = np.arange(0.25, CREST_END / period * 4, 0.5) * period / 4
-    time = make_cases.uneven_grid(CREST_END, period / 400, np.concatenate((vertices, drv_peaks)))
-    signal = amplitude * np.interp(time % period, corners, shape)
+    drv_peaks = np.arange(0.25, end / period * 4, 0.5) * period / 4
+    time = make_cases.uneven_grid(end, period / 400, np.concatenate((vertices, drv_peaks)))
+    return time, amplitude * np.interp(time % period, corners, shape)
+
+
+def crest(path, gain, sign=1, tmeas=CREST_TMEAS, amplitude=1.0):
+    period = CREST_PERIOD
+    time, signal = crest_input(CREST_END, sign, amplitude)
 
     # The output starts far above its level, so a window that begins too early is caught.
     level = gain * CREST_PEAK / math.sqrt(10)
@@ -82,12 +88,7 @@ def crest_high(path, early, late, low_room=0.5, top_room=0.8, narrow_late=False,
     late window as well unless narrow_late, when it swings 0.3 V less on each side there.
     """
     period = CREST_PERIOD
-    corners, shape = crest_pulses(1)
-    starts = np.arange(0, HIGH_END, period)
-    vertices = (starts[:, None] + corners[None, :-1]).ravel()
-    drv_peaks = np.arange(0.25, HIGH_END / period * 4, 0.5) * period / 4
-    time = make_cases.uneven_grid(HIGH_END, period / 400, np.concatenate((vertices, drv_peaks)))
-    signal = amplitude * np.interp(time % period, corners, shape)
+    time, signal = crest_input(HIGH_END, 1, amplitude)
 
     rms = CREST_PEAK / math.sqrt(10)
     gain = np.where(time < 0.5 * (HIGH_EARLY + HIGH_LATE), early, late)

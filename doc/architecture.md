@@ -163,7 +163,7 @@ At 300 mV rms and tt the supply current is 188 uA (convert, schematic core) agai
 
 | Bench | Change | Rows |
 |---|---|---|
-| startup | runs to 160 us after the ramp and prints the settled 30 mV reading at 150 to 160 us besides the reading at 100 us | startup at every corner; own rows over mismatch at ff_hot for both figures, within 1 dB in every sample |
+| startup | runs to 160 us after the ramp and prints the settled 30 mV reading at 150 to 160 us besides the reading at 100 us | startup at every corner; own rows over 30 mismatch samples at ss_cold and ff_hot for both figures, within 1 dB in every sample |
 | crest_high | new: crest factor 3.2 at 300 mV rms from a supply ramp, read at 80 to 100 us and 270 to 290 us after the ramp, with DRV's room to the nearer rail | outside CI (tb/sweeps/mismatch.toml adds it to the configuration for the record), since the goal is missed on DRV's headroom and each run takes some 2 min alone; listed in signoff/pending |
 | convert, loop, step, floor, crest, offset | unchanged | as before |
 | pair, pair_step | new decks in tb/budget, `make pair` at the three corners | the mechanism above |
